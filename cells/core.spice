@@ -42,8 +42,8 @@ XS2dn ga2 p2 REF VSS sg13_hv_nmos w=18u l=0.45u ng=2 as=6.12p ad=3.42p ps=37.4u 
 XS2dp ga2 p2b REF AVDD sg13_hv_pmos w=36u l=0.45u ng=4 as=9.54p ad=6.84p ps=56.1u pd=37.5u
 
 * ---- Gm1: input pair, split degeneration, tail ----
-XM1a sb ga1 s1a s1a sg13_hv_pmos w=300u l=0.5u ng=30 as=60p ad=57p ps=332u pd=311u
-XM1b sa gb1 s1b s1b sg13_hv_pmos w=300u l=0.5u ng=30 as=60p ad=57p ps=332u pd=311u
+XM1a sb ga1 s1a s1a sg13_hv_pmos w=400u l=1u ng=40 as=79p ad=76p ps=436u pd=415u
+XM1b sa gb1 s1b s1b sg13_hv_pmos w=400u l=1u ng=40 as=79p ad=76p ps=436u pd=415u
 XR1a s1a t1 VSS rppd w=2u l=11.4u b=0
 XR1b s1b t1 VSS rppd w=2u l=11.4u b=0
 XT1_0 t1 vbp AVDD AVDD sg13_hv_pmos w=25u l=2u ng=2 as=8.5p ad=4.75p ps=51.4u pd=25.8u
@@ -58,8 +58,8 @@ XT1_8 t1 vbp AVDD AVDD sg13_hv_pmos w=25u l=2u ng=2 as=8.5p ad=4.75p ps=51.4u pd
 XT1_9 t1 vbp AVDD AVDD sg13_hv_pmos w=25u l=2u ng=2 as=8.5p ad=4.75p ps=51.4u pd=25.8u
 
 * ---- Gm2: identical, outputs crossed against Gm1 (ga1 drives sb, ga2 drives sa) ----
-XM2a sa ga2 s2a s2a sg13_hv_pmos w=300u l=0.5u ng=30 as=60p ad=57p ps=332u pd=311u
-XM2b sb gb2 s2b s2b sg13_hv_pmos w=300u l=0.5u ng=30 as=60p ad=57p ps=332u pd=311u
+XM2a sa ga2 s2a s2a sg13_hv_pmos w=400u l=1u ng=40 as=79p ad=76p ps=436u pd=415u
+XM2b sb gb2 s2b s2b sg13_hv_pmos w=400u l=1u ng=40 as=79p ad=76p ps=436u pd=415u
 XR2a s2a t2 VSS rppd w=2u l=11.4u b=0
 XR2b s2b t2 VSS rppd w=2u l=11.4u b=0
 XT2_0 t2 vbp AVDD AVDD sg13_hv_pmos w=25u l=2u ng=2 as=8.5p ad=4.75p ps=51.4u pd=25.8u
