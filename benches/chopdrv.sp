@@ -1,18 +1,17 @@
-* chopdrv bench: dead time, overlap, phase widths and supply current of the phase drivers
-* ck comes as in the macro: a DVDD-level 200 kHz, 50 % clock (2 ns edges) through 3 kOhm (a kit
-* cell's output) into a lvlshift, whose output drives ck. Loads: 0.5 pF on each p line, 0.4 pF on
-* each q line. ck is held low for 1 us (static p1/q1), then runs 4 periods; the figures are taken
-* over the 2nd and 3rd periods (ck rises at 6 and 11 us, falls at 8.5 and 13.5 us).
-* Dead time (p) and overlap (q) are judged on the gate lines: a phase conducts while its NMOS gate
-* is above 0.7 V or its PMOS gate below AVDD - 0.7 V.
-
+* chopdrv: dead time, overlap, phase widths and supply current of the chopper driver
 Vavc avddc 0 {vdd}
 Vavl avddl 0 {vdd}
 Vdv dvdd 0 {dvdd}
+
+* CLOCK
+* A DVDD-level clock through a kit cell's output resistance and a level shifter, as in the macro. ck is held low
+* for 1 us (static p1 and q1), then rises at 1, 6 and 11 us and falls at 3.5, 8.5 and 13.5 us.
 Vck ckr 0 PULSE(0 {dvdd} 1u 2n 2n 2.498u 5u)
 Rck ckr ckd 3k
 XL dvdd avddl 0 ckd ck lvlshift
 XD avddc 0 ck p1 p1b p2 p2b q1 q1b q2 q2b chopdrv
+
+* LINE LOADS
 Cp1 p1 0 0.5p
 Cp1b p1b 0 0.5p
 Cp2 p2 0 0.5p
@@ -22,12 +21,32 @@ Cq1b q1b 0 0.4p
 Cq2 q2 0 0.4p
 Cq2b q2b 0 0.4p
 
+* REPLICA SWITCHES
+* Conduction is judged by the switches' own currents, at their own source levels: CH1's and CH2's transmission
+* gates at half the supply, CH3's NMOS at the folding nodes' level (~1.3 V) and CH4's PMOS near AVDD. Each
+* switch has 10 mV across it and conducts while its current is above a tenth of its fully-on value.
+Vcm cm 0 {vdd/2}
+Vt1 t1 cm 10m
+XT1n t1 p1 cm 0 sg13_hv_nmos w=18u l=0.45u ng=2 as=6.12p ad=3.42p ps=37.4u pd=18.8u
+XT1p t1 p1b cm avddc sg13_hv_pmos w=36u l=0.45u ng=4 as=9.54p ad=6.84p ps=56.1u pd=37.5u
+Vt2 t2 cm 10m
+XT2n t2 p2 cm 0 sg13_hv_nmos w=18u l=0.45u ng=2 as=6.12p ad=3.42p ps=37.4u pd=18.8u
+XT2p t2 p2b cm avddc sg13_hv_pmos w=36u l=0.45u ng=4 as=9.54p ad=6.84p ps=56.1u pd=37.5u
+Vfn fn 0 1.3
+Vn1 n1 fn 10m
+XN1 n1 q1 fn 0 sg13_hv_nmos w=10u l=0.45u as=3.4p ad=3.4p ps=20.7u pd=20.7u
+Vn2 n2 fn 10m
+XN2 n2 q2 fn 0 sg13_hv_nmos w=10u l=0.45u as=3.4p ad=3.4p ps=20.7u pd=20.7u
+Vfp fp 0 {vdd - 0.35}
+Vm1 fp m1 10m
+XM1 m1 q1b fp avddc sg13_hv_pmos w=20u l=0.45u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u
+Vm2 fp m2 10m
+XM2 m2 q2b fp avddc sg13_hv_pmos w=20u l=0.45u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u
+
 .control
-save v(avddc) v(ck) v(p1) v(p1b) v(p2) v(p2b) v(q1) v(q1b) v(q2) v(q2b) i(vavc)
+save v(avddc) v(ck) v(p1) v(p1b) v(p2) v(p2b) v(q1) v(q1b) v(q2) v(q2b) i(vavc) i(vt1) i(vt2) i(vn1) i(vn2) i(vm1) i(vm2)
 tran 0.1n 16.5u
 let av = v(avddc)[0]
-let lo = 0.7
-let hi = av - 0.7
 let mid = av/2
 let v10 = 0.1*av
 let v90 = 0.9*av
@@ -37,28 +56,50 @@ meas tran sp2 FIND v(p2) AT=0.9u
 meas tran sq1 FIND v(q1) AT=0.9u
 meas tran sq2 FIND v(q2) AT=0.9u
 meas tran ist AVG i(vavc) FROM=0.5u TO=0.9u
+
+* switch currents and their conduction thresholds, a tenth of the fully-on current in each phase
+let ip1 = abs(i(vt1))
+let ip2 = abs(i(vt2))
+let iq1n = abs(i(vn1))
+let iq2n = abs(i(vn2))
+let iq1p = abs(i(vm1))
+let iq2p = abs(i(vm2))
+meas tran onp1 FIND ip1 AT=5.9u
+meas tran onp2 FIND ip2 AT=8.4u
+meas tran onq1n FIND iq1n AT=5.9u
+meas tran onq2n FIND iq2n AT=8.4u
+meas tran onq1p FIND iq1p AT=5.9u
+meas tran onq2p FIND iq2p AT=8.4u
+let hp1 = onp1/10
+let hp2 = onp2/10
+let hq1n = onq1n/10
+let hq2n = onq2n/10
+let hq1p = onq1p/10
+let hq2p = onq2p/10
+
 * ck rises at 6 us: phase 1 -> 2
-meas tran a1 WHEN v(p1)=$&lo FALL=1 TD=5.9u
-meas tran a2 WHEN v(p1b)=$&hi RISE=1 TD=5.9u
-meas tran a3 WHEN v(p2)=$&lo RISE=1 TD=5.9u
-meas tran a4 WHEN v(p2b)=$&hi FALL=1 TD=5.9u
-meas tran b1 WHEN v(q1)=$&lo FALL=1 TD=5.9u
-meas tran b2 WHEN v(q1b)=$&hi RISE=1 TD=5.9u
-meas tran b3 WHEN v(q2)=$&lo RISE=1 TD=5.9u
-meas tran b4 WHEN v(q2b)=$&hi FALL=1 TD=5.9u
+meas tran a1 WHEN ip1=$&hp1 FALL=1 TD=5.9u
+meas tran a2 WHEN ip2=$&hp2 RISE=1 TD=5.9u
+meas tran b1 WHEN iq1n=$&hq1n FALL=1 TD=5.9u
+meas tran b2 WHEN iq2n=$&hq2n RISE=1 TD=5.9u
+meas tran b3 WHEN iq1p=$&hq1p FALL=1 TD=5.9u
+meas tran b4 WHEN iq2p=$&hq2p RISE=1 TD=5.9u
+
 * ck falls at 8.5 us: phase 2 -> 1
-meas tran c1 WHEN v(p2)=$&lo FALL=1 TD=8.4u
-meas tran c2 WHEN v(p2b)=$&hi RISE=1 TD=8.4u
-meas tran c3 WHEN v(p1)=$&lo RISE=1 TD=8.4u
-meas tran c4 WHEN v(p1b)=$&hi FALL=1 TD=8.4u
-meas tran d1 WHEN v(q2)=$&lo FALL=1 TD=8.4u
-meas tran d2 WHEN v(q2b)=$&hi RISE=1 TD=8.4u
-meas tran d3 WHEN v(q1)=$&lo RISE=1 TD=8.4u
-meas tran d4 WHEN v(q1b)=$&hi FALL=1 TD=8.4u
-let dead12 = ((a3)+(a4)-abs((a3)-(a4)))/2 - ((a1)+(a2)+abs((a1)-(a2)))/2
-let dead21 = ((c3)+(c4)-abs((c3)-(c4)))/2 - ((c1)+(c2)+abs((c1)-(c2)))/2
-let ovl12 = ((b1)+(b2)+abs((b1)-(b2)))/2 - ((b3)+(b4)-abs((b3)-(b4)))/2
-let ovl21 = ((d1)+(d2)+abs((d1)-(d2)))/2 - ((d3)+(d4)-abs((d3)-(d4)))/2
+meas tran c1 WHEN ip2=$&hp2 FALL=1 TD=8.4u
+meas tran c2 WHEN ip1=$&hp1 RISE=1 TD=8.4u
+meas tran d1 WHEN iq2n=$&hq2n FALL=1 TD=8.4u
+meas tran d2 WHEN iq1n=$&hq1n RISE=1 TD=8.4u
+meas tran d3 WHEN iq2p=$&hq2p FALL=1 TD=8.4u
+meas tran d4 WHEN iq1p=$&hq1p RISE=1 TD=8.4u
+let dead12 = a2 - a1
+let dead21 = c2 - c1
+let ovn12 = b1 - b2
+let ovp12 = b3 - b4
+let ovn21 = d1 - d2
+let ovp21 = d3 - d4
+let ovl12 = ((ovn12)+(ovp12)-abs((ovn12)-(ovp12)))/2
+let ovl21 = ((ovn21)+(ovp21)-abs((ovn21)-(ovp21)))/2
 * (min(a,b) = (a+b-|a-b|)/2, max(a,b) = (a+b+|a-b|)/2)
 * high times at AVDD/2
 meas tran w1r WHEN v(p1)=$&mid RISE=1 TD=8.4u
@@ -89,7 +130,9 @@ meas tran iav AVG i(vavc) FROM=6u TO=16u
 let dead_ns = ((dead12)+(dead21)-abs((dead12)-(dead21)))/2*1e9
 let dead_max_ns = ((dead12)+(dead21)+abs((dead12)-(dead21)))/2*1e9
 let overlap_ns = ((ovl12)+(ovl21)-abs((ovl12)-(ovl21)))/2*1e9
-let overlap_max_ns = ((ovl12)+(ovl21)+abs((ovl12)-(ovl21)))/2*1e9
+let ovx12 = ((ovn12)+(ovp12)+abs((ovn12)-(ovp12)))/2
+let ovx21 = ((ovn21)+(ovp21)+abs((ovn21)-(ovp21)))/2
+let overlap_max_ns = ((ovx12)+(ovx21)+abs((ovx12)-(ovx21)))/2*1e9
 let width_mismatch_ns = ((wmp)+(wmq)+abs((wmp)-(wmq)))/2*1e9
 let width_mismatch_p_ns = wmp*1e9
 let width_mismatch_q_ns = wmq*1e9
