@@ -1,17 +1,8 @@
-# Armodo: build, simulate and sign off. Relative paths only; run from the project's root.
-#
-#   make test      unit tests, then signoff run on every configuration in signoff/, then the pending list
-#   make sim       the whole circuit with the sequencer at the typical corner (system bench), its figures
-#   make floor     the offset bench once without mismatch at tt: the numerical floor of the offset figure
-#   make crossings the short benches at the crossings of the ranges (outside CI)
-#   make logic     the sequencer's self-checking bench and reset test (Icarus), prints failures = N
-#   make sequencer what d_cosim loads (build/sequencer.vvp)
-
 IVERILOG ?= iverilog
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test unit signoff pending sim floor crossings sequencer logic
+.PHONY: test unit signoff pending sim floor tight crossings gain-mismatch sequencer logic
 
 test: unit signoff pending
 
@@ -28,20 +19,31 @@ pending:
 sim: sequencer
 	signoff sim signoff/armodo.toml system --corner tt
 
+# OUTSIDE CI
+# The offset bench without mismatch at tt: the design's systematic residual and the numerical floor.
 floor: sequencer
 	signoff sim signoff/armodo.toml offset --corner tt --samples 0
 
-crossings:
-	for bench in loop noise startup; do signoff sim benches/crossings.toml $$bench || exit 1; done
+# The offset bench at the tight settings (chgtol 1e-16, tmax 20 ns), floor and sample 1 at tt, against which
+# the CI settings (chgtol 1e-14, tmax 100 ns) were checked.
+tight: sequencer
+	mkdir -p build/tight
+	sed -e 's/chgtol=1e-14/chgtol=1e-16/' -e 's/tran 20n \([0-9]*u\) 0 100n/tran 20n \1 0 20n/' benches/offset.sp > build/tight/offset.sp
+	signoff sim benches/tight.toml offset --samples 0
+	signoff sim benches/tight.toml offset --samples 1
 
-# What d_cosim loads (benches/sequencer.inc): the sequencer compiled for
-# Icarus Verilog's VVP engine, run by ngspice's ivlng.
+crossings: sequencer
+	for bench in loop noise startup chopdrv lvlshift offset; do signoff sim benches/crossings.toml $$bench --samples 0 || exit 1; done
+
+gain-mismatch: sequencer
+	signoff sim benches/mismatch.toml gain --samples 20
+
+# What d_cosim loads (benches/sequencer.inc): the sequencer compiled for Icarus Verilog's VVP engine.
 sequencer: build/sequencer.vvp
 
 build/sequencer.vvp: rtl/sequencer.sv
 	mkdir -p build
 	$(IVERILOG) -g2012 -Wall -o $@ rtl/sequencer.sv
 
-# The sequencer's self-checking bench and reset test in Icarus; prints "failures = N".
 logic:
 	sh tb/run_logic.sh
