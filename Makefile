@@ -32,7 +32,7 @@ floor: sequencer
 	signoff sim signoff/armodo.toml offset --corner tt --samples 0
 
 crossings:
-	for bench in loop noise startup; do signoff sim benches/crossings.toml $$bench || exit 1; done
+	for bench in loop noise startup lvlshift; do signoff sim benches/crossings.toml $$bench || exit 1; done
 
 # What d_cosim loads (benches/sequencer.inc): the sequencer compiled for
 # Icarus Verilog's VVP engine, run by ngspice's ivlng.

@@ -1,10 +1,12 @@
-* lvlshift bench: delays, static current, and the two DVDD-loss cases
+* lvlshift bench: delays, static current, DVDD loss and the two power-up cases
 * X1: in from a DVDD-level source through 3 kOhm (a kit cell's output), 2 ns edges, out loaded
 * by 0.1 pF. Timeline: edges at 2 and 4 us (delays); in high 10-40 us (static current, out high);
 * in low 40-70 us (out low); in high from 70 us, then DVDD collapses 80-82 us to 0 with in following
 * it down (the latched-high case): out must fall to ~0 by itself (t_failsafe_us from 80 us).
 * cin_ff: charge drawn through the 3 kOhm on the rising edge at 2 us, over DVDD.
 * X2: DVDD held at 0 and in at 0 while AVDD ramps up 1-11 us: out must stay at ~0.
+* X3: AVDD ramps up 1-11 us with DVDD absent, then DVDD ramps up 20-30 us with in (EN) held low: out
+* must stay at ~0 throughout (peak from 15 us, once AVDD is up).
 
 Vav1 avdd1 0 {vdd}
 Vdv1 dvdd1 0 PWL(0 {dvdd} 80u {dvdd} 82u 0)
@@ -20,8 +22,14 @@ Vav2 avdd2 0 PWL(0 0 1u 0 11u {vdd})
 X2 0 avdd2 0 0 out2 lvlshift
 Cl2 out2 0 0.1p
 
+* DVDD ramping with AVDD up and in low
+Vav3 avdd3 0 PWL(0 0 1u 0 11u {vdd})
+Vdv3 dvdd3 0 PWL(0 0 20u 0 30u {dvdd})
+X3 dvdd3 avdd3 0 0 out3 lvlshift
+Cl3 out3 0 0.1p
+
 .control
-save v(in1) v(inr) v(out1) v(out2) v(avdd1) v(dvdd1) i(vav1)
+save v(in1) v(inr) v(out1) v(out2) v(out3) v(avdd1) v(dvdd1) i(vav1)
 tran 1n 180u
 let vh = v(avdd1)[0]/2
 let dh = v(dvdd1)[0]/2
@@ -35,6 +43,7 @@ meas tran tfs_s WHEN v(out1)=$&vh FALL=1 TD=80u
 meas tran vlost FIND v(out1) AT=178u
 meas tran vd0 FIND v(out2) AT=178u
 meas tran vd0pk MAX v(out2) FROM=0 TO=178u
+meas tran vdrpk MAX v(out3) FROM=15u TO=178u
 let t_rise_ns = tr_s*1e9
 let t_fall_ns = tf_s*1e9
 let skew_ns = abs(t_rise_ns - t_fall_ns)
@@ -45,7 +54,8 @@ let t_failsafe_us = (tfs_s - 80e-6)*1e6
 let out_v_dvdd0 = vd0
 let cin_ff = qin/(2*dh)*1e15
 let out_v_dvdd0_peak = vd0pk
+let out_v_dvdd_ramp_peak = vdrpk
 print t_rise_ns t_fall_ns skew_ns i_static_high_ua i_static_low_ua
-print cin_ff out_v_dvdd0 out_v_dvdd0_peak out_v_dvdd_lost t_failsafe_us
+print cin_ff out_v_dvdd0 out_v_dvdd0_peak out_v_dvdd_ramp_peak out_v_dvdd_lost t_failsafe_us
 .endc
 .end

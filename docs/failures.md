@@ -40,7 +40,9 @@ name the run that showed them; all are schematic simulations (no block is drawn 
    transient benches start from a supply ramp at t = 0 (all nodes at 0 V, as on the chip), so no DC
    solution of the whole macro is needed; the small-signal benches (loop, noise), whose choppers are held
    anyway, hold the phase lines at their phase-1 levels from the bench and leave out the chopper driver and
-   its clock shifter (armodo_amp). Still open: the cause inside the driver (see signoff/pending).
+   its clock shifter (armodo_amp). With the shifters' pull-up of 18 replaced, the operating point with the
+   driver in converges at tt (by source stepping), slow_cold and fast_hot; with the old pull-up the same
+   deck failed at tt.
 8. **A chopped transient stopped at a clock edge.** offset bench, tt: 'timestep too small' at 157.5 us
    (a clock edge), 'trouble with node bl'. Cause: the transconductors' gates float during each dead time
    (all of CH1's and CH2's switches off). Fix: rshunt = 1 TOhm on every node (1 pA a volt, ~2 nA over the
@@ -78,12 +80,24 @@ name the run that showed them; all are schematic simulations (no block is drawn 
 17. **Shifter skew doubled into the phase widths.** 0.8-0.9 ns of skew gave ~1.2 ns of phase-width
     mismatch at fast_hot. Fix: 6 um pull-down on the complement node and output inverters tilted toward a
     fast rise: skew <= 0.17 ns, width mismatch <= 0.64 ns.
+18. **The shifter's fail-safe pull-up broke the simulator.** The shifter's bench stopped with 'timestep too
+    small' at 5.01 us at slow_cold, 18 of 20 offset runs and the cmrr run stopped the same way at clock
+    edges, and the whole macro's operating point did not converge. Cause: the pull-up on the complement
+    node was six 0.3/100 um PMOS in series, whose internal nodes had well under 1 fF beside ~0.1 pF of
+    channel each. PSP is quasi-static, so each channel's charge moved at once and pumped those nodes to -10
+    to -30 V at the supply ramp and at clock edges. One long device in their place pumped the complement
+    node to -0.5 V and powered the clock shifter up with its output high. Fix: a 0.3/10 um PMOS whose gate
+    is DVDD, under a diode-connected 0.3/30 um PMOS. It is nearly off while DVDD is up and fully on once
+    DVDD is gone, so it needs no long chain, and its one internal node is the diode's own gate. Static
+    current 1.9-35 nA with out high, fail-safe in 1.5-2.0 us, power-up peaks <= 17 mV, at the three corners
+    and the five crossings; the node between the two devices stays within 0 V and AVDD + 0.09 V under a
+    200 kHz clock.
 
 ## Sequencer (from its Icarus benches)
 
-18. **Every output counted as unknown.** `$isunknown({a,b,c})` returned true for known values in Icarus 13.
+19. **Every output counted as unknown.** `$isunknown({a,b,c})` returned true for known values in Icarus 13.
     Fix: `(^{...}) === 1'bx`.
-19. **Zero drops during run counted.** The coverage counter read the model's ready on EN's falling edge,
+20. **Zero drops during run counted.** The coverage counter read the model's ready on EN's falling edge,
     after the model had cleared it. Fix: a flag set by a chop_ck pulse, cleared when EN rises.
-20. **A gate flop on the rising edge passed the bench.** A zero-delay simulation cannot show the runt pulse.
+21. **A gate flop on the rising edge passed the bench.** A zero-delay simulation cannot show the runt pulse.
     Fix: the bench checks that the gate flop changes only while CLK is low.
