@@ -77,7 +77,7 @@ choppers held, and is labelled so by its bench.
 | startup | <= 40 us | 12.75 us (fast_hot) | met |
 | logic_bench | 0 failures | 0 | met |
 | chopper driver rows (project's own) | dead time and overlap 10-30 ns, widths within 2 ns | dead time 14.1-19.8 ns, overlap 18.6-24.9 ns, width mismatch 0.64 ns | met |
-| level shifter rows (project's own) | skew <= 2 ns, static <= 0.1 uA, fail-safe <= 0.1 V | 0.17 ns, 0.052 uA, 0.35 uV at tt and fast_hot; slow_cold run stopped ('timestep too small') | open |
+| level shifter rows (project's own) | skew <= 2 ns, static <= 0.1 uA, fail-safe <= 0.1 V, power-up peaks <= 0.1 V | 0.41 ns (slow_cold), 0.035 uA (fast_hot), 0.35 uV (fast_hot), 17 mV (slow_cold), from `signoff sim` at the three corners after the pull-up's redesign (not yet a CI run) | met |
 | model_agreement, flow_drc, slack_slow, slack_fast | | not built yet | open |
 
 Both planted faults (a start-up kick on the wrong node, a clamp one clock short) are caught: startup and

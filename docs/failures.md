@@ -89,7 +89,7 @@ name the run that showed them; all are schematic simulations (no block is drawn 
     node to -0.5 V and powered the clock shifter up with its output high. Fix: a 0.3/10 um PMOS whose gate
     is DVDD, under a diode-connected 0.3/30 um PMOS. It is nearly off while DVDD is up and fully on once
     DVDD is gone, so it needs no long chain, and its one internal node is the diode's own gate. Static
-    current 1.9-35 nA with out high, fail-safe in 1.5-2.0 us, power-up peaks <= 17 mV, at the three corners
+    current 1.9-35 nA with out high, fail-safe in 1.5-2.0 us, power-up peaks <= 18 mV, at the three corners
     and the five crossings; the node between the two devices stays within 0 V and AVDD + 0.09 V under a
     200 kHz clock.
 
