@@ -65,8 +65,8 @@ choppers held, and is labelled so by its bench.
 | row | limit | figure (worst corner) | state |
 |---|---|---|---|
 | gain_error | <= 0.5 % | 0.170 % (slow_cold); 0.121 % tt, 0.110 % fast_hot; signed gain 99.83 / 99.88 / 99.89 V/V | met |
-| offset | <= 50 uV, 20 samples | 54.9 uV (tt), 56.1 uV (fast_hot); slow_cold: 21 of 60 runs stopped ('timestep too small') or unsettled; -12.6 uV without mismatch (`make floor`, tt) | open (attempt 1) |
-| cmrr | >= 100 dB | 109.8 dB (tt), 114.8 dB (fast_hot); slow_cold run stopped ('timestep too small') | open |
+| offset | <= 50 uV, 20 samples | 54.9 uV (tt), 56.1 uV (fast_hot); slow_cold: 21 of 60 runs stopped ('timestep too small') or unsettled, and with the level shifter's new pull-up the runs complete but do not settle by 250 us (samples 1-3); -12.6 uV without mismatch (`make floor`, tt), -8.6 uV with the new pull-up | open (attempt 1) |
+| cmrr | >= 100 dB | 109.8 dB (tt), 114.8 dB (fast_hot); 111.4 dB (slow_cold, `signoff sim` after the level shifter's new pull-up) | met |
 | noise | <= 30 nV/rtHz | 20.7 (fast_hot); 19.0 tt, 17.2 slow_cold: estimate from .noise at 200 kHz | met |
 | noise_stretch | <= 20 nV/rtHz | 20.7 (fast_hot) | stretch, missed at fast_hot |
 | wakeup | <= 300 us | 240 us (slow_cold, +10 mV); 170-215 us elsewhere; READY 87.5 us after EN | met |
