@@ -65,8 +65,8 @@ choppers held, and is labelled so by its bench.
 | row | limit | figure (worst corner) | state |
 |---|---|---|---|
 | gain_error | <= 0.5 % | 0.170 % (slow_cold); 0.121 % tt, 0.110 % fast_hot; signed gain 99.83 / 99.88 / 99.89 V/V | met |
-| offset | <= 50 uV, 20 samples | 54.9 uV (tt), 56.1 uV (fast_hot); slow_cold: 21 of 60 runs stopped ('timestep too small') or unsettled; -12.6 uV without mismatch (`make floor`, tt) | open (attempt 1) |
-| cmrr | >= 100 dB | 109.8 dB (tt), 114.8 dB (fast_hot); slow_cold run stopped ('timestep too small') | open |
+| offset | <= 50 uV, 20 samples | 54.9 uV (tt), 56.1 uV (fast_hot); slow_cold: 21 of 60 runs stopped ('timestep too small') or unsettled, and with the level shifter's new pull-up the runs complete but do not settle by 250 us (samples 1-3); -12.6 uV without mismatch (`make floor`, tt), -8.6 uV with the new pull-up | open (attempt 1) |
+| cmrr | >= 100 dB | 109.8 dB (tt), 114.8 dB (fast_hot); 111.4 dB (slow_cold, `signoff sim` after the level shifter's new pull-up) | met |
 | noise | <= 30 nV/rtHz | 20.7 (fast_hot); 19.0 tt, 17.2 slow_cold: estimate from .noise at 200 kHz | met |
 | noise_stretch | <= 20 nV/rtHz | 20.7 (fast_hot) | stretch, missed at fast_hot |
 | wakeup | <= 300 us | 240 us (slow_cold, +10 mV); 170-215 us elsewhere; READY 87.5 us after EN | met |
@@ -77,7 +77,7 @@ choppers held, and is labelled so by its bench.
 | startup | <= 40 us | 12.75 us (fast_hot) | met |
 | logic_bench | 0 failures | 0 | met |
 | chopper driver rows (project's own) | dead time and overlap 10-30 ns, widths within 2 ns | dead time 14.1-19.8 ns, overlap 18.6-24.9 ns, width mismatch 0.64 ns | met |
-| level shifter rows (project's own) | skew <= 2 ns, static <= 0.1 uA, fail-safe <= 0.1 V | 0.17 ns, 0.052 uA, 0.35 uV at tt and fast_hot; slow_cold run stopped ('timestep too small') | open |
+| level shifter rows (project's own) | skew <= 2 ns, static <= 0.1 uA, fail-safe <= 0.1 V, power-up peaks <= 0.1 V | 0.41 ns (slow_cold), 0.035 uA (fast_hot), 0.35 uV (fast_hot), 17 mV (slow_cold), from `signoff sim` at the three corners after the pull-up's redesign (not yet a CI run) | met |
 | model_agreement, flow_drc, slack_slow, slack_fast | | not built yet | open |
 
 Both planted faults (a start-up kick on the wrong node, a clamp one clock short) are caught: startup and
