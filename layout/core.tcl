@@ -1,0 +1,358 @@
+# Armodo core (cells/core.spice): both chopped transconductors, the split rppd degeneration, the PMOS tails
+# and the R2/R1 unit row, drawn from the IHP SG13G2 device generators. Run by `make layout` in build/magic:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc ../../layout/core.tcl
+# It writes core_raw.gds there; layout/extblock.py adds EXTBlock over each rppd and writes build/gds/core.gds.
+#
+# Floorplan: one routing channel of horizontal Metal3 tracks, one track a net, runs across the cell. Above it,
+# two rows: CH1 (left), the four input PMOS in one common-centroid array (right: A B C D over D C B A, between
+# dummies) and CH2 (right). Below it, one row: tail T1, the degeneration units, tail T2 and the R2/R1 row.
+# Every device joins its fingers with Metal3 straps (Via2 on the Metal2 columns); each terminal leaves by one
+# vertical Metal4 line (Via3 on the strap) to its track, so Metal3 runs only horizontally and Metal4 only
+# vertically, and the script checks that no two nets' Metal3 or Metal4 shapes come closer than the rules allow.
+# Each input device segment sits in its own n-well (guard 1), its ring tied to its source strap.
+# R2/R1 row: 21 slots at 2 um (the centre slot a dummy) between two dummies a side; R1's 9 units sit at slots
+# 0 2 5 9 11 13 14 17 19 (their centroid and spread equal R2's); R1's tops join the REF bus and its bottoms the
+# FB bus, both 6 um wide Metal3 across the row, tapped at the centre. R2's 11 units run in series in slot order
+# through short Metal2 links above and below the row.
+
+box values 0 0 0 0
+load core -force
+units microns
+box values 0 0 0 0
+
+# ---------------------------------------------------------------- helpers
+proc snap {v} { return [format %.3f [expr {round($v / 0.005) * 0.005}]] }
+proc b {x1 y1 x2 y2} { box values [snap $x1] [snap $y1] [snap $x2] [snap $y2] }
+proc rect {layer x1 y1 x2 y2} { b $x1 $y1 $x2 $y2; paint $layer }
+proc bbox {name} { select cell $name; set r [box values]; select clear; return $r }
+proc at {name pin} { goto $name/$pin; set r [box values]; return [list [lindex $r 0] [lindex $r 1]] }
+
+# shapes that the script itself checks: layer -> list of {net x1 y1 x2 y2}
+set ::shapes [dict create metal2 {} metal3 {} metal4 {}]
+proc reg {layer net x1 y1 x2 y2} { dict lappend ::shapes $layer [list $net $x1 $y1 $x2 $y2] }
+proc wire {layer net x1 y1 x2 y2} {
+    if {$x1 > $x2} { set t $x1; set x1 $x2; set x2 $t }
+    if {$y1 > $y2} { set t $y1; set y1 $y2; set y2 $t }
+    rect $layer $x1 $y1 $x2 $y2
+    reg $layer $net $x1 $y1 $x2 $y2
+}
+# a via box (the cut is drawn inside it by Magic's GDS output), centred at x y
+proc via {k x y {wx 0.3} {wy 0.3}} { rect via$k [expr {$x - $wx/2}] [expr {$y - $wy/2}] [expr {$x + $wx/2}] [expr {$y + $wy/2}] }
+proc pad {layer net x y {wx 0.44} {wy 0.44}} { wire $layer $net [expr {$x - $wx/2}] [expr {$y - $wy/2}] [expr {$x + $wx/2}] [expr {$y + $wy/2}] }
+
+# exits: each a Via3 on a net's Metal3 at x y, and a Metal4 line from there to the net's track
+set ::exits {}
+proc exit_at {net x y} { lappend ::exits [list $net $x $y] }
+
+# ---------------------------------------------------------------- MOS devices
+# gencell at fixed box lower-left x0 y0 (the ring's centre line); the column pitch and height come from the pins.
+# Fingers: columns 0, 2, ... are D, 1, 3, ... are S; each gets a Metal3 strap (Via2 on its Metal2 columns).
+# tie = 1 runs the S strap over the ring's sides (Via2 there): the device's well or tap ring is its source.
+# nets: D S G B; exits: list of {terminal xoffset}; dir: down (upper rows, bottom gate bar) or up (lower row).
+proc mos {name type w l nf x0 y0 nets exits dir {tie 0} {strap 0.6} {dy 0}} {
+    box values [snap $x0] [snap $y0] [snap $x0] [snap $y0]
+    magic::gencell sg13g2::$type $name w $w l $l nf $nf guard 1 conn_gates 1 viagl 100 viagr 100 viasrc 90 viadrn 90
+    set c0 [at $name D0]
+    set c1 [at $name S1]
+    set pitch [expr {[lindex $c1 0] - [lindex $c0 0]}]
+    set xc0 [lindex $c0 0]
+    set mid [lindex $c0 1]
+    set H [expr {2 * ($mid - $y0)}]
+    set W [expr {2 * ($xc0 - $x0) + $nf * $pitch}]
+    lassign $nets nD nS nG nB
+    if {$dy == 0} { set dy [expr {$w / 5.0}] }
+    set yD [expr {$mid + $dy}]
+    set yS [expr {$mid - $dy}]
+    # straps
+    wire metal3 $nD [expr {$x0 + 0.3}] [expr {$yD - $strap/2}] [expr {$x0 + $W - 0.3}] [expr {$yD + $strap/2}]
+    if {$tie} {
+        wire metal3 $nS [expr {$x0 - 0.2}] [expr {$yS - $strap/2}] [expr {$x0 + $W + 0.2}] [expr {$yS + $strap/2}]
+        via 2 $x0 $yS 0.2 0.4
+        via 2 [expr {$x0 + $W}] $yS 0.2 0.4
+    } else {
+        wire metal3 $nS [expr {$x0 + 0.3}] [expr {$yS - $strap/2}] [expr {$x0 + $W - 0.3}] [expr {$yS + $strap/2}]
+    }
+    for {set k 0} {$k <= $nf} {incr k} {
+        set xk [expr {$xc0 + $k * $pitch}]
+        via 2 $xk [expr {($k % 2) ? $yS : $yD}] 0.2 0.4
+    }
+    # the gate bar that faces the channel
+    if {$dir eq "down"} { set yG [expr {$y0 + 0.37}]; set yGx [expr {$y0 + 0.37}] } else { set yG [expr {$y0 + $H - 0.37}]; set yGx $yG }
+    foreach e $exits {
+        lassign $e term xo
+        set x [expr {$x0 + $xo}]
+        switch $term {
+            D { exit_at $nD $x $yD }
+            S { exit_at $nS $x $yS }
+            G { via 2 $x $yG 0.3 0.2; pad metal3 $nG $x $yG 0.44 0.44; exit_at $nG $x $yG }
+            B {
+                # on the ring's side (xo is 0 or W), a quarter of the height from the channel side
+                set yB [expr {$dir eq "down" ? $y0 + 0.2 * $H : $y0 + 0.8 * $H}]
+                via 2 $x $yB 0.2 0.4; pad metal3 $nB $x $yB 0.44 0.5; exit_at $nB $x $yB
+            }
+        }
+    }
+    return [list $W $H]
+}
+
+# ---------------------------------------------------------------- rppd units
+# gencell with its bottom-left at x0 y0; returns {xc ybot ytop} (centres of the heads' Metal2)
+proc unit {name w l x0 y0} {
+    box values [snap $x0] [snap $y0] [snap $x0] [snap $y0]
+    magic::gencell sg13g2::rppd $name w $w l $l bar 0 guard 0
+    set t [at $name R1]
+    set u [at $name R2]
+    return [list [lindex $t 0] [expr {[lindex $u 1] + 0.04}] [expr {[lindex $t 1] - 0.04}]]
+}
+# a dummy: both heads joined over the body by Metal2
+proc dummy {name w l x0 y0} {
+    lassign [unit $name $w $l $x0 $y0] xc yb yt
+    wire metal2 dummy_$name [expr {$xc - 0.25}] $yb [expr {$xc + 0.25}] $yt
+}
+
+# ================================================================ upper rows
+set H_in 11.18
+set gap 3.6
+# The channel holds ntracks rows of tracks (the allocation below stops the script if it needs more).
+set ntracks 19
+set pitchT 1.4
+set Hc [expr {1.0 + $ntracks * $pitchT}]
+set yUB [expr {$Hc + 2.0}]
+set yUA [expr {$yUB + $H_in + $gap}]
+
+# CH1 and CH2: four columns each; a column is one transmission gate: PMOS (row B) and NMOS (row A, to its right)
+# exits: NMOS (W 2.68) B 0, G 0.75, S 1.5, D 2.25; PMOS (W 4.34) B 0, G 1.2, S 2.2, D 3.2
+proc chopper {tag x0 ga gb in1 in2} {
+    # columns: a (p1: in1 -> ga), b (p1: in2 -> gb), c (p2: in1 -> gb), d (p2: in2 -> ga)
+    set cols [list a $ga $in1 p1 p1b  b $gb $in2 p1 p1b  c $gb $in1 p2 p2b  d $ga $in2 p2 p2b]
+    set i 0
+    foreach {c d s gn gp} $cols {
+        set cx [expr {$x0 + 10.0 * $i}]
+        mos XS${tag}${c}p sg13_hv_pmos 9 0.45 4 $cx $::yUB [list $d $s $gp AVDD] {{B 0} {G 1.2} {S 2.2} {D 3.2}} down 0 0.6 1.5
+        mos XS${tag}${c}n sg13_hv_nmos 9 0.45 2 [expr {$cx + 5.8}] $::yUA [list $d $s $gn VSS] {{B 0} {G 0.75} {S 1.5} {D 2.25}} down 0 0.6 1.5
+        incr i
+    }
+}
+set xCH1 2.0
+chopper 1 $xCH1 ga1 gb1 INP INN
+
+# input array: segments of 20 fingers (w 10 l 1): two a device, one in each row; dummies (4 fingers) at the ends
+# A = XM1a (sb, ga1, s1a), B = XM1b (sa, gb1, s1b), C = XM2a (sa, ga2, s2a), D = XM2b (sb, gb2, s2b)
+set dev(A) {XM1a sb s1a ga1}
+set dev(B) {XM1b sa s1b gb1}
+set dev(C) {XM2a sa s2a ga2}
+set dev(D) {XM2b sb s2b gb2}
+set W_seg 28.62
+set W_dum 6.54
+set xIN [expr {$xCH1 + 30.0 + 5.8 + 2.68 + 5.0}]
+foreach {row y order offs} [list A $yUA {A B C D} {{G 7.0} {S 12.0} {D 17.0}} B $yUB {D C B A} {{G 5.0} {S 10.0} {D 15.0}}] {
+    set x $xIN
+    mos XDM${row}0 sg13_hv_pmos 10 1 4 $x $y {AVDD AVDD AVDD AVDD} [list [list S [expr {$row eq "A" ? 1.5 : 3.5}]]] down 1 0.6 2.0
+    set xd $x
+    set x [expr {$x + $W_dum + $gap}]
+    foreach s $order {
+        lassign $dev($s) nm nD nS nG
+        mos ${nm}_$row sg13_hv_pmos 10 1 20 $x $y [list $nD $nS $nG $nS] $offs down 1 1.0 2.0
+        set x [expr {$x + $W_seg + $gap}]
+    }
+    mos XDM${row}1 sg13_hv_pmos 10 1 4 $x $y {AVDD AVDD AVDD AVDD} [list [list S [expr {$row eq "A" ? 1.5 : 3.5}]]] down 1 0.6 2.0
+    # dummies: D strap, S strap and gate bar joined on Metal3 (all AVDD)
+    foreach xx [list $xd $x] {
+        set xj [expr {$xx + $W_dum - 0.6}]
+        via 2 $xj [expr {$y + 0.37}] 0.3 0.2
+        wire metal3 AVDD [expr {$xj - 0.22}] [expr {$y + 0.15}] [expr {$xj + 0.22}] [expr {$y + $H_in/2 + 2.0 + 0.3}]
+    }
+    set xINend [expr {$x + $W_dum}]
+}
+set xCH2 [expr {$xINend + 5.0}]
+chopper 2 $xCH2 ga2 gb2 FB REF
+set xRight [expr {$xCH2 + 30.0 + 5.8 + 2.68}]
+
+# ================================================================ lower row
+# tails: 20 fingers of 12.5/2 (ten 25u/2u units of the schematic in parallel), ring and source at AVDD
+set H_t 13.68
+set yT [expr {-2.0 - $H_t}]
+set xT1 2.0
+mos XT1 sg13_hv_pmos 12.5 2 20 $xT1 $yT {t1 AVDD vbp AVDD} {{D 20.0} {S 22.5} {G 25.0}} up 1 0.8 2.5
+# degeneration: D R1a R2a R2b R1b D (w 2 l 11.4), top head = source side, bottom head = tail side
+set yR [expr {-2.0 - 12.26}]
+set xR [expr {$xT1 + 48.62 + 6.5}]
+set i 0
+foreach {nm top bot} {XRDL - -  XR1a s1a t1  XR2a s2a t2  XR2b s2b t2  XR1b s1b t1  XRDR - -} {
+    set x [expr {$xR + 3.0 * $i}]
+    if {$top eq "-"} {
+        dummy $nm 2 11.4 $x $yR
+    } else {
+        lassign [unit $nm 2 11.4 $x $yR] xc yb yt
+        via 2 [expr {$xc - 0.5}] $yt 0.5 0.25; pad metal3 $top [expr {$xc - 0.5}] $yt 0.6 0.45; exit_at $top [expr {$xc - 0.5}] $yt
+        via 2 [expr {$xc + 0.5}] $yb 0.5 0.25; pad metal3 $bot [expr {$xc + 0.5}] $yb 0.6 0.45; exit_at $bot [expr {$xc + 0.5}] $yb
+    }
+    incr i
+}
+set xT2 [expr {$xR + 3.0 * 6 + 5.0}]
+mos XT2 sg13_hv_pmos 12.5 2 20 $xT2 $yT {t2 AVDD vbp AVDD} {{D 20.0} {S 22.5} {G 25.0}} up 1 0.8 2.5
+
+# R2/R1 row
+set Lu 34.8
+set Hu [expr {$Lu + 0.86}]
+set pitchU 2.0
+set yU [expr {-1.5 - 7.0 - $Hu}]
+set xU0 [expr {$xRight - 23 * $pitchU}]
+set r1slots {0 2 5 9 11 13 14 17 19}
+set r2slots {1 3 4 6 7 8 12 15 16 18 20}
+# unit lengths by slot (all the same: the row's matching rests on it)
+foreach s [concat $r1slots $r2slots] { set ulen($s) $Lu }
+foreach s {-2 -1 10 21 22} {
+    dummy XUD[expr {$s + 2}] 1 $Lu [expr {$xU0 + $pitchU * ($s + 2)}] $yU
+}
+set i 0
+foreach s $r1slots {
+    lassign [unit XU1_$i 1 $ulen($s) [expr {$xU0 + $pitchU * ($s + 2)}] $yU] xc yb yt
+    set head($s) [list $xc $yb $yt]
+    via 2 $xc $yt 0.5 0.25
+    via 2 $xc $yb 0.5 0.25
+    incr i
+}
+set i 0
+foreach s $r2slots {
+    lassign [unit XU2_$i 1 $ulen($s) [expr {$xU0 + $pitchU * ($s + 2)}] $yU] xc yb yt
+    set head($s) [list $xc $yb $yt]
+    incr i
+}
+set xs0 [expr {[lindex $head(0) 0] - 0.7}]
+set xs20 [expr {[lindex $head(20) 0] + 0.7}]
+set xsC [expr {$xU0 + $pitchU * 12 + 0.5}]
+set yTop [expr {$yU + $Hu}]
+# REF bus over the tops, FB bus under the bottoms
+wire metal3 REF $xs0 [expr {$yTop - 0.45}] $xs20 [expr {$yTop + 5.5}]
+wire metal3 FB $xs0 [expr {$yU - 5.5}] $xs20 [expr {$yU + 0.45}]
+# R2: OUT -> slot 1 top; links alternate bottom, top in slot order; slot 20 bottom -> FB bus
+set yLt [expr {$yTop + 6.5}]
+set yLb [expr {$yU - 6.5}]
+set prev {}
+set side bot
+set k 0
+foreach s $r2slots {
+    lassign $head($s) xc yb yt
+    if {$k == 0} {
+        wire metal2 OUT [expr {$xc - 0.25}] $yt [expr {$xc + 0.25}] [expr {$yLt + 0.25}]
+        via 2 $xc $yLt 0.3 0.3; pad metal3 OUT $xc $yLt 0.5 0.5; exit_at OUT $xc $yLt
+    }
+    if {$prev ne ""} {
+        set net r2n$k
+        lassign $head($prev) xp ybp ytp
+        if {$side eq "bot"} {
+            wire metal2 $net [expr {$xp - 0.25}] [expr {$yLb - 0.25}] [expr {$xp + 0.25}] $ybp
+            wire metal2 $net [expr {$xc - 0.25}] [expr {$yLb - 0.25}] [expr {$xc + 0.25}] $yb
+            wire metal2 $net [expr {$xp - 0.25}] [expr {$yLb - 0.25}] [expr {$xc + 0.25}] [expr {$yLb + 0.25}]
+            set side top
+        } else {
+            wire metal2 $net [expr {$xp - 0.25}] $ytp [expr {$xp + 0.25}] [expr {$yLt + 0.25}]
+            wire metal2 $net [expr {$xc - 0.25}] $yt [expr {$xc + 0.25}] [expr {$yLt + 0.25}]
+            wire metal2 $net [expr {$xp - 0.25}] [expr {$yLt - 0.25}] [expr {$xc + 0.25}] [expr {$yLt + 0.25}]
+            set side bot
+        }
+    }
+    set prev $s
+    incr k
+}
+lassign $head(20) xc yb yt
+via 2 $xc $yb 0.5 0.25
+# the buses' taps at the centre (over the centre dummy): FB and REF leave on Metal4
+exit_at FB [expr {$xsC - 1.0}] [expr {$yU - 2.5}]
+exit_at REF [expr {$xsC + 0.5}] [expr {$yTop + 2.5}]
+
+# ================================================================ channel
+# one track a net (intervals that do not meet share a row), widest span first
+set ports {AVDD VSS INP INN OUT REF p1 p1b p2 p2b vbp sa sb}
+set span [dict create]
+set below [dict create]
+set above [dict create]
+foreach e $::exits {
+    lassign $e net x y
+    if {[dict exists $span $net]} {
+        lassign [dict get $span $net] a c
+        dict set span $net [list [expr {min($a, $x)}] [expr {max($c, $x)}]]
+    } else { dict set span $net [list $x $x] }
+}
+# bands, from the bottom: nets with exits only below (lower row), then nets with exits on both sides, then
+# nets with exits only above, so that no Metal4 line from above meets one from below at the same x
+foreach e $::exits {
+    lassign $e net x y
+    if {$y < 0} { dict set below $net 1 } else { dict set above $net 1 }
+}
+set rows {}
+set base 0
+foreach band {lower both upper} {
+    set nets {}
+    foreach net [dict keys $span] {
+        set lo [dict exists $below $net]; set hi [dict exists $above $net]
+        set kind [expr {$lo && $hi ? "both" : ($lo ? "lower" : "upper")}]
+        if {$kind eq $band} { lappend nets $net }
+    }
+    set nets [lsort -command {apply {{a b} {
+        set sa [lindex [dict get $::span $a] 0]; set sb [lindex [dict get $::span $b] 0]
+        expr {$sa < $sb ? -1 : ($sa > $sb ? 1 : 0)}
+    }}} $nets]
+    set brow {}
+    foreach net $nets {
+        lassign [dict get $span $net] a c
+        set a [expr {$a - 0.6}]; set c [expr {$c + 0.6}]
+        set placed -1
+        for {set r 0} {$r < [llength $brow]} {incr r} {
+            if {[lindex $brow $r] + 1.0 < $a} { set placed $r; break }
+        }
+        if {$placed < 0} { lappend brow $c; set placed [expr {[llength $brow] - 1}] } else { lset brow $placed $c }
+        set track($net) [list [expr {$base + $placed}] $a $c]
+    }
+    set base [expr {$base + [llength $brow]}]
+    set rows [concat $rows $brow]
+}
+puts "TRACKS [llength $rows] of $ntracks"
+if {[llength $rows] > $ntracks} { error "channel needs [llength $rows] tracks, $ntracks drawn" }
+foreach net [dict keys $span] {
+    lassign $track($net) r a c
+    set y [expr {1.0 + $pitchT * ($r + 0.5)}]
+    set tw [expr {($net eq "AVDD" || $net eq "VSS") ? 1.0 : 0.6}]
+    wire metal3 $net $a [expr {$y - $tw/2}] $c [expr {$y + $tw/2}]
+    set ytrack($net) $y
+    if {[lsearch $ports $net] >= 0} {
+        b [expr {$a + 0.1}] [expr {$y - 0.2}] [expr {$a + 0.5}] [expr {$y + 0.2}]
+        label $net c metal3
+        port make
+    }
+}
+foreach e $::exits {
+    lassign $e net x y
+    set yt $ytrack($net)
+    via 3 $x $y
+    via 3 $x $yt
+    pad metal3 $net $x $y 0.44 0.44
+    if {$y > $yt} { wire metal4 $net [expr {$x - 0.2}] [expr {$yt - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}] } \
+    else { wire metal4 $net [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$yt + 0.2}] }
+}
+
+# ================================================================ self-check: no two nets' shapes too close
+set bad 0
+foreach layer {metal2 metal3 metal4} {
+    set L [dict get $::shapes $layer]
+    set n [llength $L]
+    for {set i 0} {$i < $n} {incr i} {
+        lassign [lindex $L $i] ni ax1 ay1 ax2 ay2
+        for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
+            lassign [lindex $L $j] nj bx1 by1 bx2 by2
+            if {$ni eq $nj} continue
+            if {$ax1 < $bx2 + 0.25 && $bx1 < $ax2 + 0.25 && $ay1 < $by2 + 0.25 && $by1 < $ay2 + 0.25} {
+                puts "CHECK: $layer $ni ($ax1 $ay1 $ax2 $ay2) near $nj ($bx1 $by1 $bx2 $by2)"
+                incr bad
+            }
+        }
+    }
+}
+if {$bad} { puts "CHECK: $bad conflicts" }
+
+select top cell
+writeall force
+gds write core_raw.gds
+puts "LAYOUT DONE conflicts=$bad"
+quit -noprompt
