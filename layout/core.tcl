@@ -14,6 +14,8 @@
 # 0 2 5 9 11 13 14 17 19 (their centroid and spread equal R2's); R1's tops join the REF bus and its bottoms the
 # FB bus, both 6 um wide Metal3 across the row, tapped at the centre. R2's 11 units run in series in slot order
 # through short Metal2 links above and below the row.
+# Dummies: the input array's are off PMOS with every terminal on AVDD; the R2/R1 row's are shorted on FB, the
+# degeneration row's on t1 (each with both heads joined), so that none leaves a floating node.
 
 box values 0 0 0 0
 load core -force
@@ -104,10 +106,11 @@ proc unit {name w l x0 y0} {
     set u [at $name R2]
     return [list [lindex $t 0] [expr {[lindex $u 1] + 0.04}] [expr {[lindex $t 1] - 0.04}]]
 }
-# a dummy: both heads joined over the body by Metal2
-proc dummy {name w l x0 y0} {
+# a dummy: both heads joined over the body by Metal2 (net: the one it is shorted on); returns as unit does
+proc dummy {name w l x0 y0 net} {
     lassign [unit $name $w $l $x0 $y0] xc yb yt
-    wire metal2 dummy_$name [expr {$xc - 0.25}] $yb [expr {$xc + 0.25}] $yt
+    wire metal2 $net [expr {$xc - 0.25}] $yb [expr {$xc + 0.25}] $yt
+    return [list $xc $yb $yt]
 }
 
 # ================================================================ upper rows
@@ -181,7 +184,9 @@ set i 0
 foreach {nm top bot} {XRDL - -  XR1a s1a t1  XR2a s2a t2  XR2b s2b t2  XR1b s1b t1  XRDR - -} {
     set x [expr {$xR + 3.0 * $i}]
     if {$top eq "-"} {
-        dummy $nm 2 11.4 $x $yR
+        # a dummy, shorted on t1 (its neighbours' tail side) so that it leaves no floating node
+        lassign [dummy $nm 2 11.4 $x $yR t1] xc yb yt
+        via 2 $xc $yt 0.5 0.25; pad metal3 t1 $xc $yt 0.6 0.45; exit_at t1 $xc $yt
     } else {
         lassign [unit $nm 2 11.4 $x $yR] xc yb yt
         via 2 [expr {$xc - 0.5}] $yt 0.5 0.25; pad metal3 $top [expr {$xc - 0.5}] $yt 0.6 0.45; exit_at $top [expr {$xc - 0.5}] $yt
@@ -202,8 +207,10 @@ set r1slots {0 2 5 9 11 13 14 17 19}
 set r2slots {1 3 4 6 7 8 12 15 16 18 20}
 # unit lengths by slot (all the same: the row's matching rests on it)
 foreach s [concat $r1slots $r2slots] { set ulen($s) $Lu }
+# dummies: shorted on FB (their bottom heads on the FB bus), so that they leave no floating node
 foreach s {-2 -1 10 21 22} {
-    dummy XUD[expr {$s + 2}] 1 $Lu [expr {$xU0 + $pitchU * ($s + 2)}] $yU
+    lassign [dummy XUD[expr {$s + 2}] 1 $Lu [expr {$xU0 + $pitchU * ($s + 2)}] $yU FB] xc yb yt
+    via 2 $xc $yb 0.5 0.25
 }
 set i 0
 foreach s $r1slots {
@@ -225,7 +232,7 @@ set xsC [expr {$xU0 + $pitchU * 12 + 0.5}]
 set yTop [expr {$yU + $Hu}]
 # REF bus over the tops, FB bus under the bottoms
 wire metal3 REF $xs0 [expr {$yTop - 0.45}] $xs20 [expr {$yTop + 5.5}]
-wire metal3 FB $xs0 [expr {$yU - 5.5}] $xs20 [expr {$yU + 0.45}]
+wire metal3 FB [expr {$xU0 - 0.2}] [expr {$yU - 5.5}] [expr {$xU0 + 24 * $pitchU + 1.2}] [expr {$yU + 0.45}]
 # R2: OUT -> slot 1 top; links alternate bottom, top in slot order; slot 20 bottom -> FB bus
 set yLt [expr {$yTop + 6.5}]
 set yLb [expr {$yU - 6.5}]
@@ -260,7 +267,7 @@ lassign $head(20) xc yb yt
 via 2 $xc $yb 0.5 0.25
 # the buses' taps at the centre (over the centre dummy): FB and REF leave on Metal4
 exit_at FB [expr {$xsC - 1.0}] [expr {$yU - 2.5}]
-exit_at REF [expr {$xsC + 0.5}] [expr {$yTop + 2.5}]
+exit_at REF [expr {$xsC + 1.0}] [expr {$yTop + 2.5}]
 
 # ================================================================ channel
 # one track a net (intervals that do not meet share a row), widest span first
