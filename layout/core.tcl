@@ -42,9 +42,10 @@ proc wire {layer net x1 y1 x2 y2} {
 proc via {k x y {wx 0.3} {wy 0.3}} { rect via$k [expr {$x - $wx/2}] [expr {$y - $wy/2}] [expr {$x + $wx/2}] [expr {$y + $wy/2}] }
 proc pad {layer net x y {wx 0.44} {wy 0.44}} { wire $layer $net [expr {$x - $wx/2}] [expr {$y - $wy/2}] [expr {$x + $wx/2}] [expr {$y + $wy/2}] }
 
-# exits: each a Via3 on a net's Metal3 at x y, and a Metal4 line from there to the net's track
+# exits: each a Via3 on a net's Metal3 at x y, and a Metal4 line from there to the net's track; nets that carry
+# the tail currents or the divider's leave on 0.8 um lines with four cuts a via
 set ::exits {}
-proc exit_at {net x y} { lappend ::exits [list $net $x $y] }
+proc exit_at {net x y {w 0.4}} { lappend ::exits [list $net $x $y $w] }
 
 # ---------------------------------------------------------------- MOS devices
 # gencell at fixed box lower-left x0 y0 (the ring's centre line); the column pitch and height come from the pins.
@@ -81,11 +82,12 @@ proc mos {name type w l nf x0 y0 nets exits dir {tie 0} {strap 0.6} {dy 0}} {
     # the gate bar that faces the channel
     if {$dir eq "down"} { set yG [expr {$y0 + 0.37}]; set yGx [expr {$y0 + 0.37}] } else { set yG [expr {$y0 + $H - 0.37}]; set yGx $yG }
     foreach e $exits {
-        lassign $e term xo
+        lassign $e term xo ew
+        if {$ew eq ""} { set ew 0.4 }
         set x [expr {$x0 + $xo}]
         switch $term {
-            D { exit_at $nD $x $yD }
-            S { exit_at $nS $x $yS }
+            D { exit_at $nD $x $yD $ew }
+            S { exit_at $nS $x $yS $ew }
             G { via 2 $x $yG 0.3 0.2; pad metal3 $nG $x $yG 0.44 0.44; exit_at $nG $x $yG }
             B {
                 # on the ring's side (xo is 0 or W), a quarter of the height from the channel side
@@ -118,7 +120,7 @@ set H_in 11.18
 set gap 3.6
 # The channel holds ntracks rows of tracks (the allocation below stops the script if it needs more).
 set ntracks 19
-set pitchT 1.4
+set pitchT 1.6
 set Hc [expr {1.0 + $ntracks * $pitchT}]
 set yUB [expr {$Hc + 2.0}]
 set yUA [expr {$yUB + $H_in + $gap}]
@@ -147,8 +149,9 @@ set dev(C) {XM2a sa s2a ga2}
 set dev(D) {XM2b sb s2b gb2}
 set W_seg 28.62
 set W_dum 6.54
+set dxR 0.0      ;# nudge of the lower row, to keep its Metal4 lines clear of the upper rows' ones
 set xIN [expr {$xCH1 + 30.0 + 5.8 + 2.68 + 5.0}]
-foreach {row y order offs} [list A $yUA {A B C D} {{G 7.0} {S 12.0} {D 17.0}} B $yUB {D C B A} {{G 5.0} {S 10.0} {D 15.0}}] {
+foreach {row y order offs} [list A $yUA {A B C D} {{G 7.0} {S 12.0 0.8} {D 17.0 0.8}} B $yUB {D C B A} {{G 5.0} {S 10.0 0.8} {D 15.0 0.8}}] {
     set x $xIN
     mos XDM${row}0 sg13_hv_pmos 10 1 4 $x $y {AVDD AVDD AVDD AVDD} [list [list S [expr {$row eq "A" ? 1.5 : 3.5}]]] down 1 0.6 2.0
     set xd $x
@@ -173,13 +176,21 @@ set xRight [expr {$xCH2 + 30.0 + 5.8 + 2.68}]
 
 # ================================================================ lower row
 # tails: 20 fingers of 12.5/2 (ten 25u/2u units of the schematic in parallel), ring and source at AVDD
+# The degeneration sits under the input array's centre, so that the source tracks of both transconductors
+# are short and alike. Each tail is split in two halves of ten fingers, placed T1 T2 | degeneration | T2 T1
+# with mirrored exits, and AVDD's port label sits on its track at the centre: a drop along AVDD or a gradient
+# then moves both tail currents alike (an AVDD pin at one end gave Gm2 0.17 % less than Gm1 in an RC extraction).
 set H_t 13.68
 set yT [expr {-2.0 - $H_t}]
-set xT1 2.0
-mos XT1 sg13_hv_pmos 12.5 2 20 $xT1 $yT {t1 AVDD vbp AVDD} {{D 20.0} {S 22.5} {G 25.0}} up 1 0.8 2.5
+set W_t 24.82
+set xR [expr {($xIN + $xINend) / 2.0 - 8.5 + $dxR}]
+set xMid [expr {$xR + 9.0}]
+set xT [expr {$xR - 5.0 - $W_t}]
+mos XT2a sg13_hv_pmos 12.5 2 10 $xT $yT {t2 AVDD vbp AVDD} {{D 8.0 0.8} {S 11.0 0.8} {G 14.0}} up 1 0.8 2.5
+set xT [expr {$xT - 2.5 - $W_t}]
+mos XT1a sg13_hv_pmos 12.5 2 10 $xT $yT {t1 AVDD vbp AVDD} {{D 8.0 0.8} {S 11.0 0.8} {G 14.0}} up 1 0.8 2.5
 # degeneration: D R1a R2a R2b R1b D (w 2 l 11.4), top head = source side, bottom head = tail side
 set yR [expr {-2.0 - 12.26}]
-set xR [expr {$xT1 + 48.62 + 6.5}]
 set i 0
 foreach {nm top bot} {XRDL - -  XR1a s1a t1  XR2a s2a t2  XR2b s2b t2  XR1b s1b t1  XRDR - -} {
     set x [expr {$xR + 3.0 * $i}]
@@ -188,14 +199,24 @@ foreach {nm top bot} {XRDL - -  XR1a s1a t1  XR2a s2a t2  XR2b s2b t2  XR1b s1b 
         lassign [dummy $nm 2 11.4 $x $yR t1] xc yb yt
         via 2 $xc $yt 0.5 0.25; pad metal3 t1 $xc $yt 0.6 0.45; exit_at t1 $xc $yt
     } else {
+        # each head: Metal2 and Metal3 1 um over the body's end, eight Via2 cuts, four Via3 cuts
         lassign [unit $nm 2 11.4 $x $yR] xc yb yt
-        via 2 [expr {$xc - 0.5}] $yt 0.5 0.25; pad metal3 $top [expr {$xc - 0.5}] $yt 0.6 0.45; exit_at $top [expr {$xc - 0.5}] $yt
-        via 2 [expr {$xc + 0.5}] $yb 0.5 0.25; pad metal3 $bot [expr {$xc + 0.5}] $yb 0.6 0.45; exit_at $bot [expr {$xc + 0.5}] $yb
+        rect metal2 [expr {$xc - 0.9}] [expr {$yt - 1.0}] [expr {$xc + 0.9}] [expr {$yt + 0.18}]
+        rect metal2 [expr {$xc - 0.9}] [expr {$yb - 0.18}] [expr {$xc + 0.9}] [expr {$yb + 1.0}]
+        wire metal3 $top [expr {$xc - 0.9}] [expr {$yt - 1.0}] [expr {$xc + 0.9}] [expr {$yt + 0.18}]
+        wire metal3 $bot [expr {$xc - 0.9}] [expr {$yb - 0.18}] [expr {$xc + 0.9}] [expr {$yb + 1.0}]
+        via 2 $xc [expr {$yt - 0.41}] 1.6 0.98
+        via 2 $xc [expr {$yb + 0.41}] 1.6 0.98
+        exit_at $top [expr {$xc - 0.55}] [expr {$yt - 0.45}] 0.8
+        exit_at $bot [expr {$xc + 0.55}] [expr {$yb + 0.45}] 0.8
     }
     incr i
 }
-set xT2 [expr {$xR + 3.0 * 6 + 5.0}]
-mos XT2 sg13_hv_pmos 12.5 2 20 $xT2 $yT {t2 AVDD vbp AVDD} {{D 20.0} {S 22.5} {G 25.0}} up 1 0.8 2.5
+set xT [expr {$xR + 3.0 * 6 + 5.0}]
+set mirror [list [list D [expr {$W_t - 8.0}] 0.8] [list S [expr {$W_t - 11.0}] 0.8] [list G [expr {$W_t - 14.0}]]]
+mos XT2b sg13_hv_pmos 12.5 2 10 $xT $yT {t2 AVDD vbp AVDD} $mirror up 1 0.8 2.5
+set xT [expr {$xT + $W_t + 2.5}]
+mos XT1b sg13_hv_pmos 12.5 2 10 $xT $yT {t1 AVDD vbp AVDD} $mirror up 1 0.8 2.5
 
 # R2/R1 row
 set Lu 34.8
@@ -212,27 +233,41 @@ foreach s {-2 -1 10 21 22} {
     lassign [dummy XUD[expr {$s + 2}] 1 $Lu [expr {$xU0 + $pitchU * ($s + 2)}] $yU FB] xc yb yt
     via 2 $xc $yb 0.5 0.25
 }
+# every unit's heads get Metal2 3 um over the body's ends; R1's carry 14 Via2 cuts each into its buses
+# (9 Ohm a cut), so that R1's wiring stays under 0.5 Ohm
+proc heads {xc yb yt} {
+    rect metal2 [expr {$xc - 0.43}] [expr {$yt - 3.0}] [expr {$xc + 0.43}] [expr {$yt + 0.18}]
+    rect metal2 [expr {$xc - 0.43}] [expr {$yb - 0.18}] [expr {$xc + 0.43}] [expr {$yb + 3.0}]
+}
 set i 0
 foreach s $r1slots {
     lassign [unit XU1_$i 1 $ulen($s) [expr {$xU0 + $pitchU * ($s + 2)}] $yU] xc yb yt
     set head($s) [list $xc $yb $yt]
-    via 2 $xc $yt 0.5 0.25
-    via 2 $xc $yb 0.5 0.25
+    heads $xc $yb $yt
+    via 2 $xc [expr {$yt - 1.41}] 0.7 2.98
+    via 2 $xc [expr {$yb + 1.41}] 0.7 2.98
     incr i
 }
 set i 0
 foreach s $r2slots {
     lassign [unit XU2_$i 1 $ulen($s) [expr {$xU0 + $pitchU * ($s + 2)}] $yU] xc yb yt
     set head($s) [list $xc $yb $yt]
+    heads $xc $yb $yt
     incr i
 }
 set xs0 [expr {[lindex $head(0) 0] - 0.7}]
 set xs20 [expr {[lindex $head(20) 0] + 0.7}]
 set xsC [expr {$xU0 + $pitchU * 12 + 0.5}]
 set yTop [expr {$yU + $Hu}]
-# REF bus over the tops, FB bus under the bottoms
-wire metal3 REF $xs0 [expr {$yTop - 0.45}] $xs20 [expr {$yTop + 5.5}]
-wire metal3 FB [expr {$xU0 - 0.2}] [expr {$yU - 5.5}] [expr {$xU0 + 24 * $pitchU + 1.2}] [expr {$yU + 0.45}]
+# REF bus over the tops, FB bus under the bottoms: Metal3 and Metal4 joined by Via3 arrays. REF's port label
+# sits on its bus, so that the divider's current reaches the pin without passing CH2's REF tap (Kelvin).
+proc bus {net x1 y1 x2 y2} {
+    wire metal3 $net $x1 $y1 $x2 $y2
+    wire metal4 $net $x1 $y1 $x2 $y2
+    rect via3 [expr {$x1 + 0.3}] [expr {$y1 + 0.3}] [expr {$x2 - 0.3}] [expr {$y2 - 0.3}]
+}
+bus REF $xs0 [expr {$yTop - 3.3}] $xs20 [expr {$yTop + 5.5}]
+bus FB [expr {$xU0 - 0.2}] [expr {$yU - 5.5}] [expr {$xU0 + 24 * $pitchU + 3.0}] [expr {$yU + 3.3}]
 # R2: OUT -> slot 1 top; links alternate bottom, top in slot order; slot 20 bottom -> FB bus
 set yLt [expr {$yTop + 6.5}]
 set yLb [expr {$yU - 6.5}]
@@ -242,8 +277,8 @@ set k 0
 foreach s $r2slots {
     lassign $head($s) xc yb yt
     if {$k == 0} {
-        wire metal2 OUT [expr {$xc - 0.25}] $yt [expr {$xc + 0.25}] [expr {$yLt + 0.25}]
-        via 2 $xc $yLt 0.3 0.3; pad metal3 OUT $xc $yLt 0.5 0.5; exit_at OUT $xc $yLt
+        wire metal2 OUT [expr {$xc - 0.4}] $yt [expr {$xc + 0.4}] [expr {$yLt + 0.4}]
+        via 2 $xc $yLt 0.62 0.62; pad metal3 OUT $xc $yLt 0.8 0.8; exit_at OUT $xc $yLt 0.8
     }
     if {$prev ne ""} {
         set net r2n$k
@@ -264,10 +299,13 @@ foreach s $r2slots {
     incr k
 }
 lassign $head(20) xc yb yt
-via 2 $xc $yb 0.5 0.25
-# the buses' taps at the centre (over the centre dummy): FB and REF leave on Metal4
-exit_at FB [expr {$xsC - 1.0}] [expr {$yU - 2.5}]
-exit_at REF [expr {$xsC + 1.0}] [expr {$yTop + 2.5}]
+via 2 $xc [expr {$yb + 1.41}] 0.7 2.98
+# FB leaves from the bus's right end, REF from its bus's centre; CH2 draws no current through either
+exit_at FB [expr {$xU0 + 24 * $pitchU + 2.2}] [expr {$yU - 2.5}] 0.8
+exit_at REF [expr {$xsC + 0.2}] [expr {$yTop + 2.5}] 0.8
+b [expr {$xsC - 0.5}] [expr {$yTop + 4.0}] [expr {$xsC + 0.5}] [expr {$yTop + 5.0}]
+label REF c metal3
+port make
 
 # ================================================================ channel
 # one track a net (intervals that do not meet share a row), widest span first
@@ -275,8 +313,10 @@ set ports {AVDD VSS INP INN OUT REF p1 p1b p2 p2b vbp sa sb}
 set span [dict create]
 set below [dict create]
 set above [dict create]
+set wide [dict create VSS 1]
 foreach e $::exits {
-    lassign $e net x y
+    lassign $e net x y w
+    if {$w > 0.5} { dict set wide $net 1 }
     if {[dict exists $span $net]} {
         lassign [dict get $span $net] a c
         dict set span $net [list [expr {min($a, $x)}] [expr {max($c, $x)}]]
@@ -320,23 +360,26 @@ if {[llength $rows] > $ntracks} { error "channel needs [llength $rows] tracks, $
 foreach net [dict keys $span] {
     lassign $track($net) r a c
     set y [expr {1.0 + $pitchT * ($r + 0.5)}]
-    set tw [expr {($net eq "AVDD" || $net eq "VSS") ? 1.0 : 0.6}]
+    set tw [expr {[dict exists $wide $net] ? 1.0 : 0.6}]
     wire metal3 $net $a [expr {$y - $tw/2}] $c [expr {$y + $tw/2}]
     set ytrack($net) $y
-    if {[lsearch $ports $net] >= 0} {
-        b [expr {$a + 0.1}] [expr {$y - 0.2}] [expr {$a + 0.5}] [expr {$y + 0.2}]
+    if {[lsearch $ports $net] >= 0 && $net ne "REF"} {
+        set xl [expr {$net eq "AVDD" ? $xMid - 0.2 : $a + 0.1}]
+        b $xl [expr {$y - 0.2}] [expr {$xl + 0.4}] [expr {$y + 0.2}]
         label $net c metal3
         port make
     }
 }
 foreach e $::exits {
-    lassign $e net x y
+    lassign $e net x y w
     set yt $ytrack($net)
-    via 3 $x $y
-    via 3 $x $yt
-    pad metal3 $net $x $y 0.44 0.44
-    if {$y > $yt} { wire metal4 $net [expr {$x - 0.2}] [expr {$yt - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}] } \
-    else { wire metal4 $net [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$yt + 0.2}] }
+    set v [expr {$w > 0.5 ? 0.62 : 0.3}]
+    set h [expr {$w / 2}]
+    pad metal3 $net $x $y $w $w
+    via 3 $x $y $v $v
+    via 3 $x $yt $v $v
+    if {$y > $yt} { wire metal4 $net [expr {$x - $h}] [expr {$yt - $h}] [expr {$x + $h}] [expr {$y + $h}] } \
+    else { wire metal4 $net [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$yt + $h}] }
 }
 
 # ================================================================ self-check: no two nets' shapes too close
@@ -348,8 +391,13 @@ foreach layer {metal2 metal3 metal4} {
         lassign [lindex $L $i] ni ax1 ay1 ax2 ay2
         for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
             lassign [lindex $L $j] nj bx1 by1 bx2 by2
-            if {$ni eq $nj} continue
-            if {$ax1 < $bx2 + 0.25 && $bx1 < $ax2 + 0.25 && $ay1 < $by2 + 0.25 && $by1 < $ay2 + 0.25} {
+            set near [expr {$ax1 < $bx2 + 0.25 && $bx1 < $ax2 + 0.25 && $ay1 < $by2 + 0.25 && $by1 < $ay2 + 0.25}]
+            if {$ni eq $nj} {
+                # one net: shapes that touch merge, but a gap under the spacing rule is a notch
+                set touch [expr {$ax1 <= $bx2 && $bx1 <= $ax2 && $ay1 <= $by2 && $by1 <= $ay2}]
+                if {!$near || $touch} continue
+            }
+            if {$near} {
                 puts "CHECK: $layer $ni ($ax1 $ay1 $ax2 $ay2) near $nj ($bx1 $by1 $bx2 $by2)"
                 incr bad
             }
