@@ -179,7 +179,7 @@ set xRight [expr {$xCH2 + 30.0 + 5.8 + 2.68}]
 # The degeneration sits under the input array's centre, so that the source tracks of both transconductors
 # are short and alike. Each tail is split in two halves of ten fingers, placed T1 T2 | degeneration | T2 T1
 # with mirrored exits, and AVDD's port label sits on its track at the centre: a drop along AVDD or a gradient
-# then moves both tail currents alike (an AVDD pin at one end gave Gm2 0.17 % less than Gm1 in an RC extraction).
+# then moves both tail currents alike (with the pin at its track's end, an RC extraction gave +0.16 % of gain error).
 set H_t 13.68
 set yT [expr {-2.0 - $H_t}]
 set W_t 24.82

@@ -35,6 +35,8 @@ drawn yet; the layout, the Python model, the sequencer's flow and the datasheet 
 | cells/chopdrv.spice | non-overlapping p-phases and overlapping q-phases from the chopper clock |
 | cells/lvlshift.spice | fail-safe DVDD-to-AVDD level shifter (three in the macro) |
 | cells/armodo.spice | the top that benches include, with estimated wire loads |
+| layout/core.tcl | the drawn core, from the kit's device generators in Magic (`make layout`) |
+| layout/extblock.py, layout/png.py | EXTBlock over the rppd resistors in the core's GDS; doc/core_layout.png |
 | rtl/sequencer.sv | the wake-up sequencer (SystemVerilog); benches/sequencer.inc brings it into ngspice via d_cosim |
 | benches/ | plain ngspice decks, one per bench of the sign-off |
 | measure/ | period means, settledness and the transient benches' figures (Python), tests in tests/ |
@@ -83,12 +85,34 @@ choppers held, and is labelled so by its bench.
 Both planted faults (a start-up kick on the wrong node, a clamp one clock short) are caught: startup and
 logic_bench fail with them.
 
+## Core layout
+
+![core layout](doc/core_layout.png)
+
+The core (cells/core.spice) is drawn by layout/core.tcl and signed off by signoff/core.toml (kind analog).
+Both choppers sit at the ends of the top rows, and the four input PMOS (400/1 um, two segments of 20 fingers
+each, every segment in its own n-well tied to its source) form one common-centroid array (A B C D over
+D C B A) between dummies. Below one routing channel are the split tails (T1 T2 | degeneration | T2 T1) and
+the row of 20 R2/R1 units, R1's nine units placed so that their centroid and spread equal R2's. REF's pin
+is on R1's bus.
+
+| check | result |
+|---|---|
+| drc (the kit's KLayout deck), lvs, pex ("c") | clean, match, 1.80 pF of wiring capacitance |
+| area | 26,460 um2 (238.3 x 111.0 um) |
+| core_gain_error (coregain, extracted) | 0.0007 % tt, 0.0010 % slow_cold, 0.0005 % fast_hot (at most 0.5 %) |
+| planted fault (one R2 unit 31.8 um instead of 34.8 um) | LVS still matches; core_gain_error 0.77 % at every corner |
+
+The whole-circuit benches still simulate the core's schematic with estimated wire loads.
+
 ## Commands
 
     make test     # pytest, then `signoff run` on each configuration in signoff/, then signoff/pending
     make sim      # the whole circuit with the sequencer at the typical corner, with its figures
 
 `make floor` runs the offset bench once without mismatch, `make logic` the sequencer's Icarus benches.
+`make layout` builds build/gds/core.gds from layout/core.tcl (Magic, then EXTBlock), and `make layout-png`
+renders doc/core_layout.png.
 `.ci/run` installs what the checks use and calls `make test`.
 
 The project needs `signoff`, the project's sign-off tool (on this machine's PATH), with ngspice 45,

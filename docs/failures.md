@@ -1,7 +1,7 @@
 # Design failures met, with cause and fix
 
 Each entry is a failure seen in a simulation of this project, its cause, and what was changed. Figures
-name the run that showed them; all are schematic simulations (no block is drawn yet).
+name the run that showed them; all but the core layout's are schematic simulations.
 
 ## Amplifier (core, sense)
 
@@ -87,3 +87,20 @@ name the run that showed them; all are schematic simulations (no block is drawn 
     after the model had cleared it. Fix: a flag set by a chop_ck pulse, cleared when EN rises.
 20. **A gate flop on the rising edge passed the bench.** A zero-delay simulation cannot show the runt pulse.
     Fix: the bench checks that the gate flop changes only while CLK is low.
+
+## Core layout (coregain bench on the drawn core)
+
+21. **A floating node in every extraction.** signoff run of the core: each coregain operating point converged
+    only through ngspice's transient fallback, with a singular matrix at a net of the R2/R1 row. Cause: the
+    dummy resistors had both heads joined but tied to nothing else. Fix: the row's dummies are shorted on FB
+    and the degeneration's on t1; the fallback note is gone.
+22. **REF's pin behind CH2's tap.** coregain on an RC extraction (parasitics "rc", a trial outside the
+    sign-off), tt: -2.03 % of gain error where the C-only extraction gave 0.0007 %. Cause: REF's pin was on
+    its channel track, so the divider's current left R1's bus through one single-cut Via3 pair and a Metal4
+    line, which added ~20 Ohm to R1 as CH2 saw it. Fix: REF's pin sits on R1's bus (CH2 taps the bus, no
+    current), R1's heads carry 14 Via2 cuts each, both buses are Metal3 and Metal4, and the nets that carry
+    current leave on 0.8 um lines with four cuts a via. +0.18 % afterwards.
+23. **AVDD's pin at one end of its track.** Same RC trial, tt: +0.16 % of gain error from AVDD's wiring
+    alone (the other nets' wiring scaled to 1 %). Cause: the tail nearer the pin saw a higher AVDD, so Gm1
+    and Gm2 got different tail currents. Fix: each tail split in halves placed T1 T2 | degeneration | T2 T1
+    with mirrored exits, and AVDD's pin at the centre of its track: -0.017 % at tt, slow_cold and fast_hot.
