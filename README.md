@@ -59,7 +59,7 @@ range; the sequencer starts from unknown flops otherwise.
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), from one `signoff run signoff/armodo.toml`
+Every figure in this table is from the schematic (the whole-circuit benches do not simulate the drawn core yet), from one `signoff run signoff/armodo.toml`
 (`make test` on a clean clone of the first cut, 2026-12-22), worst over the corners tt, slow_cold and
 fast_hot unless said; "open" rows stand in signoff/pending. Noise is an estimate from .noise with the
 choppers held, and is labelled so by its bench.
