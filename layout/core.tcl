@@ -1,21 +1,19 @@
-# Armodo core (cells/core.spice): both chopped transconductors, the split rppd degeneration, the PMOS tails
-# and the R2/R1 unit row, drawn from the IHP SG13G2 device generators. Run by `make layout` in build/magic:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc ../../layout/core.tcl
-# It writes core_raw.gds there; layout/extblock.py adds EXTBlock over each rppd and writes build/gds/core.gds.
+# Armodo's core (cells/core.spice) from the IHP SG13G2 device generators. `make layout` runs it in build/magic
+# and adds EXTBlock over the rppd resistors (layout/extblock.py), giving build/gds/core.gds.
 #
-# Floorplan: one routing channel of horizontal Metal3 tracks, one track a net, runs across the cell. Above it,
-# two rows: CH1 (left), the four input PMOS in one common-centroid array (right: A B C D over D C B A, between
-# dummies) and CH2 (right). Below it, one row: tail T1, the degeneration units, tail T2 and the R2/R1 row.
-# Every device joins its fingers with Metal3 straps (Via2 on the Metal2 columns); each terminal leaves by one
-# vertical Metal4 line (Via3 on the strap) to its track, so Metal3 runs only horizontally and Metal4 only
-# vertically, and the script checks that no two nets' Metal3 or Metal4 shapes come closer than the rules allow.
-# Each input device segment sits in its own n-well (guard 1), its ring tied to its source strap.
-# R2/R1 row: 21 slots at 2 um (the centre slot a dummy) between two dummies a side; R1's 9 units sit at slots
-# 0 2 5 9 11 13 14 17 19 (their centroid and spread equal R2's); R1's tops join the REF bus and its bottoms the
-# FB bus, both 6 um wide Metal3 across the row, tapped at the centre. R2's 11 units run in series in slot order
-# through short Metal2 links above and below the row.
-# Dummies: the input array's are off PMOS with every terminal on AVDD; the R2/R1 row's are shorted on FB, the
-# degeneration row's on t1 (each with both heads joined), so that none leaves a floating node.
+# Floorplan: one channel of horizontal Metal3 tracks (one a net) runs across the cell. Above it are two rows:
+# CH1, the four input PMOS in one common-centroid array (A B C D over D C B A, between dummies), and CH2.
+# Below it are the tails and degeneration (T1 T2 | degeneration | T2 T1) and the R2/R1 row. Every device
+# joins its fingers with Metal3 straps, and each terminal leaves on a vertical Metal4 line to its track, so
+# Metal3 runs only horizontally and Metal4 only vertically. The script stops if two nets' Metal2-4 shapes
+# come closer than the spacing rules allow.
+#
+# Each input device segment sits in its own n-well, its ring tied to its source strap. In the R2/R1 row, 21
+# slots at 2 um (the centre one a dummy) lie between two dummies a side. R1's nine units sit at slots
+# 0 2 5 9 11 13 14 17 19, so that their centroid and spread equal R2's. R1's tops join the REF bus and its
+# bottoms the FB bus (Metal3 and Metal4), and R2's eleven units run in series in slot order through short
+# Metal2 links. Dummies are shorted on AVDD (input array), FB (R2/R1 row) or t1 (degeneration), so that none
+# leaves a floating node.
 
 box values 0 0 0 0
 load core -force
@@ -26,7 +24,6 @@ box values 0 0 0 0
 proc snap {v} { return [format %.3f [expr {round($v / 0.005) * 0.005}]] }
 proc b {x1 y1 x2 y2} { box values [snap $x1] [snap $y1] [snap $x2] [snap $y2] }
 proc rect {layer x1 y1 x2 y2} { b $x1 $y1 $x2 $y2; paint $layer }
-proc bbox {name} { select cell $name; set r [box values]; select clear; return $r }
 proc at {name pin} { goto $name/$pin; set r [box values]; return [list [lindex $r 0] [lindex $r 1]] }
 
 # shapes that the script itself checks: layer -> list of {net x1 y1 x2 y2}
@@ -80,7 +77,7 @@ proc mos {name type w l nf x0 y0 nets exits dir {tie 0} {strap 0.6} {dy 0}} {
         via 2 $xk [expr {($k % 2) ? $yS : $yD}] 0.2 0.4
     }
     # the gate bar that faces the channel
-    if {$dir eq "down"} { set yG [expr {$y0 + 0.37}]; set yGx [expr {$y0 + 0.37}] } else { set yG [expr {$y0 + $H - 0.37}]; set yGx $yG }
+    if {$dir eq "down"} { set yG [expr {$y0 + 0.37}] } else { set yG [expr {$y0 + $H - 0.37}] }
     foreach e $exits {
         lassign $e term xo ew
         if {$ew eq ""} { set ew 0.4 }
@@ -90,7 +87,7 @@ proc mos {name type w l nf x0 y0 nets exits dir {tie 0} {strap 0.6} {dy 0}} {
             S { exit_at $nS $x $yS $ew }
             G { via 2 $x $yG 0.3 0.2; pad metal3 $nG $x $yG 0.44 0.44; exit_at $nG $x $yG }
             B {
-                # on the ring's side (xo is 0 or W), a quarter of the height from the channel side
+                # on the ring's side (xo is 0 or W), a fifth of the height from the channel side
                 set yB [expr {$dir eq "down" ? $y0 + 0.2 * $H : $y0 + 0.8 * $H}]
                 via 2 $x $yB 0.2 0.4; pad metal3 $nB $x $yB 0.44 0.5; exit_at $nB $x $yB
             }
@@ -175,7 +172,6 @@ chopper 2 $xCH2 ga2 gb2 FB REF
 set xRight [expr {$xCH2 + 30.0 + 5.8 + 2.68}]
 
 # ================================================================ lower row
-# tails: 20 fingers of 12.5/2 (ten 25u/2u units of the schematic in parallel), ring and source at AVDD
 # The degeneration sits under the input array's centre, so that the source tracks of both transconductors
 # are short and alike. Each tail is split in two halves of ten fingers, placed T1 T2 | degeneration | T2 T1
 # with mirrored exits, and AVDD's port label sits on its track at the centre: a drop along AVDD or a gradient
