@@ -1,15 +1,18 @@
 IVERILOG ?= iverilog
 PYTHON ?= python3
+PYTHON_EXE ?= python3
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test unit signoff pending sim floor tight crossings gain-mismatch sequencer logic
+.PHONY: test unit signoff pending sim floor tight crossings gain-mismatch sequencer logic layout layout-png
 
 test: unit signoff pending
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: sequencer
+signoff: sequencer layout
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 pending:
@@ -47,3 +50,15 @@ build/sequencer.vvp: rtl/sequencer.sv
 
 logic:
 	sh tb/run_logic.sh
+
+# The drawn core: Magic runs layout/core.tcl in a fresh build/magic (it would load an old core.mag), which
+# stops on a Metal2-4 clash between nets; then EXTBlock goes over each rppd (Magic leaves it out).
+# Always rebuilt (seconds), so that a patched script is never judged by an older GDS.
+layout:
+	rm -rf build/magic && mkdir -p build/magic build/gds
+	cd build/magic && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/core.tcl > magic.log 2>&1 < /dev/null
+	@grep -q "LAYOUT DONE conflicts=0" build/magic/magic.log || { tail -20 build/magic/magic.log; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py build/magic/core_raw.gds build/gds/core.gds
+
+layout-png: layout
+	$(PYTHON_EXE) layout/png.py build/gds/core.gds doc/core_layout.png
