@@ -2,7 +2,7 @@
 .include cells/armodo.spice
 .include benches/control_run.inc
 .include benches/fixture.inc
-.option chgtol=1e-14
+.option chgtol=1e-16
 
 * The whole bridge rides on bgnd. The low level lasts 400 us because the output still moved by 0.12 mV in the
 * 50 us after 250 us, more than a tenth of the row's limit allows.
@@ -18,7 +18,7 @@ XA AVDD DVDD 0 INP INN REF OUT bias_en chop_ck ready armodo
 .control
 set noaskquit
 save OUT REF
-tran 20n 650u 0 100n
+tran 20n 650u 0 20n
 let vd = v(OUT) - v(REF)
 set wr_singlescale
 set wr_vecnames

@@ -2,7 +2,7 @@
 .include cells/armodo.spice
 .include benches/control_run.inc
 .include benches/fixture.inc
-.option chgtol=1e-14
+.option chgtol=1e-16
 
 Vcm bgnd 0 0
 Vsp INP bl 0
@@ -19,7 +19,7 @@ XA AVDD DVDD 0 INP INN REF OUT bias_en chop_ck ready armodo
 .control
 set noaskquit
 save OUT REF
-tran 20n 250u 0 100n
+tran 20n 250u 0 20n
 let vd = v(OUT) - v(REF)
 set wr_singlescale
 set wr_vecnames

@@ -2,7 +2,7 @@
 .include cells/armodo.spice
 .include benches/sequencer.inc
 .include benches/fixture.inc
-.option chgtol=1e-14
+.option chgtol=1e-16
 
 Vcm bgnd 0 0
 Vsp INP bl pwl(0 5m 350u 5m 351u 0 600u 0 601u -5m)
@@ -20,7 +20,7 @@ XA AVDD DVDD 0 INP INN REF OUT bias_en chop_ck ready armodo
 .control
 set noaskquit
 save OUT REF ready vidd#branch
-tran 20n 850u 0 100n
+tran 20n 850u 0 20n
 let vd = v(OUT) - v(REF)
 let idd = i(vidd)
 let ready = v(ready)

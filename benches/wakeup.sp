@@ -2,7 +2,7 @@
 .include cells/armodo.spice
 .include benches/sequencer.inc
 .include benches/fixture.inc
-.option chgtol=1e-14
+.option chgtol=1e-16
 
 Vcm bgnd 0 0
 Vsp INP bl {vin_mv/2000}
@@ -21,7 +21,7 @@ XA AVDD DVDD 0 INP INN REFpin OUT bias_en chop_ck ready armodo
 .control
 set noaskquit
 save OUT REF ready viref#branch
-tran 20n 450u 0 100n
+tran 20n 450u 0 20n
 let vd = v(OUT) - v(REF)
 let iref = i(viref)
 let ready = v(ready)
