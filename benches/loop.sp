@@ -22,6 +22,7 @@ Ipr 0 OUT dc 0 ac 0
 set noaskquit
 let pm_worst = 1000
 let room_min = 1000
+let cas_min = 1000
 let lg_min = 1000
 let fu_min = 1e12
 let valid = 1
@@ -33,7 +34,7 @@ foreach half 0.005 -0.005
   op
 
   * a failed operating point falls back to a meaningless one
-  let idd_ua = -1e6*i(vidd)
+  let idd_ua = 1e6*i(vidd)
   let run_v = v(xa.xm.run)
   let out_ref = v(OUT) - v(REF)
   if idd_ua < 200 or idd_ua > 2000 or run_v < v(AVDD)/2 or abs(abs(out_ref) - 1) > 0.05
@@ -46,6 +47,25 @@ foreach half 0.005 -0.005
   let x_room_p = v(xa.xm.xs.cb) - v(xa.xm.xs.x)
   let x_room_n = v(xa.xm.xs.x) - v(xa.xm.xs.nb)
   print idd_ua out_ref x_v x_room_p x_room_n
+
+  * VDS - VDSAT of each cascode on both sides: NMOS after CH3 (a, b), PMOS above CH4 (a is the diode side),
+  * the sinks' own cascodes (a, b)
+  let m_ncas_a = abs(@n.xa.xm.xs.xca.nsg13_hv_nmos[vds]) - abs(@n.xa.xm.xs.xca.nsg13_hv_nmos[vdss])
+  let m_ncas_b = abs(@n.xa.xm.xs.xcb.nsg13_hv_nmos[vds]) - abs(@n.xa.xm.xs.xcb.nsg13_hv_nmos[vdss])
+  let m_pcas_a = abs(@n.xa.xm.xs.xpa.nsg13_hv_pmos[vds]) - abs(@n.xa.xm.xs.xpa.nsg13_hv_pmos[vdss])
+  let m_pcas_b = abs(@n.xa.xm.xs.xpb.nsg13_hv_pmos[vds]) - abs(@n.xa.xm.xs.xpb.nsg13_hv_pmos[vdss])
+  let m_kcas_a = abs(@n.xa.xm.xs.xqa.nsg13_hv_nmos[vds]) - abs(@n.xa.xm.xs.xqa.nsg13_hv_nmos[vdss])
+  let m_kcas_b = abs(@n.xa.xm.xs.xqb.nsg13_hv_nmos[vds]) - abs(@n.xa.xm.xs.xqb.nsg13_hv_nmos[vdss])
+  print m_ncas_a m_ncas_b m_pcas_a m_pcas_b m_kcas_a m_kcas_b
+  let m_min = m_ncas_a
+  foreach m m_ncas_b m_pcas_a m_pcas_b m_kcas_a m_kcas_b
+    if $m < m_min
+      let m_min = $m
+    end
+  end
+  if m_min < cas_min
+    let cas_min = m_min
+  end
   if x_room_p < room_min
     let room_min = x_room_p
   end
@@ -88,8 +108,9 @@ if valid > 0
   let x_room_min_v = room_min
   let lg_1hz_min_db = lg_min
   let f_unity_min_hz = fu_min
+  let cas_margin_min_v = cas_min
   let pm_deg = pm_worst
-  print x_room_min_v lg_1hz_min_db f_unity_min_hz pm_deg
+  print x_room_min_v cas_margin_min_v lg_1hz_min_db f_unity_min_hz pm_deg
 end
 .endc
 .end

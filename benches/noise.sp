@@ -20,7 +20,7 @@ set filetype=ascii
 op
 
 * A failed operating point falls back to a meaningless one: write no record then, so no figure is printed.
-let idd_ua = -1e6*i(vidd)
+let idd_ua = 1e6*i(vidd)
 let run_v = v(xa.xa.xm.run)
 let out_mv = 1e3*(v(OUT) - v(REF))
 print idd_ua run_v out_mv

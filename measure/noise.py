@@ -1,30 +1,22 @@
-"""Input noise of the chopped amplifier, estimated from ngspice .noise runs with the choppers held.
-
-With the choppers held, .noise refers every source to the input through the held loop. In the chopped loop
-the front end (every source before the demodulator, the chopped loads and the bridge included) is moved to
-the chopper frequency, so its baseband density is its density at 200 kHz, where its 1/f noise has died
-out. The back end (cascodes, output stage, bias lines, load) is not chopped and reaches the baseband through
-the loop's baseband gain, so it is read at baseband. Reading the back end at 200 kHz, where the loop has no
-gain left, would count it about 20 times too large in amplitude.
-
-Records are ngspice ascii raw files of the noise plot written with the per-device summary.
-"""
-
 import math
 
 from measure.periods import MeasureError
 
 # FRONT END
-# The core is instance xc of the amplifier. In the sense amplifier (instance xs) the folding sinks (xk*, their
-# resistors xrk*), the loads (xl*) and both choppers (xs3*, xs4*) come before the demodulator's output. The
-# bridge's arms and REF's source resistance are top-level resistors of the bench.
+# The front end is every source before the demodulator, the chopped loads and the bridge included. The back
+# end (cascodes, output stage, bias lines, load) is the rest. The core is instance xc of the amplifier. In
+# the sense amplifier (instance xs) the folding sinks (xk*, their resistors xrk*, their cascodes xq*), the
+# loads (xl*) and both choppers (xs3*, xs4*) come before the demodulator's output. The bridge's arms and REF's source resistance
+# are top-level resistors of the bench.
 FRONT_BLOCKS = ("xc",)
-FRONT_SENSE = ("xk", "xrk", "xl", "xs3", "xs4")
+FRONT_SENSE = ("xk", "xrk", "xq", "xl", "xs3", "xs4")
 FRONT_BENCH = ("rt1", "rt2", "rb1", "rb2", "rref")
 
 
 def load_noise(path):
-    """Read an ascii raw noise plot: returns a list of {name: value} rows, one per frequency."""
+    """Read an ascii raw noise plot written with the per-device summary.
+
+    Returns a list of {name: value} rows, one per frequency."""
     try:
         with open(path) as handle:
             text = handle.read()
@@ -115,6 +107,11 @@ def integrate_power_law(frequencies, densities, low, high):
 
 def chopped(at_chop, at_band, sweep, low=0.1, high=10.0):
     """The figures of the noise bench from its three records (rows of load_noise)."""
+    # The records come from .noise with the choppers held, which refers every source to the input through
+    # the held loop. In the chopped loop the front end is moved to the chopper frequency, so its baseband
+    # density is its density at 200 kHz, where its 1/f noise has died out. The back end is not chopped and
+    # reaches the baseband through the loop's baseband gain, so it is read at baseband. Read at 200 kHz,
+    # where the loop has no gain left, it would count about 20 times too large in amplitude.
     if len(at_chop) != 1 or len(at_band) != 1:
         raise MeasureError("the chopper-frequency and baseband records must hold one frequency each")
     front, back_at_chop = split(at_chop[0])

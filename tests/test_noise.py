@@ -48,6 +48,7 @@ def test_parts_of_a_device_are_not_counted_again():
 
 def test_front_and_back_end_are_told_apart():
     assert is_front(FRONT_DEVICE) and is_front("rt1") and is_front("n.xa.xa.xm.xs.xrka.nr1")
+    assert is_front("n.xa.xa.xm.xs.xqa.nsg13_hv_nmos")
     assert not is_front(BACK_DEVICE) and not is_front("rl") and not is_front("n.xcr.xcc.xm1.n")
     assert not is_front("n.xa.xa.xm.xlsb.xmn1.nsg13_hv_nmos") and not is_front("n.xa.xa.xm.xb.xmp1.n")
 
