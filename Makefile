@@ -19,26 +19,26 @@ pending:
 	@echo "== signoff/pending: what is not met or not built yet"
 	@cat signoff/pending
 
-sim: sequencer
+sim: sequencer layout
 	signoff sim signoff/armodo.toml system --corner tt
 
 # OUTSIDE CI
 # The offset bench without mismatch at tt: the design's systematic residual and the numerical floor.
-floor: sequencer
+floor: sequencer layout
 	signoff sim signoff/armodo.toml offset --corner tt --samples 0
 
-# The offset bench at the tight settings (chgtol 1e-16, tmax 20 ns), floor and sample 1 at tt, against which
+# The offset bench at the tight settings (chgtol 1e-16, tmax 20 ns), floor and samples 1 and 2 at tt, against which
 # the CI settings (chgtol 1e-14, tmax 100 ns) were checked.
-tight: sequencer
+tight: sequencer layout
 	mkdir -p build/tight
 	sed -e 's/chgtol=1e-14/chgtol=1e-16/' -e 's/tran 20n \([0-9]*u\) 0 100n/tran 20n \1 0 20n/' benches/offset.sp > build/tight/offset.sp
 	signoff sim benches/tight.toml offset --samples 0
-	signoff sim benches/tight.toml offset --samples 1
+	signoff sim benches/tight.toml offset --samples 2
 
-crossings: sequencer
+crossings: sequencer layout
 	for bench in loop noise startup chopdrv lvlshift offset; do signoff sim benches/crossings.toml $$bench --samples 0 || exit 1; done
 
-gain-mismatch: sequencer
+gain-mismatch: sequencer layout
 	signoff sim benches/mismatch.toml gain --samples 20
 
 # What d_cosim loads (benches/sequencer.inc): the sequencer compiled for Icarus Verilog's VVP engine.

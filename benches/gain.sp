@@ -1,13 +1,14 @@
-* gain: closed-loop gain at +10 and -10 mV with the control held at run levels, chopping from t = 0
+* gain: closed-loop gain at +10 and -10 mV with the control held at run levels
 .include cells/armodo.spice
 .include benches/control_run.inc
 .include benches/fixture.inc
-.option chgtol=1e-16
+.param ramped = 0
+.option chgtol=1e-14
 
 Vcm bgnd 0 0
 Vsp INP bl pwl(0 5m 250u 5m 251u -5m)
 Vsn br INN pwl(0 5m 250u 5m 251u -5m)
-Vdv DVDD 0 dc {dvdd} pwl(0 0 5u {dvdd})
+Vdv DVDD 0 dc {dvdd}
 Vck clks 0 pulse(0 {dvdd} 2.5u 5n 5n 2.495u 5u)
 
 XCR DVDD 0 CLK bias_en chop_ck ready control_run
@@ -16,7 +17,7 @@ XA AVDD DVDD 0 INP INN REF OUT bias_en chop_ck ready armodo
 .control
 set noaskquit
 save OUT REF ready vidd#branch
-tran 20n 500u 0 20n
+tran 20n 500u 0 100n
 let vd = v(OUT) - v(REF)
 let idd = i(vidd)
 let ready = v(ready)

@@ -1,13 +1,14 @@
-* offset: input offset at Vin = 0, chopping from t = 0
+* offset: input offset at Vin = 0, from the running operating point (choppers held), chopping from 2.5 us
 .include cells/armodo.spice
 .include benches/control_run.inc
 .include benches/fixture.inc
-.option chgtol=1e-16
+.param ramped = 0
+.option chgtol=1e-14
 
 Vcm bgnd 0 0
 Vsp INP bl 0
 Vsn br INN 0
-Vdv DVDD 0 dc {dvdd} pwl(0 0 5u {dvdd})
+Vdv DVDD 0 dc {dvdd}
 
 * The clock's high time sits at the edge of the pin's tolerance (2.5 us + 5 ns), so the phase widths differ by
 * ~10 ns and the raw offset's share of the residual is the largest the pin allows.
@@ -19,7 +20,7 @@ XA AVDD DVDD 0 INP INN REF OUT bias_en chop_ck ready armodo
 .control
 set noaskquit
 save OUT REF
-tran 20n 250u 0 20n
+tran 20n 180u 0 100n
 let vd = v(OUT) - v(REF)
 set wr_singlescale
 set wr_vecnames

@@ -2,12 +2,13 @@
 .include cells/armodo.spice
 .include benches/sequencer.inc
 .include benches/fixture.inc
-.option chgtol=1e-16
+.param ramped = 0
+.option chgtol=1e-14
 
 Vcm bgnd 0 0
 Vsp INP bl pwl(0 5m 350u 5m 351u 0 600u 0 601u -5m)
 Vsn br INN pwl(0 5m 350u 5m 351u 0 600u 0 601u -5m)
-Vdv DVDD 0 dc {dvdd} pwl(0 0 5u {dvdd})
+Vdv DVDD 0 dc {dvdd}
 Vck clks 0 pulse(0 {dvdd} 2.5u 5n 5n 2.495u 5u)
 
 * EN rises once both supplies are in range
@@ -20,7 +21,7 @@ XA AVDD DVDD 0 INP INN REF OUT bias_en chop_ck ready armodo
 .control
 set noaskquit
 save OUT REF ready vidd#branch
-tran 20n 850u 0 20n
+tran 20n 850u 0 100n
 let vd = v(OUT) - v(REF)
 let idd = i(vidd)
 let ready = v(ready)

@@ -2,12 +2,13 @@
 .include cells/armodo.spice
 .include benches/sequencer.inc
 .include benches/fixture.inc
-.option chgtol=1e-16
+.param ramped = 0
+.option chgtol=1e-14
 
 Vcm bgnd 0 0
 Vsp INP bl {vin_mv/2000}
 Vsn br INN {vin_mv/2000}
-Vdv DVDD 0 dc {dvdd} pwl(0 0 5u {dvdd})
+Vdv DVDD 0 dc {dvdd}
 Vck clks 0 pulse(0 {dvdd} 2.5u 5n 5n 2.495u 5u)
 Ven ens 0 pwl(0 0 10u 0 10.005u {dvdd})
 Ren ens EN 50
@@ -21,7 +22,7 @@ XA AVDD DVDD 0 INP INN REFpin OUT bias_en chop_ck ready armodo
 .control
 set noaskquit
 save OUT REF ready viref#branch
-tran 20n 450u 0 20n
+tran 20n 450u 0 100n
 let vd = v(OUT) - v(REF)
 let iref = i(viref)
 let ready = v(ready)

@@ -1,26 +1,9 @@
-# Armodo's core (cells/core.spice) from the IHP SG13G2 device generators. `make layout` runs it in build/magic
-# and adds EXTBlock over the rppd resistors (layout/extblock.py), giving build/gds/core.gds.
-#
-# Floorplan: one channel of horizontal Metal3 tracks (one a net) runs across the cell. Above it are two rows:
-# CH1, the four input PMOS in one common-centroid array (A B C D over D C B A, between dummies), and CH2.
-# Below it are the tails and degeneration (T1 T2 | degeneration | T2 T1) and the R2/R1 row. Every device
-# joins its fingers with Metal3 straps, and each terminal leaves on a vertical Metal4 line to its track, so
-# Metal3 runs only horizontally and Metal4 only vertically. The script stops if two nets' Metal2-4 shapes
-# come closer than the spacing rules allow.
-#
-# Each input device segment sits in its own n-well, its ring tied to its source strap. In the R2/R1 row, 21
-# slots at 2 um (the centre one a dummy) lie between two dummies a side. R1's nine units sit at slots
-# 0 2 5 9 11 13 14 17 19, so that their centroid and spread equal R2's. R1's tops join the REF bus and its
-# bottoms the FB bus (Metal3 and Metal4), and R2's eleven units run in series in slot order through short
-# Metal2 links. Dummies are shorted on AVDD (input array), FB (R2/R1 row) or t1 (degeneration), so that none
-# leaves a floating node.
-
 box values 0 0 0 0
 load core -force
 units microns
 box values 0 0 0 0
 
-# ---------------------------------------------------------------- helpers
+# HELPERS
 proc snap {v} { return [format %.3f [expr {round($v / 0.005) * 0.005}]] }
 proc b {x1 y1 x2 y2} { box values [snap $x1] [snap $y1] [snap $x2] [snap $y2] }
 proc rect {layer x1 y1 x2 y2} { b $x1 $y1 $x2 $y2; paint $layer }
@@ -39,12 +22,15 @@ proc wire {layer net x1 y1 x2 y2} {
 proc via {k x y {wx 0.3} {wy 0.3}} { rect via$k [expr {$x - $wx/2}] [expr {$y - $wy/2}] [expr {$x + $wx/2}] [expr {$y + $wy/2}] }
 proc pad {layer net x y {wx 0.44} {wy 0.44}} { wire $layer $net [expr {$x - $wx/2}] [expr {$y - $wy/2}] [expr {$x + $wx/2}] [expr {$y + $wy/2}] }
 
-# exits: each a Via3 on a net's Metal3 at x y, and a Metal4 line from there to the net's track; nets that carry
-# the tail currents or the divider's leave on 0.8 um lines with four cuts a via
+# EXITS
+# Every device joins its fingers with Metal3 straps, and each terminal leaves on a vertical Metal4 line to
+# its net's track, so Metal3 runs only horizontally and Metal4 only vertically. An exit is a Via3 on the
+# net's Metal3 at x y. Nets that carry the tail currents or the divider's leave on 0.8 um lines with four
+# cuts a via.
 set ::exits {}
 proc exit_at {net x y {w 0.4}} { lappend ::exits [list $net $x $y $w] }
 
-# ---------------------------------------------------------------- MOS devices
+# MOS DEVICES
 # gencell at fixed box lower-left x0 y0 (the ring's centre line); the column pitch and height come from the pins.
 # Fingers: columns 0, 2, ... are D, 1, 3, ... are S; each gets a Metal3 strap (Via2 on its Metal2 columns).
 # tie = 1 runs the S strap over the ring's sides (Via2 there): the device's well or tap ring is its source.
@@ -96,7 +82,7 @@ proc mos {name type w l nf x0 y0 nets exits dir {tie 0} {strap 0.6} {dy 0}} {
     return [list $W $H]
 }
 
-# ---------------------------------------------------------------- rppd units
+# RPPD UNITS
 # gencell with its bottom-left at x0 y0; returns {xc ybot ytop} (centres of the heads' Metal2)
 proc unit {name w l x0 y0} {
     box values [snap $x0] [snap $y0] [snap $x0] [snap $y0]
@@ -112,7 +98,9 @@ proc dummy {name w l x0 y0 net} {
     return [list $xc $yb $yt]
 }
 
-# ================================================================ upper rows
+# UPPER ROWS
+# One channel of horizontal Metal3 tracks runs across the cell. The two rows above it hold CH1, the input
+# array and CH2, and the row below holds the tails, the degeneration and the R2/R1 units.
 set H_in 11.18
 set gap 3.6
 # The channel holds ntracks rows of tracks (the allocation below stops the script if it needs more).
@@ -122,7 +110,8 @@ set Hc [expr {1.0 + $ntracks * $pitchT}]
 set yUB [expr {$Hc + 2.0}]
 set yUA [expr {$yUB + $H_in + $gap}]
 
-# CH1 and CH2: four columns each; a column is one transmission gate: PMOS (row B) and NMOS (row A, to its right)
+# CHOPPERS
+# Four columns each, a column being one transmission gate, PMOS in row B and NMOS in row A to its right
 # exits: NMOS (W 2.68) B 0, G 0.75, S 1.5, D 2.25; PMOS (W 4.34) B 0, G 1.2, S 2.2, D 3.2
 proc chopper {tag x0 ga gb in1 in2} {
     # columns: a (p1: in1 -> ga), b (p1: in2 -> gb), c (p2: in1 -> gb), d (p2: in2 -> ga)
@@ -138,7 +127,10 @@ proc chopper {tag x0 ga gb in1 in2} {
 set xCH1 2.0
 chopper 1 $xCH1 ga1 gb1 INP INN
 
-# input array: segments of 20 fingers (w 10 l 1): two a device, one in each row; dummies (4 fingers) at the ends
+# INPUT ARRAY
+# Common centroid, A B C D over D C B A, with dummies of 4 fingers at the ends. Each device is two segments
+# of 20 fingers (w 10 l 1), one in each row. Each segment sits in its own n-well, its ring tied to its
+# source strap.
 # A = XM1a (sb, ga1, s1a), B = XM1b (sa, gb1, s1b), C = XM2a (sa, ga2, s2a), D = XM2b (sb, gb2, s2b)
 set dev(A) {XM1a sb s1a ga1}
 set dev(B) {XM1b sa s1b gb1}
@@ -171,7 +163,7 @@ set xCH2 [expr {$xINend + 5.0}]
 chopper 2 $xCH2 ga2 gb2 FB REF
 set xRight [expr {$xCH2 + 30.0 + 5.8 + 2.68}]
 
-# ================================================================ lower row
+# LOWER ROW
 # The degeneration sits under the input array's centre, so that the source tracks of both transconductors
 # are short and alike. Each tail is split in two halves of ten fingers, placed T1 T2 | degeneration | T2 T1
 # with mirrored exits, and AVDD's port label sits on its track at the centre: a drop along AVDD or a gradient
@@ -214,12 +206,14 @@ mos XT2b sg13_hv_pmos 12.5 2 10 $xT $yT {t2 AVDD vbp AVDD} $mirror up 1 0.8 2.5
 set xT [expr {$xT + $W_t + 2.5}]
 mos XT1b sg13_hv_pmos 12.5 2 10 $xT $yT {t1 AVDD vbp AVDD} $mirror up 1 0.8 2.5
 
-# R2/R1 row
+# R2/R1 ROW
 set Lu 34.8
 set Hu [expr {$Lu + 0.86}]
 set pitchU 2.0
 set yU [expr {-1.5 - 7.0 - $Hu}]
 set xU0 [expr {$xRight - 23 * $pitchU}]
+# 21 slots at 2 um (the centre one a dummy) between two dummies a side. R1's nine units sit at these
+# slots so that their centroid and spread equal R2's.
 set r1slots {0 2 5 9 11 13 14 17 19}
 set r2slots {1 3 4 6 7 8 12 15 16 18 20}
 # unit lengths by slot (all the same: the row's matching rests on it)
@@ -303,8 +297,8 @@ b [expr {$xsC - 0.5}] [expr {$yTop + 4.0}] [expr {$xsC + 0.5}] [expr {$yTop + 5.
 label REF c metal3
 port make
 
-# ================================================================ channel
-# one track a net (intervals that do not meet share a row), widest span first
+# CHANNEL
+# One track a net, assigned left edge first. Nets whose spans do not meet share a row.
 set ports {AVDD VSS INP INN OUT REF p1 p1b p2 p2b vbp sa sb}
 set span [dict create]
 set below [dict create]
@@ -324,26 +318,37 @@ foreach e $::exits {
     lassign $e net x y
     if {$y < 0} { dict set below $net 1 } else { dict set above $net 1 }
 }
+# Sub-bands with a fixed order of their own rows: AVDD tops the both band and VSS sits over the chopper
+# phases, so that no signal track runs beside a phase line. With the phases packed among the signals, the
+# extraction gave 5-7 fF from p1, p1b, p2 and p2b to one of each pair of gate and output nets (against
+# ~1 fF to the other), and the offset bench at tt -31.7 uV where the schematic gave -2.1 uV.
+set fixed [dict create both_top {AVDD} upper_shielded {p1 p1b p2 p2b VSS}]
 set rows {}
 set base 0
-foreach band {lower both upper} {
+foreach band {lower both both_top upper_shielded upper} {
     set nets {}
-    foreach net [dict keys $span] {
-        set lo [dict exists $below $net]; set hi [dict exists $above $net]
-        set kind [expr {$lo && $hi ? "both" : ($lo ? "lower" : "upper")}]
-        if {$kind eq $band} { lappend nets $net }
+    if {[dict exists $fixed $band]} {
+        set nets [dict get $fixed $band]
+    } else {
+        foreach net [dict keys $span] {
+            set lo [dict exists $below $net]; set hi [dict exists $above $net]
+            set kind [expr {$lo && $hi ? "both" : ($lo ? "lower" : "upper")}]
+            if {$kind eq $band && [lsearch [concat {*}[dict values $fixed]] $net] < 0} { lappend nets $net }
+        }
+        set nets [lsort -command {apply {{a b} {
+            set sa [lindex [dict get $::span $a] 0]; set sb [lindex [dict get $::span $b] 0]
+            expr {$sa < $sb ? -1 : ($sa > $sb ? 1 : 0)}
+        }}} $nets]
     }
-    set nets [lsort -command {apply {{a b} {
-        set sa [lindex [dict get $::span $a] 0]; set sb [lindex [dict get $::span $b] 0]
-        expr {$sa < $sb ? -1 : ($sa > $sb ? 1 : 0)}
-    }}} $nets]
     set brow {}
     foreach net $nets {
         lassign [dict get $span $net] a c
         set a [expr {$a - 0.6}]; set c [expr {$c + 0.6}]
         set placed -1
-        for {set r 0} {$r < [llength $brow]} {incr r} {
-            if {[lindex $brow $r] + 1.0 < $a} { set placed $r; break }
+        if {![dict exists $fixed $band]} {
+            for {set r 0} {$r < [llength $brow]} {incr r} {
+                if {[lindex $brow $r] + 1.0 < $a} { set placed $r; break }
+            }
         }
         if {$placed < 0} { lappend brow $c; set placed [expr {[llength $brow] - 1}] } else { lset brow $placed $c }
         set track($net) [list [expr {$base + $placed}] $a $c]
@@ -378,7 +383,9 @@ foreach e $::exits {
     else { wire metal4 $net [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$yt + $h}] }
 }
 
-# ================================================================ self-check: no two nets' shapes too close
+# SPACING SELF-CHECK
+# Metal2-4 shapes of two nets closer than the spacing rule are counted and printed. The GDS is still
+# written, and make layout stops unless the last line reads LAYOUT DONE conflicts=0.
 set bad 0
 foreach layer {metal2 metal3 metal4} {
     set L [dict get $::shapes $layer]
