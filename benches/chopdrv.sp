@@ -1,4 +1,4 @@
-* chopdrv: dead time, overlap, phase widths and supply current of the chopper driver
+* chopdrv: chopper driver timing and supply current
 Vavc avddc 0 {vdd}
 Vavl avddl 0 {vdd}
 Vdv dvdd 0 {dvdd}
@@ -50,14 +50,17 @@ let av = v(avddc)[0]
 let mid = av/2
 let v10 = 0.1*av
 let v90 = 0.9*av
-* static levels while ck is held low (before 1 us)
+
+* STATIC LEVELS
+* while ck is held low, before 1 us
 meas tran sp1 FIND v(p1) AT=0.9u
 meas tran sp2 FIND v(p2) AT=0.9u
 meas tran sq1 FIND v(q1) AT=0.9u
 meas tran sq2 FIND v(q2) AT=0.9u
 meas tran ist AVG i(vavc) FROM=0.5u TO=0.9u
 
-* switch currents and their conduction thresholds, a tenth of the fully-on current in each phase
+* CONDUCTION THRESHOLDS
+* a tenth of each switch's fully-on current in its phase
 let ip1 = abs(i(vt1))
 let ip2 = abs(i(vt2))
 let iq1n = abs(i(vn1))
@@ -77,7 +80,8 @@ let hq2n = onq2n/10
 let hq1p = onq1p/10
 let hq2p = onq2p/10
 
-* ck rises at 6 us: phase 1 -> 2
+* PHASE 1 TO PHASE 2
+* ck rises at 6 us
 meas tran a1 WHEN ip1=$&hp1 FALL=1 TD=5.9u
 meas tran a2 WHEN ip2=$&hp2 RISE=1 TD=5.9u
 meas tran b1 WHEN iq1n=$&hq1n FALL=1 TD=5.9u
@@ -85,13 +89,17 @@ meas tran b2 WHEN iq2n=$&hq2n RISE=1 TD=5.9u
 meas tran b3 WHEN iq1p=$&hq1p FALL=1 TD=5.9u
 meas tran b4 WHEN iq2p=$&hq2p RISE=1 TD=5.9u
 
-* ck falls at 8.5 us: phase 2 -> 1
+* PHASE 2 TO PHASE 1
+* ck falls at 8.5 us
 meas tran c1 WHEN ip2=$&hp2 FALL=1 TD=8.4u
 meas tran c2 WHEN ip1=$&hp1 RISE=1 TD=8.4u
 meas tran d1 WHEN iq2n=$&hq2n FALL=1 TD=8.4u
 meas tran d2 WHEN iq1n=$&hq1n RISE=1 TD=8.4u
 meas tran d3 WHEN iq2p=$&hq2p FALL=1 TD=8.4u
 meas tran d4 WHEN iq1p=$&hq1p RISE=1 TD=8.4u
+
+* DEAD TIME AND OVERLAP
+* min(a,b) = (a+b-|a-b|)/2 and max(a,b) = (a+b+|a-b|)/2
 let dead12 = a2 - a1
 let dead21 = c2 - c1
 let ovn12 = b1 - b2
@@ -100,8 +108,8 @@ let ovn21 = d1 - d2
 let ovp21 = d3 - d4
 let ovl12 = ((ovn12)+(ovp12)-abs((ovn12)-(ovp12)))/2
 let ovl21 = ((ovn21)+(ovp21)-abs((ovn21)-(ovp21)))/2
-* (min(a,b) = (a+b-|a-b|)/2, max(a,b) = (a+b+|a-b|)/2)
-* high times at AVDD/2
+
+* HIGH TIMES AT AVDD/2
 meas tran w1r WHEN v(p1)=$&mid RISE=1 TD=8.4u
 meas tran w1f WHEN v(p1)=$&mid FALL=1 TD=10.9u
 meas tran w2r WHEN v(p2)=$&mid RISE=1 TD=5.9u
@@ -114,7 +122,9 @@ meas tran ckr WHEN v(ck)=$&mid RISE=1 TD=5.9u
 meas tran ckf WHEN v(ck)=$&mid FALL=1 TD=8.4u
 let wmp = abs((w1f - w1r) - (w2f - w2r))
 let wmq = abs((x1f - x1r) - (x2f - x2r))
-* 10-90 % edges of every line, both directions
+
+* LINE EDGES
+* 10-90 % of every line, both directions
 let ed = vector(16)
 let k = 0
 foreach n p1 p1b p2 p2b q1 q1b q2 q2b
@@ -124,9 +134,12 @@ foreach n p1 p1b p2 p2b q1 q1b q2 q2b
   let ed[k+1] = ef
   let k = k + 2
 end
+
+* SUPPLY CURRENT
 * mean AVDD current over two whole periods (6-16 us)
 meas tran iav AVG i(vavc) FROM=6u TO=16u
 
+* FIGURES
 let dead_ns = ((dead12)+(dead21)-abs((dead12)-(dead21)))/2*1e9
 let dead_max_ns = ((dead12)+(dead21)+abs((dead12)-(dead21)))/2*1e9
 let overlap_ns = ((ovl12)+(ovl21)-abs((ovl12)-(ovl21)))/2*1e9

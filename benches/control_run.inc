@@ -1,8 +1,8 @@
-* control_run: the sequencer's outputs held at their run levels, for the benches that run the analog top
-* without the sequencer (offset, cmrr, noise, loop). In run the sequencer only passes the clock, so each
-* output comes from a kit standard cell at DVDD, as in the sequencer's own include: bias_en and ready tied
-* high, chop_ck = the bench's clock through the same cell.
 .subckt control_run DVDD VSS clk bias_en chop_ck ready
+
+* RUN LEVELS
+* In run the sequencer only passes the clock, so bias_en and ready are tied high and chop_ck is the clock.
+* Each output comes from the kit buffer at DVDD, as in sequencer.inc.
 Xcb bias_en DVDD DVDD VSS sg13g2_buf_1
 Xcr ready DVDD DVDD VSS sg13g2_buf_1
 Xcc chop_ck clk DVDD VSS sg13g2_buf_1

@@ -1,23 +1,15 @@
-* coregain: the gain that the core alone sets, (Gm1/Gm2)(1 + R2/R1), for an infinite loop gain
-* The core (signoff supplies it: the extracted netlist, or with --schematic cells/core.spice) with:
-* - vbp from a replica bias unit: a kit sg13_hv_pmos 25u/2u diode carrying 10 uA from the bench (the bias
-*   block's unit; each tail is ten such units, 100 uA), at every corner;
-* - sa and sb held at 1.3 V, the folding-node level of the sense amplifier, whose folding cascodes present a
-*   low impedance, each through a 0 V ammeter (the DC source itself);
-* - INP and INN through the bridge's 500 Ohm a side from AVDD/2 +- Vin/2; REF at AVDD/2 through 10 Ohm;
-*   OUT driven by the bench;
-* - the phase lines held static from the bench (a block bench), first in phase 1 (p1 high, ph = 0), then in
-*   phase 2 (p2 high, ph = 1).
-* In each phase: G1 = slope of I(sa) - I(sb) against Vin (OUT at REF), G2 = slope against OUT - REF
-* (Vin = 0), each from two points either side (Vin = +-5 mV, OUT - REF = +-0.5 V, so that both
-* transconductors see the same +-5 mV and their curvature cancels in the ratio). The loop forces
-* G1 Vin + G2 (OUT - REF) = 0, so the closed-loop gain for infinite loop gain is -G1/G2.
-* Prints gain_err_pct = abs(G/100 - 1) x 100 with G the mean of both phases' gains, the signed figure, and
-* each phase's gain and error.
+* coregain: gain set by the core alone
 
+* SUPPLY AND BIAS
+* vbp comes from a replica of the bias block's unit, a kit 25u/2u diode carrying 10 uA from the bench at
+* every corner (each tail is ten such units, 100 uA)
 Vsup AVDD 0 {vdd}
 XMB vbp vbp AVDD AVDD sg13_hv_pmos w=25u l=2u ng=2 as=8.5p ad=4.75p ps=51.4u pd=25.8u
 IB vbp 0 10u
+
+* INPUTS AND OUTPUT
+* INP and INN come through the bridge's 500 Ohm a side from AVDD/2 +- Vin/2, and REF sits at AVDD/2
+* through 10 Ohm. OUT is driven from the bench.
 Vcm cm 0 {vdd/2}
 Vd dn 0 0
 Einp inps cm dn 0 0.5
@@ -27,18 +19,32 @@ Rinn inns INN 500
 Rref cm REF 10
 Vo on 0 0
 Eout OUT cm on 0 1
+
+* FOLDING NODES
+* sa and sb are held at 1.3 V, the folding-node level of the sense amplifier, whose folding cascodes
+* present a low impedance. Each DC source is also the ammeter.
 Vsa sa 0 1.3
 Vsb sb 0 1.3
+
+* PHASE LINES
+* Held static from the bench, phase 1 at ph = 0 (p1 high) and phase 2 at ph = 1 (p2 high)
 Vph ph 0 0
 Bp1 p1 0 V = v(AVDD)*(1 - v(ph))
 Bp1b p1b 0 V = v(AVDD)*v(ph)
 Bp2 p2 0 V = v(AVDD)*v(ph)
 Bp2b p2b 0 V = v(AVDD)*(1 - v(ph))
+
+* signoff supplies the core, extracted or from cells/core.spice with --schematic
 X1 AVDD 0 INP INN OUT REF p1 p1b p2 p2b vbp sa sb core
 
 .control
 set noaskquit
-* phase 1
+* G1 is the slope of I(sa) - I(sb) against Vin with OUT at REF, and G2 the slope against OUT - REF with
+* Vin = 0. Each comes from two points, Vin = +-5 mV and OUT - REF = +-0.5 V, so that both transconductors
+* see the same +-5 mV and their curvature cancels in the ratio. The loop forces
+* G1 Vin + G2 (OUT - REF) = 0, so the closed-loop gain for infinite loop gain is -G1/G2.
+
+* PHASE 1
 alter vph dc = 0
 dc vd -5m 5m 10m
 let id = i(vsa) - i(vsb)
@@ -50,7 +56,8 @@ let id = i(vsa) - i(vsb)
 let vfb = v(OUT) - v(REF)
 let g2 = (id[1] - id[0])/(vfb[1] - vfb[0])
 set p1fb = $curplot
-* phase 2
+
+* PHASE 2
 alter vph dc = 1
 dc vd -5m 5m 10m
 let id = i(vsa) - i(vsb)
@@ -62,6 +69,8 @@ let id = i(vsa) - i(vsb)
 let vfb = v(OUT) - v(REF)
 let g2 = (id[1] - id[0])/(vfb[1] - vfb[0])
 set p2fb = $curplot
+
+* GAIN
 let g1_p1_us = {$p1in}.g1*1e6
 let g2_p1_us = {$p1fb}.g2*1e6
 let g1_p2_us = {$p2in}.g1*1e6

@@ -1,28 +1,29 @@
-* lvlshift bench: delays, static current, DVDD loss and the two power-up cases
-* X1: in from a DVDD-level source through 3 kOhm (a kit cell's output), 2 ns edges, out loaded
-* by 0.1 pF. Timeline: edges at 2 and 4 us (delays); in high 10-40 us (static current, out high);
-* in low 40-70 us (out low); in high from 70 us, then DVDD collapses 80-82 us to 0 with in following
-* it down (the latched-high case): out must fall to ~0 by itself (t_failsafe_us from 80 us).
-* cin_ff: charge drawn through the 3 kOhm on the rising edge at 2 us, over DVDD.
-* X2: DVDD held at 0 and in at 0 while AVDD ramps up 1-11 us: out must stay at ~0.
-* X3: AVDD ramps up 1-11 us with DVDD absent, then DVDD ramps up 20-30 us with in (EN) held low: out
-* must stay at ~0 throughout (peak from 15 us, once AVDD is up).
+* lvlshift: level shifter delays, static current and power-up
 
+* CASE 1: DELAYS AND DVDD LOSS
 Vav1 avdd1 0 {vdd}
+* DVDD collapses to 0 over 80-82 us with in high and following it down (the latched-high case), and
+* out must then fall to ~0 by itself
 Vdv1 dvdd1 0 PWL(0 {dvdd} 80u {dvdd} 82u 0)
-* in follows DVDD: the driving cell's output is its supply times the logic level
+* Edges at 2 and 4 us for the delays, in high over 10-40 us and low over 40-70 us for the static
+* currents, then high from 70 us. in follows DVDD because the driving cell's output is its supply times
+* the logic level.
 Vctl ctl 0 PWL(0 0 2u 0 2.002u 1 4u 1 4.002u 0 10u 0 10.002u 1 40u 1 40.002u 0 70u 0 70.002u 1)
 Bin inr 0 V = v(dvdd1)*v(ctl)
+* 3 kOhm and 2 ns edges stand for a kit cell's output
 Rin inr in1 3k
 X1 dvdd1 avdd1 0 in1 out1 lvlshift
 Cl1 out1 0 0.1p
 
-* DVDD absent: AVDD ramps up with DVDD and in held at 0
+* CASE 2: DVDD ABSENT
+* AVDD ramps up over 1-11 us with DVDD and in held at 0, and out must stay at ~0
 Vav2 avdd2 0 PWL(0 0 1u 0 11u {vdd})
 X2 0 avdd2 0 0 out2 lvlshift
 Cl2 out2 0 0.1p
 
-* DVDD ramping with AVDD up and in low
+* CASE 3: DVDD RAMP
+* AVDD ramps up over 1-11 us with DVDD absent, then DVDD ramps up over 20-30 us with in (EN) held low.
+* out must stay at ~0 throughout, and its peak is taken from 15 us, once AVDD is up.
 Vav3 avdd3 0 PWL(0 0 1u 0 11u {vdd})
 Vdv3 dvdd3 0 PWL(0 0 20u 0 30u {dvdd})
 X3 dvdd3 avdd3 0 0 out3 lvlshift
@@ -36,9 +37,11 @@ let dh = v(dvdd1)[0]/2
 meas tran tr_s TRIG v(in1) VAL=$&dh RISE=1 TARG v(out1) VAL=$&vh RISE=1
 meas tran tf_s TRIG v(in1) VAL=$&dh FALL=1 TARG v(out1) VAL=$&vh FALL=1
 let iin = (v(inr)-v(in1))/3000
+* input capacitance from the charge drawn through the 3 kOhm on the rising edge at 2 us, over DVDD
 meas tran qin INTEG iin FROM=1.9u TO=2.5u
 meas tran ih_a AVG i(vav1) FROM=30u TO=40u
 meas tran il_a AVG i(vav1) FROM=60u TO=70u
+* fail-safe time from the start of the DVDD collapse at 80 us
 meas tran tfs_s WHEN v(out1)=$&vh FALL=1 TD=80u
 meas tran vlost FIND v(out1) AT=178u
 meas tran vd0 FIND v(out2) AT=178u

@@ -1,31 +1,20 @@
-* startup: the bias reference's start-up from the zero state, three cases in one transient
-*
-* Row startup: t_start_us, the worst of
-*   1. EN step with AVDD already up (X1: EN 0 -> AVDD at 10 us, 5 ns edge, through 2 kOhm),
-*   2. AVDD ramp 0 -> vdd in 10 us with EN following AVDD (X2; time from the start of the ramp, t = 0),
-*   3. EN re-asserted 1 us after a drop (X3: EN high from the start, low 40-41 us, time from 41 us).
-* The reference current is the drain current of unit output devices: a sg13_hv_pmos 25u/2u from vbp
-* (source at AVDD) and a sg13_hv_nmos 10u/2u from vbn (source at VSS), drains held at AVDD/2 by 0 V
-* ammeters. t_start is the time after the event of the last sample outside +/-1 % of the final current
-* (the value at the end of the run). A case whose final current is below 1 uA or differs by more than
-* 2 % from the best of the three cases has not started: it gets the run's length (150 us) and says so.
-* The run starts from the true zero state (uic: every node at 0 V, supplies ramped from 0).
-* Loads: the other blocks' gates as lumped capacitance, 20 pF on vbp and 2 pF on vbpc (to AVDD),
-* 5 pF on vbn and 2 pF on vbnc (to VSS).
-* Also printed: i_unit_ua (final unit current from vbp), i_unit_n_ua (from vbn), idd_bias_ua (X1's own
-* AVDD pin current, start-up included), idd_bias_off_ua (X4, EN low throughout, AVDD pin), the four
-* bias voltages of X1, and the Vsd (Vds) of a unit source (sink) under a same-size cascode from vbpc (vbnc).
+* startup: bias reference start-up from the zero state
 
-* ---- case 1: EN step, AVDD already up (AVDD ramped in 1 us at t = 0, EN low until 10 us)
+* CASE 1: EN STEP
+* AVDD is ramped in 1 us at t = 0, and EN steps from 0 to AVDD at 10 us with a 5 ns edge through 2 kOhm.
+* VM1 measures X1's own AVDD pin current, start-up included.
 VA1 a1 0 PWL(0 0 1u {vdd})
 VM1 a1 a1b 0
 VE1 e1s 0 PWL(0 0 10u 0 10.005u {vdd})
 RE1 e1s e1 2k
 X1 a1b 0 e1 p1 pc1 n1 nc1 bias
+* the other blocks' gates as lumped loads, to AVDD on vbp and vbpc and to VSS on vbn and vbnc
 CP1 p1 a1 20p
 CPC1 pc1 a1 2p
 CN1 n1 0 5p
 CNC1 nc1 0 2p
+* The reference current is the drain current of the unit devices, a 25u/2u PMOS from vbp and a 10u/2u
+* NMOS from vbn, with their drains held at AVDD/2 by 0 V ammeters
 VD1 d1 0 PWL(0 0 1u {vdd/2})
 XPO1 dp1 p1 a1 a1 sg13_hv_pmos w=25u l=2u as=8.5p ad=8.5p ps=50.68u pd=50.68u
 VIP1 dp1 d1 0
@@ -37,7 +26,8 @@ XPK1 d1 pc1 su1 a1 sg13_hv_pmos w=25u l=2u as=8.5p ad=8.5p ps=50.68u pd=50.68u
 XNU1 sn1 n1 0 0 sg13_hv_nmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XNK1 d1 nc1 sn1 0 sg13_hv_nmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
-* ---- case 2: AVDD ramp 0 -> vdd in 10 us, EN follows AVDD through 2 kOhm
+* CASE 2: AVDD RAMP
+* AVDD ramps from 0 to vdd in 10 us with EN following it through 2 kOhm. Time counts from t = 0.
 VA2 a2 0 PWL(0 0 10u {vdd})
 RE2 a2 e2 2k
 X2 a2 0 e2 p2 pc2 n2 nc2 bias
@@ -51,7 +41,9 @@ VIP2 dp2 d2 0
 XNO2 dn2 n2 0 0 sg13_hv_nmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 VIN2 d2 dn2 0
 
-* ---- case 3: EN high (AVDD ramped in 1 us at t = 0), low from 40 us, re-asserted at 41 us
+* CASE 3: EN RE-ASSERTED
+* AVDD is ramped in 1 us at t = 0, and EN is high from the start, low from 40 us and re-asserted at
+* 41 us. Time counts from 41 us.
 VA3 a3 0 PWL(0 0 1u {vdd})
 VE3 e3s 0 PWL(0 0 1u {vdd} 40u {vdd} 40.005u 0 41u 0 41.005u {vdd})
 RE3 e3s e3 2k
@@ -66,7 +58,8 @@ VIP3 dp3 d3 0
 XNO3 dn3 n3 0 0 sg13_hv_nmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 VIN3 d3 dn3 0
 
-* ---- powered down: EN low throughout, AVDD up, same loads
+* POWERED DOWN
+* EN low throughout with AVDD up and the same loads, for the AVDD pin current of X4
 VA4 a4 0 PWL(0 0 1u {vdd})
 VM4 a4 a4b 0
 RE4 0 e4 2k
@@ -78,6 +71,7 @@ CNC4 nc4 0 2p
 
 .control
 save i(vip1) i(vin1) i(vip2) i(vin2) i(vip3) i(vin3) i(vm1) i(vm4) v(a1) v(p1) v(pc1) v(n1) v(nc1) v(su1) v(sn1)
+* uic starts the run from the true zero state, every node at 0 V and the supplies ramped from 0
 tran 10n 150u 0 20n uic
 let trun = 150e-6
 let tlast = time[length(time)-1]
@@ -88,6 +82,8 @@ let ip3 = i(vip3)
 let in1 = i(vin1)
 let in2 = i(vin2)
 let in3 = i(vin3)
+
+* FINAL CURRENTS
 let fp1 = ip1[length(time)-1]
 let fp2 = ip2[length(time)-1]
 let fp3 = ip3[length(time)-1]
@@ -98,11 +94,15 @@ let fpm = (fp1 + fp2 + abs(fp1 - fp2)) / 2
 let fpbest = (fpm + fp3 + abs(fpm - fp3)) / 2
 let fnm = (fn1 + fn2 + abs(fn1 - fn2)) / 2
 let fnbest = (fnm + fn3 + abs(fnm - fn3)) / 2
+
+* START TIMES
 * event times: EN step, ramp start, re-assertion (edge midpoints)
 let tev1 = 10.0025e-6
 let tev2 = 0
 let tev3 = 41.0025e-6
-* last sample after the event outside +/-1 % of the final value; not started -> run length
+* t_start is the time after the event of the last sample outside +/-1 % of the final current, the value
+* at the end of the run. A case whose final current is below 1 uA or more than 2 % from the best of the
+* three has not started, and it gets the run's length (150 us) with a message.
 let okp1 = (fp1 gt 1e-6) * (abs(fp1 - fpbest) le 0.02*fpbest)
 let okp2 = (fp2 gt 1e-6) * (abs(fp2 - fpbest) le 0.02*fpbest)
 let okp3 = (fp3 gt 1e-6) * (abs(fp3 - fpbest) le 0.02*fpbest)
@@ -136,10 +136,14 @@ if tlast lt 0.999 * trun
   let t_ramp_us = 1e6 * trun
   let t_reen_us = 1e6 * trun
 end
+
+* WORST CASE
 let tsm = (t_en_us + t_ramp_us + abs(t_en_us - t_ramp_us)) / 2
 let t_start_us = (tsm + t_reen_us + abs(tsm - t_reen_us)) / 2
 print t_en_us t_ramp_us t_reen_us
 print t_start_us
+
+* CURRENTS
 let i_unit_ua = 1e6 * fp1
 let i_unit_n_ua = 1e6 * fn1
 let im1 = i(vm1)
@@ -147,6 +151,8 @@ let im4 = i(vm4)
 let idd_bias_ua = 1e6 * abs(im1[length(time)-1])
 let idd_bias_off_ua = 1e6 * abs(im4[length(time)-1])
 print i_unit_ua i_unit_n_ua idd_bias_ua idd_bias_off_ua
+
+* BIAS VOLTAGES
 let va = v(a1)
 let vp = v(p1)
 let vpc = v(pc1)

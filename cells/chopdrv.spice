@@ -1,57 +1,46 @@
-* chopdrv: chopper phase drivers at AVDD (sg13_hv devices, rppd, cmim)
-*
-* ck (0/AVDD, 200 kHz, 50 %) -> p-set (CH1, CH2: non-overlapping, dead time D)
-*                              q-set (CH3, CH4: overlapping by D)
-* Core: cross-coupled NOR pair, A = NOR(ckp, Bd), B = NOR(ckn, Ad): A (phase 1) and B (phase 2)
-* never overlap, and each rises only D after the other has fallen. Ad, Bd are A and B delayed on
-* their falling edge by an rppd-cmim RC (tracks to about +19/-17 % over the corners, far better than
-* a gate delay), so the dead time holds 10-30 ns at every corner.
-* Lines:  p1 = A, p1b = not A, p2 = B, p2b = not B          (break-before-make)
-*         q1 = not B, q1b = B, q2 = not A, q2b = A          (make-before-break: q1 stays on until
-*                                                             B rises, q2 is on as soon as A falls)
-* ck held low: ckn = 1 -> B = 0 -> Bd = 0 -> A = 1: p1 = q1 = 1, p2 = q2 = 0, no current but leakage.
-* Symmetry: p1 and p2 widths differ by twice the difference of the rise delays of ckp (ck rise)
-* and ckn (ck fall); ckp = not n0 through INV1, ckn = n0 through TGC, which is sized to match INV1.
-* Both halves (A and B) are identical to the device.
-*
-* Junctions: one finger, as = ad = W*0.34u, ps = pd = 2*(W+0.34u).
-
 .subckt chopdrv AVDD VSS ck p1 p1b p2 p2b q1 q1b q2 q2b
+* Junctions from one-finger geometry (as = ad = W*0.34u, ps = pd = 2*(W+0.34u))
 
-* --- input: one inverter senses both edges of ck at the same threshold (~AVDD/2: P/N = 2.4,
-* the hv PMOS carries ~0.41x the NMOS current per um), so ck's duty passes to n0 undistorted.
+* INPUT
+* One inverter senses both edges of ck at the same threshold, ~AVDD/2 (P/N = 2.4 because the hv PMOS
+* carries ~0.41x the NMOS current per um), so the duty cycle of ck passes to n0 undistorted.
 XMP0 n0 ck AVDD AVDD sg13_hv_pmos w=1.2u l=0.45u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 XMN0 n0 ck VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * ckp = not n0 (rises on ck rise)
 XMP1 ckp n0 AVDD AVDD sg13_hv_pmos w=1.2u l=0.45u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 XMN1 ckp n0 VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* ckn = n0 through an always-on transmission gate with the delay of INV1 (rises on ck fall)
+* ckn = n0 through an always-on transmission gate (rises on ck fall). The widths of p1 and p2 differ by
+* twice the difference of the rise delays of ckp and ckn, so the gate is sized to match MP1/MN1.
 XMTN n0 AVDD ckn VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMTP n0 VSS ckn AVDD sg13_hv_pmos w=1.2u l=0.45u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 
-* ===== half A (phase 1) =====
-* NOR A = NOR(ckp, Bd): series PMOS 2 um each, NMOS 0.5 um; A drives INVA1 only.
+* HALF A (PHASE 1)
+* A = NOR(ckp, Bd) and B = NOR(ckn, Ad) form a cross-coupled pair. A (phase 1) and B (phase 2) never
+* overlap, and each rises only a dead time D after the other has fallen. With ck held low, A = 1 and
+* B = 0 (p1 = q1 = 1, p2 = q2 = 0), and only leakage flows. A drives only MPA3/MNA3.
 XMPA1 na1 ckp AVDD AVDD sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMPA2 A Bd na1 AVDD sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMNA1 A ckp VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMNA2 A Bd VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* Ab = not A: drives two line drivers (p1, q2b), INVA3 and the RC; 2/0.8 um for sub-ns edges.
+* Ab = not A drives two line drivers (p1, q2b), MPA4/MNA4 and the RC, so it is 2/0.8 um for sub-ns edges
 XMPA3 Ab A AVDD AVDD sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMNA3 Ab A VSS VSS sg13_hv_nmos w=0.8u l=0.45u as=0.272p ad=0.272p ps=2.28u pd=2.28u
-* A2 = A again: drives the other two line drivers (p1b, q2).
+* A2 = A again drives the other two line drivers (p1b, q2)
 XMPA4 A2 Ab AVDD AVDD sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMNA4 A2 Ab VSS VSS sg13_hv_nmos w=0.8u l=0.45u as=0.272p ad=0.272p ps=2.28u pd=2.28u
-* dead-time RC: 100 kOhm rppd (0.5 x 192 um) into 250 fF cmim (13 x 13 um), tau ~25 ns; the
-* threshold of INVA5 (~AVDD/2) is reached ~0.7 tau after Ab rises.
+* Dead-time RC: 100 kOhm rppd (0.5 x 192 um) into 250 fF cmim (13 x 13 um), tau ~25 ns. The threshold
+* of MPA5/MNA5 (~AVDD/2) is reached ~0.7 tau after Ab rises. The RC tracks to about +19/-17 % over the
+* corners, far better than a gate delay, so the dead time holds 10-30 ns at every corner.
 XRA Ab ra VSS rppd w=0.5u l=192u b=0
 XCA ra VSS cap_cmim w=13u l=13u
-* INVA5 reads the slow RC node: long 1 um channels keep its crowbar current small (~10 uA for a
-* few ns per edge); P/N = 0.8/0.3 puts its threshold near AVDD/2.
+* Ad = not ra is A delayed on its falling edge and gates NOR B. This inverter reads the slow RC node, so
+* its long 1 um channels keep the crowbar current small (~10 uA for a few ns per edge). P/N = 0.8/0.3
+* puts its threshold near AVDD/2.
 XMPA5 Ad ra AVDD AVDD sg13_hv_pmos w=0.8u l=1u as=0.272p ad=0.272p ps=2.28u pd=2.28u
 XMNA5 Ad ra VSS VSS sg13_hv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* Ad is (not ra) = A delayed on its falling edge: it gates NOR B.
 
-* ===== half B (phase 2), identical =====
+* HALF B (PHASE 2)
+* Identical to half A, device for device
 XMPB1 nb1 ckn AVDD AVDD sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMPB2 B Ad nb1 AVDD sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMNB1 B ckn VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -65,9 +54,10 @@ XCB rb VSS cap_cmim w=13u l=13u
 XMPB5 Bd rb AVDD AVDD sg13_hv_pmos w=0.8u l=1u as=0.272p ad=0.272p ps=2.28u pd=2.28u
 XMNB5 Bd rb VSS VSS sg13_hv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* ===== line drivers =====
-* p lines (0.5 pF of switch gates): P 2.4 / N 1 um give 3-4 ns 10-90 % edges at tt (hv NMOS
-* ~530 uA/um, PMOS ~220 uA/um fully on at 3.3 V); 3-4.5 ns over the corners, inside 2-8 ns.
+* LINE DRIVERS
+* p lines for CH1 and CH2 break before make (p1 = A, p2 = B, non-overlapping by D). Their load is 0.5 pF
+* of switch gates, and P 2.4 / N 1 um give 3-4 ns 10-90 % edges at tt (hv NMOS ~530 uA/um, PMOS
+* ~220 uA/um fully on at 3.3 V), 3-4.5 ns over the corners, inside 2-8 ns.
 XMPD1 p1 Ab AVDD AVDD sg13_hv_pmos w=2.4u l=0.45u as=0.816p ad=0.816p ps=5.48u pd=5.48u
 XMND1 p1 Ab VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMPD2 p1b A2 AVDD AVDD sg13_hv_pmos w=2.4u l=0.45u as=0.816p ad=0.816p ps=5.48u pd=5.48u
@@ -76,7 +66,8 @@ XMPD3 p2 Bb AVDD AVDD sg13_hv_pmos w=2.4u l=0.45u as=0.816p ad=0.816p ps=5.48u p
 XMND3 p2 Bb VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMPD4 p2b B2 AVDD AVDD sg13_hv_pmos w=2.4u l=0.45u as=0.816p ad=0.816p ps=5.48u pd=5.48u
 XMND4 p2b B2 VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* q lines (0.4 pF): scaled by 0.8.
+* q lines for CH3 and CH4 make before break and overlap by D. q1 = not B stays on until B rises, and
+* q2 = not A is on as soon as A falls. Their load is 0.4 pF, so the drivers are scaled by 0.8.
 XMPD5 q1 B2 AVDD AVDD sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMND5 q1 B2 VSS VSS sg13_hv_nmos w=0.8u l=0.45u as=0.272p ad=0.272p ps=2.28u pd=2.28u
 XMPD6 q1b Bb AVDD AVDD sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u

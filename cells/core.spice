@@ -1,27 +1,8 @@
-* core: Armodo's two identical chopped transconductors and the R2/R1 gain divider.
-* Gm1 reads INP/INN through the input chopper CH1; Gm2 reads the divider tap FB against REF through CH2.
-* Each Gm: PMOS pair (each device's n-well at its own source, so that a degeneration resistor's noise does
-* not also move the bulk), split rppd degeneration Rdeg/2 per leg, PMOS tail of ten
-* bias units. Gm2's outputs are crossed, so sa/sb carry Gm1(Vin) - Gm2(FB - REF); the sense amplifier's
-* loop forces FB - REF = Vin, and the divider makes OUT - REF = (1 + R2/R1) Vin = 100 Vin.
-* CH1 and CH2 share the p-phase lines, so dead time acts on both transconductors alike.
-*
-* Sizes (first cut, tt unless said):
-*  input PMOS w=300u l=0.5u (30 fingers): 50 uA each, gm ~0.86 mS at tt (a lone device at 50 uA: gm/Id ~17,
-*    moderate inversion; the hv PMOS tops out near 25 /V), |VGS| ~0.68 V; gate area 150 um2, an estimated
-*    ~0.5 pF of gate capacitance, under the 1.2 pF per device that keeps CH2's switched-capacitor load on FB
-*    (2 f Cg R1) below 0.05 % of gain.
-*  Rdeg/2 = 1.5 kOhm per leg (rppd w=2u l=11.4u): k = gm Rdeg ~2.6, Gm_d = gm/(1 + k/2) ~0.37 mS.
-*  tail: ten bias units (sg13_hv_pmos w=25u l=2u, 10 uA each, gate at vbp): 100 uA, 500 um2 of gate,
-*    low current density for a small VSD(sat): the headroom budget leaves it >= 0.2 V at slow_cold and the
-*    top of the common mode.
-*  CH1/CH2 transmission gates: NMOS w=18u l=0.45u + PMOS w=36u l=0.45u, ~200 Ohm at mid-supply (an estimate from
-*    the triode equation; noise budget <= 250 Ohm a switch), charges matched roughly by the complementary pair.
-*  R2/R1 array: 20 identical rppd units (w=1u l=34.8u, ~9.0 kOhm): R1 = 9 units in parallel (~1.0 kOhm),
-*    R2 = 11 in series (~99 kOhm), so R2/R1 = 99 by construction; divider current <= 10 uA at full scale.
 .subckt core AVDD VSS INP INN OUT REF p1 p1b p2 p2b vbp sa sb
 
-* ---- CH1: input chopper (p1: INP->ga1, INN->gb1; p2: crossed) ----
+* INPUT CHOPPER CH1
+* Transmission gates of ~200 Ohm at mid-supply, an estimate from the triode equation against a noise
+* budget of <= 250 Ohm a switch. The complementary pair matches the injected charges roughly.
 XS1an ga1 p1 INP VSS sg13_hv_nmos w=18u l=0.45u ng=2 as=6.12p ad=3.42p ps=37.4u pd=18.8u
 XS1ap ga1 p1b INP AVDD sg13_hv_pmos w=36u l=0.45u ng=4 as=9.54p ad=6.84p ps=56.1u pd=37.5u
 XS1bn gb1 p1 INN VSS sg13_hv_nmos w=18u l=0.45u ng=2 as=6.12p ad=3.42p ps=37.4u pd=18.8u
@@ -31,7 +12,8 @@ XS1cp gb1 p2b INP AVDD sg13_hv_pmos w=36u l=0.45u ng=4 as=9.54p ad=6.84p ps=56.1
 XS1dn ga1 p2 INN VSS sg13_hv_nmos w=18u l=0.45u ng=2 as=6.12p ad=3.42p ps=37.4u pd=18.8u
 XS1dp ga1 p2b INN AVDD sg13_hv_pmos w=36u l=0.45u ng=4 as=9.54p ad=6.84p ps=56.1u pd=37.5u
 
-* ---- CH2: feedback chopper (p1: FB->ga2, REF->gb2; p2: crossed) ----
+* FEEDBACK CHOPPER CH2
+* CH1 and CH2 share the p-phase lines, so dead time acts on both transconductors alike
 XS2an ga2 p1 FB VSS sg13_hv_nmos w=18u l=0.45u ng=2 as=6.12p ad=3.42p ps=37.4u pd=18.8u
 XS2ap ga2 p1b FB AVDD sg13_hv_pmos w=36u l=0.45u ng=4 as=9.54p ad=6.84p ps=56.1u pd=37.5u
 XS2bn gb2 p1 REF VSS sg13_hv_nmos w=18u l=0.45u ng=2 as=6.12p ad=3.42p ps=37.4u pd=18.8u
@@ -41,11 +23,18 @@ XS2cp gb2 p2b FB AVDD sg13_hv_pmos w=36u l=0.45u ng=4 as=9.54p ad=6.84p ps=56.1u
 XS2dn ga2 p2 REF VSS sg13_hv_nmos w=18u l=0.45u ng=2 as=6.12p ad=3.42p ps=37.4u pd=18.8u
 XS2dp ga2 p2b REF AVDD sg13_hv_pmos w=36u l=0.45u ng=4 as=9.54p ad=6.84p ps=56.1u pd=37.5u
 
-* ---- Gm1: input pair, split degeneration, tail ----
+* TRANSCONDUCTOR GM1
+* Each input device has its n-well at its own source, so that a degeneration resistor's noise does not
+* also move the bulk. 400u/1u at 50 uA (tt op): gm ~0.77 mS, Cgg ~0.99 pF, gds ~0.77 uS. l = 1u cuts the
+* pair's g_o at sa/sb and its raw offset against the 0.5u first cut; Cgg stays under the 1.2 pF a device
+* that keeps CH2's switched-capacitor load on FB (2 f Cg R1) below 0.05 % of gain.
 XM1a sb ga1 s1a s1a sg13_hv_pmos w=400u l=1u ng=40 as=79p ad=76p ps=436u pd=415u
 XM1b sa gb1 s1b s1b sg13_hv_pmos w=400u l=1u ng=40 as=79p ad=76p ps=436u pd=415u
+* Rdeg/2 = 1.5 kOhm per leg, k = gm Rdeg ~2.3 and Gm_d = gm/(1 + k/2) ~0.36 mS
 XR1a s1a t1 VSS rppd w=2u l=11.4u b=0
 XR1b s1b t1 VSS rppd w=2u l=11.4u b=0
+* Tail of ten bias units (10 uA each, 100 uA, 500 um2 of gate). The low current density gives a small
+* VSD(sat), and the headroom budget leaves it >= 0.2 V at slow_cold and the top of the common mode.
 XT1_0 t1 vbp AVDD AVDD sg13_hv_pmos w=25u l=2u ng=2 as=8.5p ad=4.75p ps=51.4u pd=25.8u
 XT1_1 t1 vbp AVDD AVDD sg13_hv_pmos w=25u l=2u ng=2 as=8.5p ad=4.75p ps=51.4u pd=25.8u
 XT1_2 t1 vbp AVDD AVDD sg13_hv_pmos w=25u l=2u ng=2 as=8.5p ad=4.75p ps=51.4u pd=25.8u
@@ -57,7 +46,10 @@ XT1_7 t1 vbp AVDD AVDD sg13_hv_pmos w=25u l=2u ng=2 as=8.5p ad=4.75p ps=51.4u pd
 XT1_8 t1 vbp AVDD AVDD sg13_hv_pmos w=25u l=2u ng=2 as=8.5p ad=4.75p ps=51.4u pd=25.8u
 XT1_9 t1 vbp AVDD AVDD sg13_hv_pmos w=25u l=2u ng=2 as=8.5p ad=4.75p ps=51.4u pd=25.8u
 
-* ---- Gm2: identical, outputs crossed against Gm1 (ga1 drives sb, ga2 drives sa) ----
+* TRANSCONDUCTOR GM2
+* Identical to Gm1 with its outputs crossed (ga1 drives sb, ga2 drives sa), so sa and sb carry
+* Gm1(Vin) - Gm2(FB - REF). The sense amplifier's loop forces FB - REF = Vin, and the divider makes
+* OUT - REF = (1 + R2/R1) Vin = 100 Vin.
 XM2a sa ga2 s2a s2a sg13_hv_pmos w=400u l=1u ng=40 as=79p ad=76p ps=436u pd=415u
 XM2b sb gb2 s2b s2b sg13_hv_pmos w=400u l=1u ng=40 as=79p ad=76p ps=436u pd=415u
 XR2a s2a t2 VSS rppd w=2u l=11.4u b=0
@@ -73,7 +65,10 @@ XT2_7 t2 vbp AVDD AVDD sg13_hv_pmos w=25u l=2u ng=2 as=8.5p ad=4.75p ps=51.4u pd
 XT2_8 t2 vbp AVDD AVDD sg13_hv_pmos w=25u l=2u ng=2 as=8.5p ad=4.75p ps=51.4u pd=25.8u
 XT2_9 t2 vbp AVDD AVDD sg13_hv_pmos w=25u l=2u ng=2 as=8.5p ad=4.75p ps=51.4u pd=25.8u
 
-* ---- R2/R1 array: 20 identical units; R2 = 11 in series OUT -> FB, R1 = 9 in parallel FB -> REF ----
+* R2/R1 ARRAY
+* 20 identical rppd units of ~9.0 kOhm. R2 is 11 in series from OUT to FB (~99 kOhm) and R1 is 9 in
+* parallel from FB to REF (~1.0 kOhm), so R2/R1 = 99 by construction. The divider current is <= 10 uA
+* at full scale.
 XU2_0 OUT r2n1 VSS rppd w=1u l=34.8u b=0
 XU2_1 r2n1 r2n2 VSS rppd w=1u l=34.8u b=0
 XU2_2 r2n2 r2n3 VSS rppd w=1u l=34.8u b=0

@@ -1,9 +1,3 @@
-"""Add EXTBlock (111/0) over each rppd's body and heads, which Magic leaves out of its GDS.
-
-Usage: $PYTHON_EXE layout/extblock.py IN.gds OUT.gds
-Every cell whose name starts with 'rppd' (Magic's generated rppd) gets one 111/0 box over the bounding box of
-its GatPoly (5/0) and PolyRes (128/0) shapes; the kit's LVS deck needs it to see the resistor.
-"""
 import sys
 
 import klayout.db as db
@@ -16,6 +10,8 @@ def main(src, dst):
     poly = layout.layer(5, 0)
     polyres = layout.layer(128, 0)
     done = 0
+    # Magic's GDS leaves out the EXTBlock over its rppd cells, which the kit's LVS deck needs to see the
+    # resistor. Each rppd cell gets one box over its GatPoly and PolyRes shapes.
     for cell in layout.each_cell():
         if not cell.name.startswith("rppd"):
             continue

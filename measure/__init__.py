@@ -1,1 +1,0 @@
-"""Armodo's measurement code: period means and the figures of the transient benches."""

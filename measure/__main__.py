@@ -1,16 +1,3 @@
-"""Print a transient bench's figures from the record its deck wrote, as 'name = value' lines.
-
-    python3 -m measure offset --end 250e-6
-    python3 -m measure cmrr --ends 250e-6 500e-6
-    python3 -m measure system --level 0.01 350e-6 --level 0 600e-6 --level -0.01 850e-6
-    python3 -m measure wakeup --enable 5e-6 --end 450e-6
-    python3 -m measure supply --window en_low 40e-6 50e-6 --window ...
-    python3 -m measure noise
-
-The record is BENCH.dat in $SIGNOFF_DIR (or --record PATH). Exit status 1, with the reason, when a figure
-can't be made (missing or garbled record, a window outside it, an unsettled mean): nothing is printed then.
-"""
-
 import argparse
 import os
 import sys
@@ -51,6 +38,7 @@ def main(argv=None):
             windows = {name: (float(start), float(stop)) for name, start, stop in need(args.window, "--window")}
             result = figures.supply(columns, windows)
     except MeasureError as error:
+        # nothing is printed on stdout when a figure cannot be made
         print(f"measure {args.bench}: {error}", file=sys.stderr)
         return 1
     for name, value in result.items():

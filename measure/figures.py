@@ -1,17 +1,8 @@
-"""The figures of Armodo's transient benches, from the records that their decks write.
-
-Each function takes the columns of one record (see periods.load_record) and the bench's timing, and returns
-an ordered {figure: value} mapping in the rows' units. A window that is not settled, a missing column, or
-a READY that never rose raises MeasureError, and then no figure is printed.
-
-Timing shared with the decks (benches/*.sp): the chopper period is 5 us (200 kHz).
-"""
-
 import math
 
 from measure.periods import MeasureError, ripple, settle_time, settled_mean, window_mean
 
-PERIOD = 5e-6
+PERIOD = 5e-6  # chopper period (200 kHz), shared with the decks
 FULL_SCALE = 1.0  # V at OUT for 10 mV in at a gain of 100
 GAIN = 100.0
 READY_HIGH = 0.5  # V: above half of the lowest DVDD (1.08 V)
@@ -49,10 +40,11 @@ def cmrr(columns, ends, step_v=0.5, limit_db=100.0):
 def system(columns, levels):
     """Gain, full-scale error, active current and ripple over the input levels.
 
-    `levels` is a list of (vin in V, end of the level in s). gain_err_pct = abs(G/100 - 1) x 100 with G from
-    the +10 mV and -10 mV levels; gain_vv is G itself, signed; fs_err_pct is the worst error against
-    REF + 100 Vin over all levels, in % of 1 V; idd_on_ua is the highest period-mean AVDD pin current over the
-    levels; ripple_mvpp the largest peak-to-peak over a level's last 10 periods. No figure unless READY rose.
+    `levels` is a list of (vin in V, end of the level in s). G is the signed gain from the +10 mV and
+    -10 mV levels (gain_vv), and gain_err_pct = abs(G/100 - 1) x 100. fs_err_pct is the worst error against
+    REF + 100 Vin over all levels, in % of 1 V. idd_on_ua is the highest period-mean AVDD pin current over
+    the levels, and ripple_mvpp the largest peak-to-peak over a level's last 10 periods. No figure is made
+    unless READY rose.
     """
     time, vd = column(columns, "time"), column(columns, "vd")
     idd, ready = column(columns, "idd"), column(columns, "ready")
@@ -80,7 +72,7 @@ def system(columns, levels):
 def wakeup(columns, t_enable, end):
     """t_settle_us from EN to the end of the last 1-period mean outside 0.1 % of the final output.
 
-    The final output is the settled mean of the last 10 periods before `end`; the clamp lasts from EN to
+    The final output is the settled mean of the last 10 periods before `end`. The clamp lasts from EN to
     READY's rise, and the peak REF pin current (iref) over it is printed beside, in uA."""
     time, vd = column(columns, "time"), column(columns, "vd")
     iref, ready = column(columns, "iref"), column(columns, "ready")
@@ -99,9 +91,9 @@ def wakeup(columns, t_enable, end):
 
 
 def supply(columns, windows):
-    """idd_off_ua: the worst mean AVDD pin current over the named off windows; iref_off_ua likewise for REF.
+    """idd_off_ua is the worst mean AVDD pin current over the named off windows, and iref_off_ua the same for REF.
 
-    `windows` maps a phase's name to its (start, stop) in s; each phase's current is printed too."""
+    `windows` maps a phase's name to its (start, stop) in s. Each phase's current is printed too."""
     time, idd, iref = column(columns, "time"), column(columns, "idd"), column(columns, "iref")
     figures = {}
     for name, (start, stop) in windows.items():

@@ -1,16 +1,3 @@
-"""Period means of a chopped amplifier's output, as Armodo's benches define them.
-
-A chopped amplifier's output carries a triangle ripple at the chopper frequency, so every output figure is
-the mean over whole chopper periods. A level is held for at least 250 us and measured over its last 10
-whole periods; the figure stands only if that mean and the mean of the 10 periods before it differ by less
-than a tenth of the row's limit (referred to OUT). Otherwise the output was still settling (for example
-the loop's wake-up tail) and the measure fails: NotSettled is raised, and no figure is printed.
-
-Records come from ngspice's wrdata with wr_singlescale and wr_vecnames: a header line of names, then rows
-of numbers, time first. Time steps are uneven, so means are exact integrals of the piecewise-linear
-record, with the window's ends interpolated.
-"""
-
 import math
 
 import numpy as np
@@ -25,7 +12,10 @@ class NotSettled(MeasureError):
 
 
 def load_record(path):
-    """Read a wrdata file: returns (names, columns) with columns[name] a float array; time is 'time'."""
+    """Read a wrdata file written with wr_singlescale and wr_vecnames.
+
+    The file holds a header line of names, then rows of numbers, time first. Returns (names, columns) with
+    columns[name] a float array, time under 'time'."""
     try:
         with open(path) as handle:
             lines = [line.split() for line in handle if line.strip()]
@@ -54,7 +44,9 @@ def load_record(path):
 
 
 def window_mean(time, value, start, stop):
-    """Mean of the piecewise-linear record over [start, stop], with both ends interpolated."""
+    """Mean of the piecewise-linear record over [start, stop], with both ends interpolated.
+
+    Time steps are uneven, so the mean is the exact integral of the record over the window."""
     time = np.asarray(time, float)
     value = np.asarray(value, float)
     if not stop > start:
@@ -69,6 +61,11 @@ def window_mean(time, value, start, stop):
 
 def settled_mean(time, value, end, period, tolerance, count=10):
     """Mean over the last `count` whole periods before `end`, checked against the `count` periods before.
+
+    The output of a chopped amplifier carries a triangle ripple at the chopper frequency, so every output
+    figure is a mean over whole periods. A level is held for at least 250 us and measured over its last 10
+    periods, and the tolerance is a tenth of the row's limit referred to OUT. A larger change means that the
+    output is still settling (the loop's wake-up tail, for example).
 
     Returns (mean, previous mean). Raises NotSettled when they differ by `tolerance` or more."""
     if period <= 0 or tolerance <= 0 or count < 1:

@@ -1,10 +1,4 @@
 #!/bin/sh
-# Runs the sequencer's self-checking bench (tb/tb_sequencer.sv) and reset test
-# (tb/tb_reset.sv) in Icarus Verilog, both against the model tb/seq_model.sv,
-# and prints one line "failures = N": the bench's mismatches (unknown outputs
-# included) plus the reset test's unknown or wrong outputs.
-# Exits non-zero only when a bench cannot be compiled or run, or ends without
-# its result line: a bench that did not finish is never a zero.
 set -u
 cd "$(dirname "$0")/.." || exit 2
 out=build/logic
@@ -26,6 +20,7 @@ for pair in tb_sequencer:mismatches tb_reset:unknown_or_wrong; do
         echo "run_logic: $name did not run to its end" >&2
         exit 2
     fi
+    # a missing or repeated result line exits 2, so that an unfinished bench never counts as zero failures
     n=$(sed -n "s/^RESULT $key = \([0-9][0-9]*\)\$/\1/p" "$log")
     if [ -z "$n" ] || [ "$(printf '%s\n' "$n" | wc -l)" -ne 1 ]; then
         tail -n 20 "$log" >&2

@@ -1,13 +1,4 @@
-// Behavioural reference of the wake-up sequence, written from the
-// architecture's Blocks table and not from the RTL's structure:
-//
-//   n(t)      = number of rising clk edges since en last rose (en high since)
-//   ready(t)  = en(t) and n(t) >= 2 + 16           (2 sync flops, 16 clamp clocks)
-//   gate(t)   = ready sampled at the last falling clk edge, cleared by en low
-//   chop_ck   = clk and gate
-//   bias_en   = en
-//
-// en low clears n and gate at once (asynchronous reset).
+// Reference model of the wake-up sequence, written independently of the RTL.
 
 `timescale 1ns / 1ps
 
@@ -22,8 +13,9 @@ module seq_model #(
     output logic ready
 );
     int n   = 0;     // rising clk edges counted since en rose
-    bit gate = 0;
+    bit gate = 0;    // ready sampled at the last falling clk edge
 
+    // en low clears n and gate at once (asynchronous reset)
     always @(negedge en) begin
         n    = 0;
         gate = 0;

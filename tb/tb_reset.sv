@@ -1,28 +1,23 @@
-// Reset test of the wake-up sequencer: every flop starts unknown (no initial
-// values, Icarus's x), EN is low, and every output must be a known 0 while EN
-// is low; the first rise of EN must then give the model's sequence with no
-// unknown output. Two devices, two ways of reaching EN low:
-//   A: EN low from time 0 (no edge at all) with the clock running, so the
-//      flops are cleared by clock edges seen with EN low;
-//   B: EN unknown for 1 ns (pin not yet driven), then low, with the clock
-//      stopped low until after EN rises, so only the asynchronous clear acts.
-// (EN low from time 0 with the clock stopped is not tested: an event-driven
-// simulator models the asynchronous clear on EN's edge, not on its level.)
-// Prints "RESULT unknown_or_wrong = N" for tb/run_logic.sh.
+// Reset test of the wake-up sequencer, whose flops start unknown (no initial values).
 
 `timescale 1ns / 1ps
 
 module tb_reset;
     localparam real T_CLK = 5000.0;       // 200 kHz
 
-    // Device A: clock from time 0, EN low from time 0.
+    // DEVICE A
+    // EN low from time 0 (no edge at all) with the clock running, so the flops are cleared by clock
+    // edges seen with EN low.
     logic clk_a = 1'b0, en_a = 1'b0;
     wire  bias_a, chop_a, ready_a, m_bias_a, m_chop_a, m_ready_a;
     sequencer dut_a (.clk(clk_a), .en(en_a), .bias_en(bias_a), .chop_ck(chop_a), .ready(ready_a));
     seq_model ref_a (.clk(clk_a), .en(en_a), .bias_en(m_bias_a), .chop_ck(m_chop_a), .ready(m_ready_a));
     always #(T_CLK / 2) clk_a = ~clk_a;
 
-    // Device B: EN x then low; clock held low until after EN rises.
+    // DEVICE B
+    // EN unknown for 1 ns (pin not yet driven), then low, with the clock held low until after EN rises,
+    // so only the asynchronous clear acts. EN low from time 0 with the clock stopped is not tested,
+    // because an event-driven simulator models the asynchronous clear on EN's edge, not on its level.
     logic clk_b = 1'b0, en_b = 1'bx, run_b = 1'b0;
     wire  bias_b, chop_b, ready_b, m_bias_b, m_chop_b, m_ready_b;
     sequencer dut_b (.clk(clk_b), .en(en_b), .bias_en(bias_b), .chop_ck(chop_b), .ready(ready_b));
@@ -31,6 +26,8 @@ module tb_reset;
 
     int checks = 0, bad = 0, ready_seen_a = 0, ready_seen_b = 0, chop_seen_a = 0, chop_seen_b = 0;
 
+    // CHECKER
+    // Every output must be a known 0 while EN is low, and then follow the model with no unknown output.
     task automatic check(string name, logic en, logic b, logic c, logic r,
                          logic mb, logic mc, logic mr);
         if (en === 1'bx) return;          // B before its pin is driven
@@ -61,6 +58,7 @@ module tb_reset;
     always @(posedge m_chop_a)  chop_seen_a++;
     always @(posedge m_chop_b)  chop_seen_b++;
 
+    // STIMULUS
     initial begin
         #1 en_b = 1'b0;                              // B: pin driven low
         #(T_CLK * 4.3) en_a = 1'b1;                  // A: EN rises after 4 clocks low
@@ -76,6 +74,7 @@ module tb_reset;
         end
         $display("reset: %0d checks; model ready rises A %0d B %0d, chop_ck pulses A %0d B %0d",
                  checks, ready_seen_a, ready_seen_b, chop_seen_a, chop_seen_b);
+        // the result line that tb/run_logic.sh reads
         $display("RESULT unknown_or_wrong = %0d", bad);
         $finish;
     end

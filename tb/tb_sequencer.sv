@@ -1,15 +1,4 @@
-// Self-checking bench of the wake-up sequencer against its behavioural model
-// (tb/seq_model.sv). clk runs at 200 kHz; en follows fixed-seed random
-// patterns: pulses shorter than the clamp, longer ones, drops during run,
-// quick re-assertions, changes within 0.1-20 ns of either clk edge, and 1 ns
-// glitches. Every output is compared with the model 10 ps after every clk
-// and en edge and at a 250 ns strobe; an unknown output counts as a mismatch.
-// en never changes within 0.1 ns of a clk edge: the zero-delay RTL has no
-// setup window, and the one-clock uncertainty of a real synchroniser at such
-// an instant is outside what this bench predicts.
-// Unknown outputs are already mismatches (the model is never unknown), so
-// they are printed but not added a second time.
-// Prints "RESULT mismatches = N" for tb/run_logic.sh.
+// Self-checking testbench of the wake-up sequencer against its behavioural model (tb/seq_model.sv).
 
 `timescale 1ns / 1ps
 
@@ -28,7 +17,9 @@ module tb_sequencer;
 
     always #(T_CLK / 2) clk = ~clk;
 
-    // ---------------------------------------------------------------- checker
+    // CHECKER
+    // Every output is compared with the model 10 ps after every clk and en edge and at a 250 ns strobe.
+    // An unknown output counts as a mismatch.
     int checks = 0, mism_bias = 0, mism_chop = 0, mism_ready = 0, unknown = 0;
     int ready_rises = 0, chop_pulses = 0, drops_in_run = 0;
 
@@ -62,7 +53,8 @@ module tb_sequencer;
         if (gate_in_clk_high <= 5) $display("%t gate changed while clk is high", $realtime);
     end
 
-    // Coverage: the bench must reach ready, chop and drop en while running.
+    // COVERAGE
+    // The bench must reach ready and chopping, and drop en while running.
     int n_kind[6];
     bit m_chop_ck_seen = 0;               // chop_ck pulsed since en last rose
     always @(posedge m_ready)  ready_rises++;
@@ -71,7 +63,10 @@ module tb_sequencer;
     always @(posedge m_chop_ck) m_chop_ck_seen = 1;
     always @(posedge en) m_chop_ck_seen = 0;
 
-    // --------------------------------------------------------------- stimulus
+    // STIMULUS
+    // en follows fixed-seed random patterns. It never changes within 0.1 ns of a clk edge, because the
+    // zero-delay RTL has no setup window and a real synchroniser's one-clock uncertainty at such an
+    // instant is outside what this bench predicts.
     int seed = 20240611;                  // fixed seed: the same patterns every run
 
     function automatic int rnd(int lo, int hi);   // uniform in [lo, hi]
@@ -156,6 +151,8 @@ module tb_sequencer;
                  n_kind[0], n_kind[1], n_kind[2], n_kind[3], n_kind[4], n_kind[5]);
         $display("bench: mismatches bias_en %0d, chop_ck %0d, ready %0d; unknown outputs %0d; gate changes with clk high %0d",
                  mism_bias, mism_chop, mism_ready, unknown, gate_in_clk_high);
+        // Unknown outputs are already mismatches (the model is never unknown), so they are not added a
+        // second time. tb/run_logic.sh reads this line.
         $display("RESULT mismatches = %0d", mism_bias + mism_chop + mism_ready + gate_in_clk_high);
         $finish;
     end
