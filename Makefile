@@ -5,7 +5,7 @@ PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test unit signoff pending sim floor tight crossings gain-mismatch sequencer logic layout layout-png
+.PHONY: test unit signoff pending sim floor tight crossings recovery gain-mismatch sequencer logic layout layout-png
 
 test: unit signoff pending
 
@@ -37,6 +37,9 @@ tight: sequencer layout
 
 crossings: sequencer layout
 	for bench in loop noise startup chopdrv lvlshift offset; do signoff sim benches/crossings.toml $$bench --samples 0 || exit 1; done
+
+recovery: sequencer layout
+	signoff sim benches/recovery.toml recovery
 
 gain-mismatch: sequencer layout
 	signoff sim benches/mismatch.toml gain --samples 20

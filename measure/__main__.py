@@ -8,13 +8,15 @@ from measure.periods import MeasureError, load_record
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure")
-    parser.add_argument("bench", choices=["offset", "cmrr", "system", "wakeup", "supply", "noise"])
+    parser.add_argument("bench", choices=["offset", "cmrr", "system", "wakeup", "supply", "noise", "recovery"])
     parser.add_argument("--record")
     parser.add_argument("--end", type=float)
     parser.add_argument("--ends", type=float, nargs=2)
     parser.add_argument("--level", type=float, nargs=2, action="append", metavar=("VIN", "END"))
     parser.add_argument("--enable", type=float)
     parser.add_argument("--window", nargs=3, action="append", metavar=("NAME", "START", "STOP"))
+    parser.add_argument("--peak", nargs=3, action="append", metavar=("NAME", "START", "STOP"))
+    parser.add_argument("--event", nargs=3, action="append", metavar=("NAME", "START", "END"))
     args = parser.parse_args(argv)
     folder = os.environ.get("SIGNOFF_DIR", ".")
     path = args.record or os.path.join(folder, f"{args.bench}.dat")
@@ -32,11 +34,15 @@ def main(argv=None):
             result = figures.cmrr(columns, need(args.ends, "--ends"))
         elif args.bench == "system":
             result = figures.system(columns, [tuple(level) for level in need(args.level, "--level")])
+        elif args.bench == "recovery":
+            events = {name: (float(start), float(end)) for name, start, end in need(args.event, "--event")}
+            result = figures.recovery(columns, events)
         elif args.bench == "wakeup":
             result = figures.wakeup(columns, need(args.enable, "--enable"), need(args.end, "--end"))
         else:
             windows = {name: (float(start), float(stop)) for name, start, stop in need(args.window, "--window")}
-            result = figures.supply(columns, windows)
+            peaks = {name: (float(start), float(stop)) for name, start, stop in args.peak or []}
+            result = figures.supply(columns, windows, peaks)
     except MeasureError as error:
         # nothing is printed on stdout when a figure cannot be made
         print(f"measure {args.bench}: {error}", file=sys.stderr)

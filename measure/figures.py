@@ -72,8 +72,8 @@ def system(columns, levels):
 def wakeup(columns, t_enable, end):
     """t_settle_us from EN to the end of the last 1-period mean outside 0.1 % of the final output.
 
-    The final output is the settled mean of the last 10 periods before `end`. The clamp lasts from EN to
-    READY's rise, and the peak REF pin current (iref) over it is printed beside, in uA."""
+    The final output is the settled mean of the last 10 periods before `end`. The peak REF pin current
+    (iref) from EN to two periods after READY's rise, the clamp and its release, is printed beside, in uA."""
     time, vd = column(columns, "time"), column(columns, "vd")
     iref, ready = column(columns, "iref"), column(columns, "ready")
     final, _ = settled_mean(time, vd, end, PERIOD, 0.001 * FULL_SCALE / 10)
@@ -85,15 +85,34 @@ def wakeup(columns, t_enable, end):
     if not rose.any():
         raise MeasureError("READY never rose after EN")
     clamp_end = time[rose][0]
-    during = (time >= t_enable) & (time <= clamp_end)
+    # the window runs on past READY's rise by two periods: the release's own spike sits just after it
+    during = (time >= t_enable) & (time <= clamp_end + 2 * PERIOD)
     return {"t_settle_us": settle * 1e6, "final_v": final, "t_ready_us": (clamp_end - t_enable) * 1e6,
             "iref_clamp_peak_ua": float(abs(iref[during]).max()) * 1e6}
 
 
-def supply(columns, windows):
+def recovery(columns, events):
+    """t_rec_NAME_us from each event to the end of the last 1-period mean outside 0.1 % of the output it
+    settles to, the settled mean of the last 10 periods before the event's end.
+
+    `events` maps a name to its (start, end) in s, each end before the next event."""
+    time, vd = column(columns, "time"), column(columns, "vd")
+    figures = {}
+    for name, (start, end) in events.items():
+        final, _ = settled_mean(time, vd, end, PERIOD, 0.001 * FULL_SCALE / 10)
+        band = 0.001 * abs(final)
+        if band <= 0:
+            raise MeasureError(f"{name}: the final output is exactly REF: 0.1 % of it is no band")
+        figures[f"t_rec_{name}_us"] = settle_time(time, vd, start, PERIOD, final, band, stop=end) * 1e6
+    figures["t_rec_worst_us"] = max(figures.values())
+    return figures
+
+
+def supply(columns, windows, peaks=None):
     """idd_off_ua is the worst mean AVDD pin current over the named off windows, and iref_off_ua the same for REF.
 
-    `windows` maps a phase's name to its (start, stop) in s. Each phase's current is printed too."""
+    `windows` maps a phase's name to its (start, stop) in s. Each phase's current is printed too. `peaks` maps
+    an event's name to its (start, stop): the largest REF pin current in it, either sign, as iref_NAME_peak_ua."""
     time, idd, iref = column(columns, "time"), column(columns, "idd"), column(columns, "iref")
     figures = {}
     for name, (start, stop) in windows.items():
@@ -101,4 +120,9 @@ def supply(columns, windows):
         figures[f"iref_{name}_ua"] = abs(window_mean(time, iref, start, stop)) * 1e6
     figures["idd_off_ua"] = max(value for key, value in figures.items() if key.startswith("idd_"))
     figures["iref_off_ua"] = max(value for key, value in figures.items() if key.startswith("iref_") and key != "iref_off_ua")
+    for name, (start, stop) in (peaks or {}).items():
+        inside = (time >= start) & (time <= stop)
+        if not inside.any() or start < time[0] or stop > time[-1]:
+            raise MeasureError(f"peak window {name} ({start}, {stop}) lies outside the record")
+        figures[f"iref_{name}_peak_ua"] = float(abs(iref[inside]).max()) * 1e6
     return figures

@@ -140,14 +140,15 @@ def test_wakeup_settle_time_known(sign):
     # last period outside ends near 95 + 140 = 235 us after t = 0, i.e. ~230 us after EN on the 5 us grid.
     t = grid(500e-6)
     out = np.where(t < 95e-6, 0.0, sign * (1 - np.exp(-(t - 95e-6) / 20e-6)))
-    iref = np.where((t > 10e-6) & (t < 11e-6), 3e-6, 0.0) + np.where(t > 96e-6, 50e-6, 0.0)  # after the clamp
+    iref = (np.where((t > 10e-6) & (t < 11e-6), 3e-6, 0.0) + np.where((t > 96e-6) & (t < 97e-6), -7e-6, 0.0)
+            + np.where(t > 106e-6, 50e-6, 0.0))  # at the release, then the load's current once running
     ready = np.where(t > 95e-6, 1.2, 0.0)
     record = {"time": t, "vd": out + triangle(t, 2e-3), "iref": iref, "ready": ready}
     result = figures.wakeup(record, 5e-6, 500e-6)
     tau_time = 95e-6 + 20e-6 * math.log(1 / 1e-3)  # where the envelope crosses 1 mV
     assert result["t_settle_us"] == pytest.approx(tau_time * 1e6 - 5, abs=5.0)
     assert result["final_v"] == pytest.approx(sign * 1.0, abs=1e-4)
-    assert result["iref_clamp_peak_ua"] == pytest.approx(3.0, rel=1e-6)
+    assert result["iref_clamp_peak_ua"] == pytest.approx(7.0, rel=1e-6)
     assert result["t_ready_us"] == pytest.approx(90.0, abs=0.1)
 
 
@@ -169,6 +170,51 @@ def test_supply_picks_the_worst_phase_in_either_order(order):
     result = figures.supply({"time": t, "idd": idd, "iref": np.full_like(t, -0.01e-6)}, windows)
     assert result["idd_off_ua"] == pytest.approx(0.7, abs=1e-6)
     assert result["iref_off_ua"] == pytest.approx(0.01, abs=1e-9)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_supply_peak_takes_the_largest_magnitude_inside_its_window(sign):
+    t = grid(300e-6)
+    iref = np.zeros_like(t)
+    iref[(t > 120e-6) & (t < 121e-6)] = sign * 40e-6
+    iref[(t > 150e-6) & (t < 151e-6)] = -sign * 90e-6
+    iref[(t > 250e-6) & (t < 251e-6)] = 500e-6  # outside the window
+    result = figures.supply({"time": t, "idd": np.zeros_like(t), "iref": iref},
+                            {"en_low": (10e-6, 20e-6)}, {"en_fall": (100e-6, 200e-6)})
+    assert result["iref_en_fall_peak_ua"] == pytest.approx(90.0, rel=1e-6)
+
+
+def test_supply_peak_window_outside_the_record_fails():
+    t = grid(100e-6)
+    with pytest.raises(MeasureError):
+        figures.supply({"time": t, "idd": np.zeros_like(t), "iref": np.zeros_like(t)},
+                       {"en_low": (10e-6, 20e-6)}, {"en_fall": (50e-6, 200e-6)})
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_recovery_times_each_event_in_either_order(order):
+    # two events whose outputs settle with 20 us and 40 us time constants from a 0.5 V error
+    t = grid(1300e-6)
+    taus = [20e-6, 40e-6][::order]
+    vd = np.full_like(t, 1.0)
+    events = {}
+    for index, tau in enumerate(taus):
+        start, end = 100e-6 + index * 600e-6, 700e-6 + index * 600e-6
+        after = (t >= start) & (t < end)
+        vd[after] = 1.0 + 0.5 * np.exp(-(t[after] - start) / tau)
+        events[f"e{index}"] = (start, end)
+    result = figures.recovery({"time": t, "vd": vd + triangle(t, 2e-3)}, events)
+    # a 1-period mean falls inside 0.1 % of 1 V once 0.5 exp(-t/tau) < 1e-3: t > tau ln(500)
+    for index, tau in enumerate(taus):
+        assert result[f"t_rec_e{index}_us"] == pytest.approx(tau * math.log(500) * 1e6, abs=P * 1e6 + 1)
+    assert result["t_rec_worst_us"] == pytest.approx(40e-6 * math.log(500) * 1e6, abs=P * 1e6 + 1)
+
+
+def test_recovery_not_settled_fails():
+    t = grid(300e-6)
+    vd = 1.0 + 0.5 * np.exp(-(t - 100e-6).clip(0) / 100e-6)
+    with pytest.raises(MeasureError):
+        figures.recovery({"time": t, "vd": vd}, {"slow": (100e-6, 300e-6)})
 
 
 def test_ripple_of_a_triangle():
