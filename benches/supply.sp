@@ -2,7 +2,7 @@
 .include cells/armodo.spice
 .include benches/sequencer.inc
 .include benches/fixture.inc
-.option chgtol=1e-16
+.option chgtol=1e-14
 
 Vcm bgnd 0 0
 Vsp INP bl 5m
@@ -10,6 +10,7 @@ Vsn br INN 5m
 Vck clks 0 pulse(0 {dvdd} 2.5u 5n 5n 2.495u 5u)
 
 * OFF PHASES
+* The run starts from the supply ramp: the operating point of the powered-down macro at 105 C did not converge.
 * EN low from the start (measured 30-50 us); EN high 50-200 us, then low (260-300 us); DVDD collapsed with EN
 * low (350-400 us); EN high from 420 us until DVDD and EN fall together at 560-570 us (650-700 us).
 Vdv DVDD 0 pwl(0 {dvdd} 300u {dvdd} 310u 0 400u 0 410u {dvdd} 560u {dvdd} 570u 0)
@@ -23,7 +24,7 @@ XA AVDD DVDD 0 INP INN REFpin OUT bias_en chop_ck ready armodo
 .control
 set noaskquit
 save OUT REF vidd#branch viref#branch
-tran 20n 700u 0 20n
+tran 20n 700u 0 100n
 let idd = i(vidd)
 let iref = i(viref)
 set wr_singlescale

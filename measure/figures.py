@@ -1,4 +1,5 @@
 import math
+import numpy as np
 
 from measure.periods import MeasureError, ripple, settle_time, settled_mean, window_mean
 
@@ -73,7 +74,8 @@ def wakeup(columns, t_enable, end):
     """t_settle_us from EN to the end of the last 1-period mean outside 0.1 % of the final output.
 
     The final output is the settled mean of the last 10 periods before `end`. The peak REF pin current
-    (iref) from EN to two periods after READY's rise, the clamp and its release, is printed beside, in uA."""
+    (iref, its 100 ns mean) from EN to two periods after READY's rise, the clamp and its release, is printed
+    beside, in uA."""
     time, vd = column(columns, "time"), column(columns, "vd")
     iref, ready = column(columns, "iref"), column(columns, "ready")
     final, _ = settled_mean(time, vd, end, PERIOD, 0.001 * FULL_SCALE / 10)
@@ -86,9 +88,25 @@ def wakeup(columns, t_enable, end):
         raise MeasureError("READY never rose after EN")
     clamp_end = time[rose][0]
     # the window runs on past READY's rise by two periods: the release's own spike sits just after it
-    during = (time >= t_enable) & (time <= clamp_end + 2 * PERIOD)
     return {"t_settle_us": settle * 1e6, "final_v": final, "t_ready_us": (clamp_end - t_enable) * 1e6,
-            "iref_clamp_peak_ua": float(abs(iref[during]).max()) * 1e6}
+            "iref_clamp_peak_ua": ref_peak(time, iref, t_enable, clamp_end + 2 * PERIOD) * 1e6}
+
+
+REF_WINDOW = 100e-9  # REF pin currents are judged as their 100 ns means
+
+
+def ref_peak(time, current, start, stop):
+    """The largest magnitude of the current's 100 ns moving mean between start and stop, in A.
+
+    Each chopper edge puts ~0.5 pC into REF within ~1 ns through the CH2 switches' overlap capacitance: a
+    spike of ~0.6 mA that a reference buffer sees only as charge. The pin's budget is for the current that
+    it must carry, so the peak is taken of the 100 ns mean."""
+    if start < time[0] or stop > time[-1] or stop - start < REF_WINDOW:
+        raise MeasureError(f"REF window ({start}, {stop}) lies outside the record")
+    charge = np.concatenate(([0.0], np.cumsum(0.5 * (current[1:] + current[:-1]) * np.diff(time))))
+    starts = np.arange(start, stop - REF_WINDOW, REF_WINDOW / 20)
+    means = (np.interp(starts + REF_WINDOW, time, charge) - np.interp(starts, time, charge)) / REF_WINDOW
+    return float(abs(means).max())
 
 
 def recovery(columns, events):
@@ -112,7 +130,8 @@ def supply(columns, windows, peaks=None):
     """idd_off_ua is the worst mean AVDD pin current over the named off windows, and iref_off_ua the same for REF.
 
     `windows` maps a phase's name to its (start, stop) in s. Each phase's current is printed too. `peaks` maps
-    an event's name to its (start, stop): the largest REF pin current in it, either sign, as iref_NAME_peak_ua."""
+    an event's name to its (start, stop): the largest 100 ns mean of the REF pin current in it, either sign, as
+    iref_NAME_peak_ua."""
     time, idd, iref = column(columns, "time"), column(columns, "idd"), column(columns, "iref")
     figures = {}
     for name, (start, stop) in windows.items():
@@ -121,8 +140,5 @@ def supply(columns, windows, peaks=None):
     figures["idd_off_ua"] = max(value for key, value in figures.items() if key.startswith("idd_"))
     figures["iref_off_ua"] = max(value for key, value in figures.items() if key.startswith("iref_") and key != "iref_off_ua")
     for name, (start, stop) in (peaks or {}).items():
-        inside = (time >= start) & (time <= stop)
-        if not inside.any() or start < time[0] or stop > time[-1]:
-            raise MeasureError(f"peak window {name} ({start}, {stop}) lies outside the record")
-        figures[f"iref_{name}_peak_ua"] = float(abs(iref[inside]).max()) * 1e6
+        figures[f"iref_{name}_peak_ua"] = ref_peak(time, iref, start, stop) * 1e6
     return figures

@@ -173,15 +173,16 @@ def test_supply_picks_the_worst_phase_in_either_order(order):
 
 
 @pytest.mark.parametrize("sign", [1, -1])
-def test_supply_peak_takes_the_largest_magnitude_inside_its_window(sign):
-    t = grid(300e-6)
+def test_supply_peak_is_the_largest_100ns_mean_inside_its_window(sign):
+    t = np.sort(np.concatenate((grid(300e-6), np.linspace(129.99e-6, 130.02e-6, 100))))
     iref = np.zeros_like(t)
-    iref[(t > 120e-6) & (t < 121e-6)] = sign * 40e-6
-    iref[(t > 150e-6) & (t < 151e-6)] = -sign * 90e-6
-    iref[(t > 250e-6) & (t < 251e-6)] = 500e-6  # outside the window
+    iref[(t > 120e-6) & (t < 122e-6)] = sign * 40e-6
+    iref[(t > 150e-6) & (t < 152e-6)] = -sign * 90e-6
+    iref[(t >= 130e-6) & (t <= 130.001e-6)] = 600e-6  # a 1 ns edge spike: 0.6 pC, 6 uA over 100 ns
+    iref[(t > 250e-6) & (t < 252e-6)] = 500e-6  # outside the window
     result = figures.supply({"time": t, "idd": np.zeros_like(t), "iref": iref},
                             {"en_low": (10e-6, 20e-6)}, {"en_fall": (100e-6, 200e-6)})
-    assert result["iref_en_fall_peak_ua"] == pytest.approx(90.0, rel=1e-6)
+    assert result["iref_en_fall_peak_ua"] == pytest.approx(90.0, rel=0.02)
 
 
 def test_supply_peak_window_outside_the_record_fails():
