@@ -6,8 +6,8 @@
 .option chgtol=1e-14
 
 Vcm bgnd 0 0
-Vsp INP bl pwl(0 5m 250u 5m 251u -5m)
-Vsn br INN pwl(0 5m 250u 5m 251u -5m)
+Vsp INP bl pwl(0 5m 200u 5m 201u -5m)
+Vsn br INN pwl(0 5m 200u 5m 201u -5m)
 Vdv DVDD 0 dc {dvdd}
 Vck clks 0 pulse(0 {dvdd} 2.5u 5n 5n 2.495u 5u)
 
@@ -17,7 +17,7 @@ XA AVDD DVDD 0 INP INN REF OUT bias_en chop_ck ready armodo
 .control
 set noaskquit
 save OUT REF ready vidd#branch
-tran 20n 500u 0 100n
+tran 20n 400u 0 100n
 let vd = v(OUT) - v(REF)
 let idd = i(vidd)
 let ready = v(ready)
