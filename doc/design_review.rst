@@ -1,0 +1,333 @@
+=============
+Design review
+=============
+
+This table keeps every fault that the design reviews of Armodo found, each with the case that shows it. The
+review of the plan gave DR1 to DR10 (Armodo design review of the plan), a second review of the plan gave
+cases 1 to 4, and the review of the first cut gave R1 to R11 (same document, Review of the first cut).
+Severity is high where a binding row or the chip's function fails, medium where a figure or a check is wrong
+or unproven, and low for documentation or style. The first-cut CI run is ``signoff run signoff/armodo.toml``
+as ``make test`` called it on the first cut. A bench named with corners (loop, tt) is
+``signoff sim signoff/armodo.toml loop --corner tt`` on the present design. The sign-off run is ``make test``
+on the present design (8 cores): every whole-circuit bench simulates the core's extraction (capacitance only)
+with the other blocks' schematics. Block decks are runs of the sense amplifier alone with ideal level shifters,
+outside the benches.
+
+.. list-table:: Review of the plan
+   :header-rows: 1
+   :widths: 14 24 7 22 16 17
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - state
+   * - DR1. X could not sit at an NMOS output gate
+     - fast_hot (ff, 3.6 V, 105 C), OUT = REF + 1 V. X must stay above ~0.8 V for the degenerated sinks,
+       cascodes and CH3, while an NMOS common source wants 0.65-0.75 V. The cascode enters triode and the
+       loop gain falls to ~30 dB (gain error ~3 %).
+     - high
+     - PMOS common-source output stage with an NMOS sink (cells/sense.spice), so that X sits near
+       AVDD - 0.9 V.
+     - gain_error and function at fast_hot (system bench). X's room to its window at both output extremes
+       (loop bench, x_room_min_v).
+     - Fixed. X's room is at least 0.44 V (loop, tt, slow_cold and fast_hot, schematic). gain_error
+       0.11-0.17 % and function 0.21-0.33 % FS at every corner (first-cut CI run, schematic). After the
+       rework of R4: gain_error 0.033-0.045 % and function 0.10-0.14 % FS (sign-off run).
+   * - DR2. Gm2's chopped gate capacitance loads the feedback tap
+     - Every corner, gain. CH2 swaps Gm2's gates between FB and REF and draws 2 f Cg (FB - REF), a
+       resistance 1/(2 f Cg) across R1. At the planned gm of 1.2 mS the gates reach 2-5 pF, which costs
+       0.07-0.4 % of gain error.
+     - high
+     - Input devices in moderate inversion with gm >= 0.8 mS and Cg <= 1.2 pF each, so that
+       2 f Cg R1 <= 0.05 %. The first cut used 300u/0.5u (~0.5 pF, an estimate). Since R4 they are 400u/1u,
+       and the bound has not been checked for that size.
+     - gain_error at every corner (system bench). The coregain bench holds the phases static and does not
+       see this load.
+     - gain_error at most 0.17 % with 300u/0.5u (first-cut CI run, schematic). With 400u/1u (Cgg ~0.99 pF at the tt operating point): 0.033-0.045 % (sign-off run).
+   * - DR3. The supply benches would count the bridge
+     - idd_active and idd_off at every corner. The four 1 kOhm arms on AVDD draw 3.3-3.6 mA.
+     - medium
+     - The bridge has its own source at AVDD's voltage and the macro's AVDD pin its own 0 V source (Vidd).
+       Supply figures are that pin's current only.
+     - system and supply benches, through benches/fixture.inc.
+     - Fixed.
+   * - DR4. The clamp fought a live output stage
+     - Clamp mode at +/-10 mV, or at 0 V with raw offset. The integrator winds X to a rail in ~30-40 us,
+       the output stage drives mA through the clamp into REF (budget +/-110 uA), and OUT starts from a rail
+       at release. In off mode X floated on Cc and ~170 uA kept flowing.
+     - high
+     - While run is low the cascode gates are off and the clamp ties OUT to REF. X was first held at AVDD
+       with the sink off. It is now held where the output PMOS carries the sink's current (R11), and the
+       clamp has 30 kOhm in series (R10). With the bias off, X goes to AVDD and the sink's gate to VSS.
+     - wakeup bench (iref_clamp_peak_ua from EN to READY, t_settle_us at +10 and -10 mV). supply bench,
+       after_run phase.
+     - Fixed. t_settle 170-240 us at both signs and a REF peak of 64-74 uA from EN to READY (first-cut CI
+       run, schematic). With the hold of R11 and the clamp of R10: t_settle 155-185 us and a REF peak (100 ns mean) of
+       58.7-77.4 uA through the clamp and its release (sign-off run, rows wakeup and ref_wakeup).
+   * - DR5. The output stage could not source full scale at slow_cold
+     - slow_cold (ss, 3.0 V, -40 C), OUT = REF + 1 V. The rppd beta multiplier gives x0.58-0.71 of its tt
+       current, so a 170 uA sink became 99-121 uA against 110 uA of load and divider.
+     - high
+     - Output sink of 20 vbn units, 151-165 uA at slow_cold and 190-205 uA at tt (size comment in
+       cells/sense.spice). Every block is sized at its corner's bias.
+     - gain_error and function at slow_cold (system bench).
+     - Fixed. 0.170 % and 0.329 % FS at slow_cold (first-cut CI run, schematic). After the rework of R4:
+       0.045 % and 0.137 % FS at slow_cold (sign-off run).
+   * - DR6. A missing or low DVDD left the level shifters undefined
+     - AVDD up, DVDD at 0 or ramping below the hv NMOS threshold (~0.85 V cold). Neither pull-down
+       conducts and the cross-coupled PMOS float high or latch at random, which can switch the bias on
+       (~500 uA) and release the clamp.
+     - high
+     - Fail-safe shifter (cells/lvlshift.spice). A pull-up on the complement node, fully on once DVDD is
+       gone, and a keeper on y hold out low. The pull-up was redrawn for R1.
+     - lvlshift bench (shifter_powerup_avdd, shifter_powerup_dvdd, shifter_static). supply bench,
+       dvdd_off phase in idd_off at 105 C.
+     - Fixed. Power-up peaks at most 17.3 mV and static current at most 0.035 uA at the three corners and
+       the five crossings (lvlshift, schematic). idd_off 0.012 uA at 105 C with the old pull-up (first-cut
+       CI run, schematic). With the new pull-up: 0.0044-0.0129 uA over the four off phases (sign-off run).
+   * - DR7. The sequencer resets only on EN
+     - AVDD ramping slower than ~50 us with EN already high releases the clamp before the reference is up.
+       DVDD rising with EN high leaves the flops unknown.
+     - high
+     - EN is the macro's reset and power-good. The README's integration rule keeps it low until AVDD and
+       DVDD are in range, and the bias starts on any supply ramp.
+     - logic_bench (reset test from unknown flops with EN low, failing on any unknown output). startup
+       bench, AVDD ramp case.
+     - Fixed. logic_bench 0 failures, startup 12.15, 10.07 and 12.75 us at tt, slow_cold and fast_hot
+       (first-cut CI run, schematic). The bias block and the sequencer have not changed since. Present
+       design: logic_bench 0 failures, startup 10.1-12.8 us (sign-off run).
+   * - DR8. Period means from READY on included the settling tail
+     - Every corner. READY rises ~138 us before OUT is within 0.1 %, so a first-period mean is ~1 V off
+       (function) and a long mean carries ~4 % (gain).
+     - medium
+     - Each level is measured over its last 10 whole periods and printed only if the 10 periods before
+       agree within a tenth of the row's limit at OUT (measure/periods.py, measure/figures.py). Levels are
+       held at least 250 us, except the offset bench's 150 us from the running operating point (R2).
+     - tests/test_measure.py (a settling tail, both signs, a window outside the record, garbled and missing
+       records). Every output row.
+     - Fixed. The tests pass (make unit).
+   * - DR9. Cc was sized from typical Gm
+     - slow_cold, wake-up. Gm_d falls to ~0.35 mS and cmim rises 10 %, so 80 pF gave fc = 6.3 kHz,
+       tau = 25 us and ~330 us with the wind-up of DR4.
+     - high
+     - Cc from the slow_cold Gm_d and wcs capacitance, with the crossover at least 8 kHz there. Cc is
+       36.5 pF since the rework of R4 (55 pF in the first cut).
+     - wakeup at slow_cold. Crossover printed by the loop bench (f_unity_min_hz).
+     - Fixed. Crossover 10.4 kHz at slow_cold (loop, schematic). Wake-up 240 us at slow_cold with 55 pF
+       (first-cut CI run, schematic). With 36.5 pF: 180-185 us at slow_cold, 155-185 us over every corner
+       (sign-off run).
+   * - DR10. The bench set did not fit 30 minutes of CI
+     - 60 whole-circuit offset runs, each repeating the 90 us clamp and d_cosim, at ~2-6 min each. That is
+       120-360 core-minutes of 240.
+     - medium
+     - offset and cmrr run the analog top with the sequencer's outputs at their run levels. gain, function
+       and idd_on share one whole-circuit run per corner. A run without mismatch shows the numerical floor
+       (below 2 uV). The offset bench's present settings are in R2.
+     - CI time in the README. Floor run (make floor).
+     - Open. Floor -0.117 uV at tt (offset without mismatch, schematic), -12.6 uV in the first cut.
+       make test took 54 and 59 min on 8 cores (first-cut CI run, schematic). Present design: make test took 446 CPU-minutes, 75 minutes on 8 cores
+       (sign-off run), against 150 CPU-minutes. Open (signoff/pending, ci-time).
+
+.. list-table:: Second review of the plan
+   :header-rows: 1
+   :widths: 14 24 7 22 16 17
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - state
+   * - Case 1. Level shifters stay latched when DVDD is lost during run
+     - DVDD and EN collapse together during a run with the shifters' outputs high. The cross-coupled PMOS
+       hold out high, so the bias stays on and the clamp stays released.
+     - high
+     - The DVDD-gated pull-up on the complement node (cells/lvlshift.spice) turns fully on once DVDD is
+       gone, and out falls.
+     - lvlshift bench, shifter_failsafe (out_v_dvdd_lost). supply bench, dvdd_lost phase in idd_off at
+       105 C.
+     - Fixed. out_v_dvdd_lost at most 0.35 uV at the three corners and the five crossings (lvlshift,
+       schematic). idd_off 0.012 uA over the four off phases with the old pull-up (first-cut CI run,
+       schematic). With the new pull-up: 0.0044-0.0129 uA (sign-off run).
+   * - Case 2. The active current budget omits the load current
+     - tt, +10 mV. The output PMOS sources the 110 uA of load and divider on top of the sink's current, and
+       the budget of 540 uA becomes ~650 uA, the limit.
+     - medium
+     - idd_on_ua is the highest period-mean AVDD pin current over the three input levels
+       (measure/figures.py, tested in both orders). The output sink was cut from 24 to 20 units.
+     - idd_active (system bench, tt).
+     - Fixed. 598 uA at tt, at +10 mV (first-cut CI run, schematic). After the rework of R4: 608.7 uA at tt (sign-off run).
+   * - Case 3. CLK duty has no tolerance
+     - Every corner, offset. The phase widths follow CLK's high time, and 5 ns of error leaves
+       2 x 5 ns / 5 us of the raw offset at the output (~8 uV at 4 mV raw), which no budget held.
+     - medium
+     - The README's pin table gives CLK's high time as 2.5 us +/- 5 ns, and the offset budget carries the
+       term (Armodo architecture, Budgets).
+     - offset bench, with the clock's high time at 2.505 us.
+     - Fixed in the pin table and the bench. The offset row itself is open: 57 of 60 runs complete,
+       worst 23.3 uV (sign-off run, attempt 3).
+   * - Case 4. Model agreement can hide a sign slip
+     - 99.7 and 100.3 V/V both give 0.3 % of gain error, so a model with one error term of the wrong sign
+       would agree with the transistors on unsigned errors.
+     - medium
+     - The system bench prints the signed gain gain_vv, and model_agreement is to compare
+       abs(G_model - G_transistor) in V/V.
+     - tests/test_measure.py (test_system_gain_error_and_signed_gain). model_agreement row.
+     - Open. The model is not built yet (signoff/pending).
+
+.. list-table:: Review of the first cut
+   :header-rows: 1
+   :widths: 14 24 7 22 16 17
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - state
+   * - R1. The level shifters' fail-safe pull-up breaks the simulator
+     - Six 0.3/100 um PMOS in series with bare inner nodes (under 1 fF beside ~0.1 pF of channel). PSP's
+       quasi-static channel charge drove those nodes to -10 to -30 V at the supply ramp and at clock edges,
+       and Newton failed at the next edge. 18 of 20 offset runs at slow_cold, the cmrr run and the
+       shifter's bench at slow_cold stopped with 'timestep too small', and the macro's DC operating point
+       did not converge.
+     - high
+     - One 0.3/10 um PMOS with its gate on DVDD under a diode-connected 0.3/30 um PMOS
+       (cells/lvlshift.spice), with no chain of long devices and no bare inner node. The lvlshift bench has
+       two power-up phases (AVDD ramp with DVDD absent, DVDD ramp with EN low).
+     - lvlshift bench (shifter_powerup_avdd, shifter_powerup_dvdd, shifter_skew, shifter_static,
+       shifter_failsafe) at the corners and crossings. Operating point of the loop and noise benches with
+       the chopper driver in. Every offset sample completing at every corner.
+     - Fixed. Power-up peaks at most 17.3 mV, skew at most 0.408 ns, static current at most 0.035 uA and
+       DVDD-lost output at most 0.35 uV at the three corners and the five crossings (lvlshift, schematic).
+       The macro's DC operating point with the driver in converges at tt, slow_cold and fast_hot (loop and
+       noise, schematic). Offset samples: 57 of 60 complete. Two fail the DC operating point at tt
+       and one stops at node bl at slow_cold (sign-off run), so R1's robustness part stays open.
+   * - R2. Chopped transients spend 80 % of their steps at clock edges
+     - 1,540 time points a chopper period, 1,250 of them within 100 ns after the two clock edges, and 297 s
+       of CPU for one 250 us offset sample. CI took 54-59 min on 8 cores (~400 CPU-minutes), more than
+       the 120 minutes that a CI run may take on a 2-core machine.
+     - medium
+     - The offset bench starts from the running operating point at full supply (choppers held, chopping
+       from 2.5 us) and runs 150 us at chgtol 1e-14 and tmax 100 ns under gear. The other chopped benches
+       stay at chgtol 1e-16 and tmax 20 ns, because chgtol 1e-14 stopped every run in the 5 us supply
+       ramp. make test has a budget of 150 CPU-minutes (Armodo architecture, Budgets).
+     - make tight (chgtol 1e-16 and tmax 20 ns, floor and sample 1 at tt). CPU time of make test per bench
+       in the README.
+     - Fixed in the offset bench. Floor at tt -0.117 uV in 92 s of CPU (offset, schematic), where 250 us
+       at chgtol 1e-16 and tmax 20 ns took 270-300 s. With the extracted core the floor is -8.36 uV against -8.29 uV at
+       the tight settings, and samples 1 and 2 agree within 0.08 uV (make tight). make test took 446
+       CPU-minutes (sign-off run): the CPU budget stays open.
+   * - R3. The noise bench counts the back end through the loop's gain at 200 kHz
+     - With the choppers held, the back end is referred to the input through the loop's gain at 200 kHz
+       (4.0 to 5.5), about 20 times too much in amplitude. The bench printed 18.98, 17.24 and
+       20.66 nV/rtHz against 18.56, 16.86 and 20.26 (tt, slow_cold, fast_hot).
+     - medium
+     - The noise bench prints the front end at 200 kHz and the back end at 1 kHz from .noise's
+       per-contributor summary, and the input-referred 0.1-10 Hz noise, all labelled as estimates
+       (measure/noise.py).
+     - noise and noise_stretch rows (noise bench). tests/test_noise.py.
+     - Fixed. At tt 18.55 nV/rtHz (front end 18.54, back end 0.65) and 63.3 nVrms in 0.1-10 Hz (noise,
+       schematic, estimate from .noise). Sign-off run with the extracted core: 18.4, 16.6 and 20.2 nV/rtHz, 0.1-10 Hz 59, 53 and 66 nVrms
+       at tt, slow_cold and fast_hot.
+   * - R4. The NMOS cascodes after the demodulator are not chopped
+     - Offset. V(na) - V(nb) drives a current through g_o at sa/sb (~3.5 uS) with the same sign in both
+       phases, ~11 uV per mV. Floor -12.6 uV, and sample 12 at tt -54.9 uV. Noise. XCa and XCb give
+       9.9 nV/rtHz each at 10 Hz, and 95 nVrms in 0.1-10 Hz.
+     - high
+     - Sense amplifier reworked (cells/sense.spice). NMOS cascodes 40u/4u, folding sinks 200u/4u with
+       their own cascodes 100u/1u, 4.4 kOhm in the mirror's diode side so that dn follows X, and loads
+       l = 2.5u. Core input pairs 400u/1u.
+     - offset row, worst of 20 samples at every corner (offset bench). 0.1-10 Hz figure of the noise
+       bench. Attempts recorded in doc/attempts.md.
+     - Open until the mismatch set is run. Floor at tt -0.117 uV (offset, schematic), was -12.6 uV.
+       0.1-10 Hz noise 63.3 nVrms at tt (noise, schematic, estimate). Worst of 20 samples at each corner:
+       Worst of the samples that complete: 20.7, 23.3 and 18.7 uV at tt, slow_cold and fast_hot (sign-off
+       run, extracted core). Three runs give no value, so the row stays open (attempt 3).
+   * - R5. Ideal sources stand in for the chopper driver in the loop and noise benches
+     - Vh_p1 to Vh_q2b drive the phase lines between two of the IP's blocks, which the specification
+       forbids (Armodo specification, The check).
+     - medium
+     - loop and noise run the whole top (armodo_body, armodo) with the real chopper driver and chop_ck held
+       low. An operating-point guard prints no figure unless the amplifier is running (AVDD current
+       200-2000 uA, run high, OUT at its level).
+     - benches/loop.sp, benches/noise.sp.
+     - Fixed. Both operating points converge at tt, slow_cold and fast_hot (loop and noise, schematic).
+   * - R6. The loop gain is 15 dB short of the plan
+     - slow_cold, OUT = REF - 1 V. 55.1 dB at 1 Hz, so 1/T takes 0.18 % of the 0.5 % gain budget before
+       extraction and mismatch take their share.
+     - medium
+     - Higher impedance at X from the rework of R4 (NMOS cascodes 40u/4u, cascoded sinks), for at least
+       70 dB at every corner and both output extremes.
+     - loop bench (lg_1hz_min_db). Gain error over the mismatch set (make gain-mismatch, recorded).
+     - Fixed. Loop gain at 1 Hz, worst of both extremes, 75.6, 73.3 and 73.9 dB at tt, slow_cold and
+       fast_hot. Crossover 12.6, 10.4 and 15.2 kHz, phase margin 89.4, 89.3 and 89.4 deg (loop, tt and
+       slow_cold schematic, fast_hot with the extracted core). make gain-mismatch has not been run (20 whole-circuit runs).
+   * - R7. Headroom is printed as a drain voltage, not a margin
+     - fast_hot, OUT = REF - 1 V. The PMOS cascode above X has 0.19 V over VDSAT and the diode-side
+       cascode (not printed) 0.12 V. At slow_cold the output sink carries 150.6 uA and the output PMOS
+       41.5 uA, where the comments said 160 and 50.
+     - medium
+     - The loop bench prints VDS - VDSAT of each cascode on both sides at both extremes (NMOS after CH3,
+       PMOS above CH4 with the diode side, the sinks' own cascodes). The size comments in
+       cells/sense.spice give these operating points.
+     - loop bench (cas_margin_min_v, x_room_min_v).
+     - Fixed. Smallest margin 0.33 V at tt, 0.29 V at slow_cold and 0.16 V at fast_hot (the diode-side
+       PMOS cascode). X's room at least 0.44 V (loop, schematic).
+   * - R8. The chopper driver's bench judges conduction at the wrong gate levels
+     - An NMOS of CH1 with its source at 1.75 V has a threshold of ~1.0 V with body effect and needs
+       ~2.7 V on its gate. The bench counted it on from 0.7 V, so dead time read a few ns short and CH3's
+       overlap a few ns long.
+     - medium
+     - benches/chopdrv.sp judges dead time and overlap by replica switch currents at 10 % of their
+       on-current (CH1 and CH2 transmission gates at vdd/2, CH3 NMOS at 1.3 V, CH4 PMOS at vdd - 0.35 V).
+     - chop_dead_time, chop_dead_time_max, chop_overlap, chop_overlap_max and chop_width_match (chopdrv
+       bench).
+     - Fixed. At tt dead time 22.0 ns, overlap 18.3-21.8 ns and width mismatch 0.39 ns (chopdrv,
+       schematic). Over the corners 18.7-25.7 ns of dead time, 17.9-23.8 ns of overlap and at most
+       0.56 ns of width mismatch (sign-off run).
+   * - R9. Every file opens with a header that summarizes it
+     - core, sense and armodo open with ports and a block of size reasons. The benches open with long
+       prose, loop.sp and noise.sp repeat the same paragraph, and the bench set-up is written out in each
+       deck.
+     - low
+     - Headers removed, with the size reasons beside the devices. One bench fixture (benches/fixture.inc
+       with the bridge, supplies, REF, clock and load) in place of seven copies.
+     - Reading. Style is not checked in CI.
+     - Fixed.
+   * - R10. The clamp dumps the output's charge into REF when EN falls during a run
+     - Running at +10 mV (OUT = REF + 1 V), EN falls. The clamp's ~300 Ohm transmission gate connects OUT,
+       the 20 pF load and Cc to REF at once, and REF carries 2.1 mA at tt and 1.7 mA at slow_cold against
+       its +/-110 uA. The wakeup bench's REF window also ends a few ns before READY's rise, where a -117 uA
+       spike sits at tt.
+     - high
+     - 30 kOhm of rppd in series with the clamp and a slow clamp turn-on (cells/sense.spice), so at most
+       1 V / 30 kOhm flows into REF. The wakeup bench's REF window has not been moved.
+     - Block decks. A whole-circuit run of EN falling at full scale. The supply bench has one (EN falls at
+       200 us at +10 mV) but prints only window means of the REF current.
+     - Fixed in the sense amplifier. REF peaks -48 to +90 uA (block decks, schematic). Whole-circuit run:
+       34.9-46.8 uA (100 ns mean) when EN falls at +10 mV, and 34.7-46.7 uA when DVDD and EN collapse
+       (supply bench, 105 C, sign-off run, rows ref_en_fall and ref_dvdd_fall). The wakeup bench's REF window
+       now runs two periods past READY's rise (row ref_wakeup).
+   * - R11. The output first swings the wrong way at the clamp's release
+     - Every wake-up, at 0 mV as at +10 mV. With X held at AVDD the output PMOS is off while the sink turns
+       on, and OUT - REF swings to about -0.65 V after the release. It then settles as one 17 us pole,
+       which costs about three time constants of the 240 us wake-up at slow_cold.
+     - medium
+     - While run is low, X is held where the output PMOS carries the sink's current, by a replica of one
+       output finger and an eighth of the sink (cells/sense.spice).
+     - wakeup row (wakeup bench).
+     - Fixed in the sense amplifier. OUT leaves the clamp within 17-40 mV of REF (block decks,
+       schematic). Wake-up 155-185 us (sign-off run).
+   * - REF current at bias turn-off (found while fixing R10)
+     - EN falls and the bias turns off. REF carries a spike of 60-120 uA, coupled from the core and the
+       bias block (block decks, schematic).
+     - medium
+     - None yet, because the path has not been traced. The slow clamp turn-on of R10 keeps the clamp's
+       current from adding to the spike.
+     - The whole-circuit run of EN falling at full scale (supply bench, row ref_en_fall).
+     - Open, within budget. In the whole circuit the REF current's 100 ns mean peaks at 34.9-46.8 uA
+       when EN falls (sign-off run). The raw current carries ~0.6 mA spikes of ~1 ns (~0.5 pC) at every
+       chopper edge, from the CH2 switches. The block decks' spike has not been traced.

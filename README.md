@@ -9,8 +9,9 @@ and the match of two identical, degenerated transconductors. The macro is powere
 and wakes up through a sequencer that clamps the output to REF for 16 clocks, then starts chopping and
 raises READY.
 
-This is a first cut: every block is a hand-written SPICE subcircuit simulated as a schematic. No block is
-drawn yet; the layout, the Python model, the sequencer's flow and the datasheet are pending
+The core (both transconductors, their choppers, degeneration and tails, and the R2/R1 array) is drawn, and
+every whole-circuit bench simulates its extraction (capacitance only) with the other blocks as hand-written
+SPICE subcircuits. The Python model, the sequencer's flow and the datasheet are not built yet
 (signoff/pending).
 
 ## Block diagram
@@ -21,7 +22,7 @@ drawn yet; the layout, the Python model, the sequencer's flow and the datasheet 
    ^                     rppd-degenerated folding sinks below sa, sb                     |
    |                     PMOS loads -[CH4]- PMOS cascodes: low-voltage cascode mirror, output X
    |                                  X -> PMOS common source + NMOS sink -> OUT
-   |                                  Miller Cc (cmim, 55 pF) + Rz (rppd) from OUT to X
+   |                                  Miller Cc (cmim, 36.5 pF) + Rz (rppd) from OUT to X
    +-- FB = REF + (OUT - REF)/100 from the R2/R1 unit array <--------------------------------+
  CLK,EN -> sequencer (DVDD) -> bias_en, chop_ck, ready -> 3 fail-safe level shifters -> bias, chopdrv, run
  chopdrv: p-phases (break-before-make) -> CH1, CH2;  q-phases (make-before-break) -> CH3, CH4
@@ -34,11 +35,11 @@ drawn yet; the layout, the Python model, the sequencer's flow and the datasheet 
 | cells/sense.spice | folded-cascode sense amplifier with CH3/CH4, class-A output, Miller compensation, clamp |
 | cells/chopdrv.spice | non-overlapping p-phases and overlapping q-phases from the chopper clock |
 | cells/lvlshift.spice | fail-safe DVDD-to-AVDD level shifter (three in the macro) |
-| cells/armodo.spice | the top that benches include, with estimated wire loads |
+| cells/armodo.spice | the top that benches include, with estimated wire loads between blocks |
 | layout/core.tcl | the drawn core, from the kit's device generators in Magic (`make layout`) |
 | layout/extblock.py, layout/png.py | EXTBlock over the rppd resistors in the core's GDS; doc/core_layout.png |
 | rtl/sequencer.sv | the wake-up sequencer (SystemVerilog); benches/sequencer.inc brings it into ngspice via d_cosim |
-| benches/ | plain ngspice decks, one per bench of the sign-off |
+| benches/ | plain ngspice decks, one per bench of the sign-off, and the shared fixture (bridge, supplies, REF, clock, load) |
 | measure/ | period means, settledness and the transient benches' figures (Python), tests in tests/ |
 
 ## Pins
@@ -59,31 +60,36 @@ range; the sequencer starts from unknown flops otherwise.
 
 ## Results
 
-Every figure in this table is from the schematic (the whole-circuit benches do not simulate the drawn core yet), from one `signoff run signoff/armodo.toml`
-(`make test` on a clean clone of the first cut, 2026-12-22), worst over the corners tt, slow_cold and
-fast_hot unless said; "open" rows stand in signoff/pending. Noise is an estimate from .noise with the
-choppers held, and is labelled so by its bench.
+The sign-off run is `make test` on this design (8 cores): `signoff run signoff/armodo.toml`, every
+whole-circuit bench with the core's extraction (capacitance only) and the other blocks' schematics, worst
+over tt, slow_cold and fast_hot unless said. Noise is an estimate from .noise with the choppers held, and
+is labelled so by its bench. Open rows stand in signoff/pending.
 
-| row | limit | figure (worst corner) | state |
-|---|---|---|---|
-| gain_error | <= 0.5 % | 0.170 % (slow_cold); 0.121 % tt, 0.110 % fast_hot; signed gain 99.83 / 99.88 / 99.89 V/V | met |
-| offset | <= 50 uV, 20 samples | 54.9 uV (tt), 56.1 uV (fast_hot); slow_cold: 21 of 60 runs stopped ('timestep too small') or unsettled, and with the level shifter's new pull-up the runs complete but do not settle by 250 us (samples 1-3); -12.6 uV without mismatch (`make floor`, tt), -8.6 uV with the new pull-up | open (attempt 1) |
-| cmrr | >= 100 dB | 109.8 dB (tt), 114.8 dB (fast_hot); 111.4 dB (slow_cold, `signoff sim` after the level shifter's new pull-up) | met |
-| noise | <= 30 nV/rtHz | 20.7 (fast_hot); 19.0 tt, 17.2 slow_cold: estimate from .noise at 200 kHz | met |
-| noise_stretch | <= 20 nV/rtHz | 20.7 (fast_hot) | stretch, missed at fast_hot |
-| wakeup | <= 300 us | 240 us (slow_cold, +10 mV); 170-215 us elsewhere; READY 87.5 us after EN | met |
-| idd_active | <= 650 uA at tt | 598 uA (tt, highest level +10 mV); 502 uA slow_cold, 738 uA fast_hot (not bounded) | met |
-| idd_off | <= 1 uA at 105 C | 0.012 uA (fast_hot); the four off phases, DVDD lost during a run among them | met |
-| function_tt, function | <= 1 % FS | 0.229 % (tt); 0.329 % (slow_cold) | met |
-| stability | >= 45 deg | 89.5 deg (slow_cold); crossover 7.1-11.2 kHz, loop gain at 1 Hz 55-63 dB, X's room >= 0.44 V | met |
-| startup | <= 40 us | 12.75 us (fast_hot) | met |
-| logic_bench | 0 failures | 0 | met |
-| chopper driver rows (project's own) | dead time and overlap 10-30 ns, widths within 2 ns | dead time 14.1-19.8 ns, overlap 18.6-24.9 ns, width mismatch 0.64 ns | met |
-| level shifter rows (project's own) | skew <= 2 ns, static <= 0.1 uA, fail-safe <= 0.1 V, power-up peaks <= 0.1 V | 0.41 ns (slow_cold), 0.035 uA (fast_hot), 0.35 uV (fast_hot), 17 mV (slow_cold), from `signoff sim` at the three corners after the pull-up's redesign (not yet a CI run) | met |
-| model_agreement, flow_drc, slack_slow, slack_fast | | not built yet | open |
+| row | limit | figure (worst corner) | source | state |
+|---|---|---|---|---|
+| gain_error | <= 0.5 % | 0.045 % (slow_cold); 0.033 % tt, 0.035 % fast_hot; signed gain 99.955-99.967 V/V | extracted core, sign-off run | met |
+| offset | <= 50 uV, 20 samples | 57 of 60 runs: 23.3 uV (slow_cold), 20.7 uV tt, 18.7 uV fast_hot; tt samples 4 and 18 fail the operating point and slow_cold sample 12 stops at 77.5 us; -8.36 uV without mismatch (tt) | extracted core, sign-off run and `make floor` | open (attempt 3) |
+| cmrr | >= 100 dB | 116.1 dB (tt); 118.5 slow_cold, 117.1 fast_hot | extracted core, sign-off run | met |
+| noise | <= 30 nV/rtHz | 20.2 (fast_hot); 18.4 tt, 16.6 slow_cold, at 200 kHz; 0.1-10 Hz 53-66 nVrms | extracted core, sign-off run, estimate | met |
+| noise_stretch | <= 20 nV/rtHz | 20.2 (fast_hot) | extracted core, sign-off run, estimate | stretch, missed at fast_hot |
+| wakeup | <= 300 us | 185 us (slow_cold, -10 mV); 155-170 us elsewhere; READY 87.5 us after EN | extracted core, sign-off run | met |
+| idd_active | <= 650 uA at tt | 608.7 uA (tt, the highest level); 510.6 uA slow_cold, 751.6 uA fast_hot (not bounded) | extracted core, sign-off run | met |
+| idd_off | <= 1 uA at 105 C | 0.0129 uA (fast_hot), worst of four off phases | extracted core, sign-off run | met |
+| function_tt, function | <= 1 % FS | 0.110 % (tt); 0.137 % (slow_cold) | extracted core, sign-off run | met |
+| stability | >= 45 deg | 89.3 deg (slow_cold); crossover 10.4-15.2 kHz, loop gain at 1 Hz >= 73.3 dB, cascode VDS - VDSAT >= 0.16 V, X's room >= 0.44 V | extracted core, sign-off run | met |
+| startup | <= 40 us | 12.75 us (fast_hot) | bias schematic, sign-off run | met |
+| logic_bench | 0 failures | 0 | Icarus, sign-off run | met |
+| chopper driver (project's rows) | dead time and overlap 10-30 ns, widths within 2 ns | dead time 18.7-25.7 ns, overlap 17.9-23.8 ns, width mismatch 0.56 ns | schematic, sign-off run | met |
+| level shifter (project's rows) | skew <= 2 ns, static <= 0.1 uA, fail-safe and power-up <= 0.1 V | 0.41 ns, 0.035 uA, 0.35 uV, 17.1 mV | schematic, sign-off run | met |
+| REF pin (project's rows) | <= 110 uA (100 ns mean) | 77.4 uA through the clamp and its release (tt); 46.8 uA when EN falls at +10 mV, 46.7 uA when DVDD is lost (fast_hot, 105 C) | extracted core, sign-off run | met |
+| model_agreement, flow_drc, slack_slow, slack_fast | | not built yet | | open |
 
-Both planted faults (a start-up kick on the wrong node, a clamp one clock short) are caught: startup and
-logic_bench fail with them.
+The planted faults are caught: a start-up kick on the wrong node fails startup, a clamp one clock short
+fails logic_bench, and one R2 unit drawn 3 um short fails core_gain_error.
+
+Not run for this design: the gain over the mismatch set (`make gain-mismatch`), the recovery bench
+(`make recovery`: input at three times full scale, the clock stopped for 30 us, an EN pulse) and the
+crossings (`make crossings`) with the extracted core.
 
 ## Core layout
 
@@ -100,19 +106,30 @@ is on R1's bus.
 |---|---|
 | drc (the kit's KLayout deck), lvs, pex ("c") | clean, match, 1.80 pF of wiring capacitance |
 | area | 26,460 um2 (238.3 x 111.0 um) |
-| core_gain_error (coregain, extracted) | 0.0007 % tt, 0.0010 % slow_cold, 0.0005 % fast_hot (at most 0.5 %) |
+| core_gain_error (coregain, extracted) | at most 0.0010 % over the corners (at most 0.5 %) |
 | planted fault (one R2 unit 31.8 um instead of 34.8 um) | LVS still matches; core_gain_error 0.77 % at every corner |
 
-The whole-circuit benches still simulate the core's schematic with estimated wire loads.
+Every whole-circuit bench simulates this extraction. AVDD, the four phase lines and VSS have rows of their
+own in the channel, so no gate or output net runs beside a phase line: with the phases packed among the
+signals the offset floor at tt was -31.7 uV, and it is -8.4 uV now.
+
+## Documents
+
+doc/design_review.rst holds the review table (every finding, its failing case, severity, fix, the run that
+covers it and its state), doc/failures.md the design failures met with their cause and fix, and
+doc/attempts.md the attempts at rows not yet met.
 
 ## Commands
 
     make test     # pytest, then `signoff run` on each configuration in signoff/, then signoff/pending
     make sim      # the whole circuit with the sequencer at the typical corner, with its figures
 
-`make floor` runs the offset bench once without mismatch, `make logic` the sequencer's Icarus benches.
+`make floor` runs the offset bench once without mismatch and `make tight` the floor and two samples at
+chgtol 1e-16 and tmax 20 ns, against which the benches' settings were checked. `make crossings` runs the
+short benches at the crossings of the ranges, `make recovery` the recovery bench and `make gain-mismatch`
+the gain over the 20-sample mismatch set, all outside CI. `make logic` runs the sequencer's Icarus benches.
 `make layout` builds build/gds/core.gds from layout/core.tcl (Magic, then EXTBlock), and `make layout-png`
-renders doc/core_layout.png.
+renders doc/core_layout.png, which is generated by layout/png.py and committed.
 `.ci/run` installs what the checks use and calls `make test`.
 
 The project needs `signoff`, the project's sign-off tool (on this machine's PATH), with ngspice 45,
@@ -121,6 +138,20 @@ Icarus Verilog and the IHP SG13G2 kit under PDK_ROOT. The last line of `signoff 
 
 ## CI time
 
-The whole of `make test` on this machine (8 cores) took 54 and 59 minutes in two clean-clone runs, nearly all of it `signoff run` (the
-faults 11 s), against an aim of 30 minutes. An offset sample takes ~4-5 minutes (aim: 90 s) and a
-whole-circuit system run ~25 minutes; both are open in signoff/pending.
+The whole of `make test` took 446 CPU-minutes (75 minutes on 8 cores), from `/usr/bin/time` of the
+sign-off run, against a budget of 150 CPU-minutes; the budget is open in signoff/pending. Wall time of each
+run in the sign-off run's folders, with about six runs at once (the sum, 577 minutes, overstates CPU time by
+about 30 %):
+
+| bench | runs | each | all |
+|---|---|---|---|
+| offset | 60 | ~5.1 min | 306 min |
+| system | 3 | ~44 min | 133 min |
+| wakeup | 6 | ~13.4 min | 80 min |
+| cmrr | 3 | ~10.8 min | 32 min |
+| supply | 3 | ~4.6 min | 14 min |
+| chopdrv, lvlshift, loop, noise, startup | 3 each | 7-92 s | 12 min |
+| logic, both faults, core.toml (drc, lvs, pex, coregain, its fault) | | | under 1 min |
+
+The extracted core doubled the CPU time of each whole-circuit run: Magic extracts each finger, so the core
+holds 264 MOS devices in place of 44.

@@ -1,13 +1,13 @@
 # Attempts at rows not yet met
 
-A binding row still missed is recorded here, attempt by attempt, with the run that measured it and its
-figure; three recorded attempts are needed before a row can be called out of reach. All figures are from
-the schematic.
+We record here each binding row that is still missed, attempt by attempt, with the run that measured it
+and its figure. A row can be called out of reach only after three recorded attempts. Attempts 1 and 2 are
+from the schematic, attempt 3 from the whole circuit with the core's extraction (capacitance only).
 
 ## offset (input offset, worst of 20 fixed-seed mismatch samples, at most 50 uV at every corner)
 
-**Attempt 1** (first cut as committed with this file; CI run of `make test`, `signoff run
-signoff/armodo.toml`, clean clone):
+**Attempt 1** (the first cut as committed with this file). Figures are from the CI run of `make test`
+(`signoff run signoff/armodo.toml`) on a clean clone:
 
 - tt: 20 samples, worst 54.9 uV (sample 12); the next worst 42.5 uV.
 - fast_hot: 20 samples, worst 56.1 uV (sample 12).
@@ -18,8 +18,45 @@ signoff/armodo.toml`, clean clone):
   architecture expected a numerical floor below 2 uV; this figure holds the design's systematic residual
   offset too, and the two were not separated (a run at a tighter chgtol would tell).
 
-What the next attempt should try: the systematic -12.6 uV first (charge injection of CH1/CH2: switch
-sizes and complementary charge balance; the balancing resistor on CH2's REF side made it worse, -14.7 uV);
-then the sample spread (sample 12 at two corners points at one device pair's draw: the CH switches, or the
-sinks' raw offset times the phase-width error); the transient's robustness at slow_cold; and a longer
-hold for slow_cold's settling from the supply ramp.
+For the next attempt we planned, in this order:
+
+- The systematic -12.6 uV, from the charge injection of CH1 and CH2 (switch sizes and complementary
+  charge balance). A balancing resistor on CH2's REF side made it worse (-14.7 uV).
+- The sample spread. Sample 12 at two corners points at one device pair (the CH switches, or the sinks'
+  raw offset times the phase-width error).
+- The transient's robustness at slow_cold.
+- A longer hold for slow_cold's settling from the supply ramp.
+
+**Attempt 2.** We reworked the sense amplifier (NMOS cascodes 40u/4u, cascoded folding sinks 200u/4u, dn
+levelled to X, loads l = 2.5u, Cc 36.5 pF) and lengthened the core's input pairs to 400u/1u. The offset
+bench ran from its own deck for each seed, one seed at a time, at chgtol 1e-16 and tmax 20n:
+
+- tt: floor (no mismatch, `signoff sim ... offset --corner tt --samples 0`) -0.14 uV, ripple 1.0 mVpp.
+- tt: samples 1 and 2 by `signoff sim ... --samples 2`: 5.03 and 3.34 uV. Samples 3-20 run per seed: worst
+  12.8 uV (sample 7). Samples 11 and 18 stopped with 'timestep too small' at node clk (82 and 238 us).
+- fast_hot: 20 samples, worst 15.3 uV (sample 7); ripple up to 69 mVpp.
+- chgtol 1e-14 with tmax 100n stopped every run in the supply ramp (node clk, ~2-5 us), so it was not used
+  here. The offset bench now starts from the running operating point at full supply, where these settings
+  complete.
+
+**Attempt 3.** The whole-circuit benches now simulate the drawn core's extraction. With it the floor first
+moved to -31.7 uV at tt: four phase lines ran beside gate and output nets in the core's channel (failure
+30 in the failures document). We gave AVDD, the phase lines and VSS rows of their own in the channel, and
+the offset bench now starts from the running operating point at full supply, chopping from 2.5 us, and runs
+180 us at chgtol 1e-14 and tmax 100 ns. Figures are from the sign-off run of `make test` (8 cores, the
+commit that added the REF pin rows and the supply bench's settings):
+
+- tt: 18 of 20 samples, worst 20.7 uV (sample 8). Samples 4 and 18 fail the DC operating point (gmin
+  stepping, source stepping and the transient fallback, 'trouble with node bl'), so the row has no value.
+- slow_cold: 19 of 20 samples, worst 23.3 uV (sample 8). Sample 12 stops with 'timestep too small' at node
+  bl at 77.5 us.
+- fast_hot: 20 of 20 samples, worst 18.7 uV (sample 8).
+- Without mismatch at tt (`signoff sim signoff/armodo.toml offset --corner tt --samples 0`): -8.36 uV.
+  The tight settings (chgtol 1e-16, tmax 20 ns, `make tight`) gave -8.29 uV, and samples 1 and 2 -1.35 and
+  -6.31 uV against -1.43 and -6.39 uV at the CI settings, so the settings agree within 0.1 uV.
+
+Every sample that completes meets the row at every corner and the aim of 25 uV. The row stays open for the
+three runs that give no value. In trials, `.nodeset` guesses for vbp, vbn, X and OUT mended sample 4's
+operating point but not sample 18's, and a start from the supply ramp with the clock held until 7.5 us
+stopped at slow_cold during the ramp, again at node bl.
+

@@ -1,7 +1,8 @@
 # Design failures met, with cause and fix
 
 Each entry is a failure seen in a simulation of this project, its cause, and what was changed. Figures
-name the run that showed them; all but the core layout's are schematic simulations.
+name the run that showed them. Entries 1 to 29 come from schematic simulations (the core layout's from the coregain
+bench on its extraction); entries 30 to 33 from whole-circuit runs with the extracted core.
 
 ## Amplifier (core, sense)
 
@@ -29,92 +30,148 @@ name the run that showed them; all but the core layout's are schematic simulatio
    and 10 pF of cmim); 18.98 nV/rtHz at tt afterwards.
 6. **A balancing resistor on CH2's REF input did not lower the offset.** offset bench without mismatch, tt:
    -12.5 uV without, -14.7 uV with 990 Ohm (R1 || R2) in series with CH2's REF side. Not adopted.
+7. **OUT swung the wrong way at the clamp's release.** wakeup bench, tt, at 0 and +10 mV: OUT - REF went to
+   about -0.65 V after the release and recovered as one 17 us pole, about three time constants of the
+   240 us wake-up at slow_cold. Cause: X was held at AVDD while run was low, so the output PMOS was still
+   off when the sink turned on. Fix: while run is low, a replica of one output finger and an eighth of the
+   sink holds X where the output PMOS carries the sink's current. OUT then leaves the clamp within 17-40 mV
+   of REF in the sense amplifier's block decks (ideal shifters). Wake-up 155-185 us over the corners and
+   both signs afterwards (sign-off run, extracted core).
+8. **The clamp dumped the output's charge into REF.** Whole-circuit run at tt and slow_cold, EN falling
+   while running at +10 mV: REF carried 2.1 mA (tt) and 1.7 mA (slow_cold) against its +/-110 uA. Cause:
+   the clamp's ~300 Ohm transmission gate connected OUT, the 20 pF load and Cc to REF at once. Fix: 30 kOhm
+   of rppd in series with the clamp and a slow clamp turn-on, so at most 1 V / 30 kOhm flows into REF.
+   REF peaks were -48 to +90 uA in the block decks. In the whole circuit (supply bench, EN falling at
+   +10 mV, 105 C) the REF current's 100 ns mean peaks at 34.9-46.8 uA (sign-off run, row ref_en_fall).
+9. **A REF current spike when the bias turns off.** Sense amplifier's block decks, while 8 was mended:
+   60-120 uA at REF as the bias turns off, coupled from the core and the bias block. The path was not
+   traced, and the entry is left open. The slow clamp turn-on of 8 keeps the clamp's current from adding
+   to it. In the whole circuit the raw REF current carries ~0.6 mA spikes of ~1 ns (~0.5 pC, the CH2
+   switches' edge charge) at every chopper edge, and its 100 ns mean stays at or below 47 uA when EN falls.
 
 ## Simulation set-up
 
-7. **The whole macro's operating point did not converge.** loop, noise and offset benches at tt, once the
-   chopper driver and level shifters were in: dynamic gmin stepping, true gmin stepping, source stepping
-   and the transient operating point all failed; .nodeset on the latches, KLU, more iterations and other
-   gmin values did not mend it, and it came and went with small changes elsewhere. Each block alone
-   converges, and so does the macro with the chopper driver's phase lines held. Fix (benches): the
-   transient benches start from a supply ramp at t = 0 (all nodes at 0 V, as on the chip), so no DC
-   solution of the whole macro is needed; the small-signal benches (loop, noise), whose choppers are held
-   anyway, hold the phase lines at their phase-1 levels from the bench and leave out the chopper driver and
-   its clock shifter (armodo_amp). With the shifters' pull-up of 18 replaced, the operating point with the
-   driver in converges at tt (by source stepping), slow_cold and fast_hot; with the old pull-up the same
-   deck failed at tt.
-8. **A chopped transient stopped at a clock edge.** offset bench, tt: 'timestep too small' at 157.5 us
-   (a clock edge), 'trouble with node bl'. Cause: the transconductors' gates float during each dead time
-   (all of CH1's and CH2's switches off). Fix: rshunt = 1 TOhm on every node (1 pA a volt, ~2 nA over the
-   macro) in the sign-off configuration, and a 20 ns step limit in the chopped benches; the same run then
-   completed. Not mended in full: in the CI run of the first cut, 21 of the 60 offset runs, the cmrr run at
-   slow_cold and the level shifter's block bench at slow_cold still stopped this way (signoff/pending).
-9. **The whole-circuit run needs more than 20 minutes.** system bench, tt: stopped by its 20-minute limit.
-   Cause: ~3.7 ms a time step for ~350 PSP devices, ~1,400 steps a chopper period at chgtol = 1e-16.
-   Fix: the bench's limit is 50 minutes (the CI run's system runs took ~25 minutes); the speed itself is
-   open (signoff/pending, the CI-time row).
-10. **CMRR not settled at 250 us.** cmrr bench, tt: the output still moved by 0.12 mV in 50 us at 250 us
-   (the settling from the supply ramp), more than the row's tolerance of 0.05 mV at OUT. Fix: the first
-   common-mode level lasts 400 us; 109.8 dB at tt afterwards (CI run).
+10. **The whole macro's operating point did not converge.** loop, noise and offset benches at tt, once the
+    chopper driver and level shifters were in: dynamic gmin stepping, true gmin stepping, source stepping
+    and the transient operating point all failed; .nodeset on the latches, KLU, more iterations and other
+    gmin values did not mend it, and it came and went with small changes elsewhere. Each block alone
+    converges, and so does the macro with the chopper driver's phase lines held. Fix (benches): the
+    transient benches start from a supply ramp at t = 0 (all nodes at 0 V, as on the chip), so no DC
+    solution of the whole macro is needed; the small-signal benches (loop, noise), whose choppers are held
+    anyway, hold the phase lines at their phase-1 levels from the bench and leave out the chopper driver and
+    its clock shifter (armodo_amp). With the shifters' pull-up of 23 replaced, the operating point with the
+    driver in converges at tt (by source stepping), slow_cold and fast_hot; with the old pull-up the same
+    deck failed at tt. The loop and noise benches now run the whole top with chop_ck held low, and the
+    offset bench starts from this operating point.
+11. **A chopped transient stopped at a clock edge.** offset bench, tt: 'timestep too small' at 157.5 us
+    (a clock edge), 'trouble with node bl'. Cause: the transconductors' gates float during each dead time
+    (all of CH1's and CH2's switches off). Fix: rshunt = 1 TOhm on every node (1 pA a volt, ~2 nA over the
+    macro) in the sign-off configuration, and a 20 ns step limit in the chopped benches; the same run then
+    completed. Not mended in full: in the CI run of the first cut, 21 of the 60 offset runs, the cmrr run at
+    slow_cold and the level shifter's block bench at slow_cold still stopped this way. These were traced to
+    the shifters' pull-up (23). After its replacement two offset samples at tt still stopped at node clk
+    (attempt 2 in doc/attempts.md).
+12. **The whole-circuit run needs more than 20 minutes.** system bench, tt: stopped by its 20-minute limit.
+    Cause: ~3.7 ms a time step for ~350 PSP devices, ~1,400 steps a chopper period at chgtol = 1e-16.
+    Fix: the bench's limit is 50 minutes (the CI run's system runs took ~25 minutes); the speed itself is
+    open (signoff/pending, the CI-time row).
+13. **CMRR not settled at 250 us.** cmrr bench, tt: the output still moved by 0.12 mV in 50 us at 250 us
+    (the settling from the supply ramp), more than the row's tolerance of 0.05 mV at OUT. Fix: the first
+    common-mode level lasts 400 us; 109.8 dB at tt afterwards (CI run).
+14. **chgtol 1e-14 stopped every chopped transient in the supply ramp.** offset bench per seed at tt with
+    chgtol 1e-14 and tmax 100 ns (attempt 2): every run stopped with 'timestep too small' at node clk
+    between ~2 and 5 us, inside the 5 us supply ramp. The cause inside the ramp was not traced. Fix: offset,
+    cmrr, system, wakeup and gain start from the DC operating point at full supply (choppers held, chopping
+    from 2.5 us), where these settings complete. The supply bench keeps its ramp (entry 31) and completes
+    there at the same settings.
+15. **The loop bench printed no phase margin.** loop bench (`signoff sim`): every operating point was
+    rejected as not the running amplifier's, so no figure was printed. Cause: the guard read the AVDD
+    current as -i(vidd), but i(vidd) is positive for current into the macro. The noise bench's guard had
+    the same slip. Fix: sign corrected in both benches; phase margin 89.3-89.4 deg at the three corners
+    afterwards (fast_hot with the extracted core).
 
 ## Bias (from its block bench)
 
-11. **Cascode bias window.** The cascode gates' offset I R follows the beta multiplier's voltage, which
+16. **Cascode bias window.** The cascode gates' offset I R follows the beta multiplier's voltage, which
     spreads x1.52 over the corners, so 0.30-0.45 V of VSD could not hold. Fix: an NMOS power-down switch at
     the bottom of the resistor leg whose on-resistance rises with temperature; spread x1.34, at the cost of
     a narrower current spread (x0.80 to x1.29) and ~8 %/V supply sensitivity.
-12. **Unit current read wrong.** A unit device under a cascode whose source was in triode read 10 uA while
+17. **Unit current read wrong.** A unit device under a cascode whose source was in triode read 10 uA while
     the reference ran at 13 uA. Fix: read the current from unit devices with their drains at AVDD/2.
-13. **Mirror ratio error amplified by the multiplier.** MP2 at ~2 V VSD carried 4 % more than MP1 at 0.9 V,
+18. **Mirror ratio error amplified by the multiplier.** MP2 at ~2 V VSD carried 4 % more than MP1 at 0.9 V,
     which the multiplier turned into 9 % of current. Fix: MP2 24u instead of 25u; vbn unit 9.94 uA
     against vbp unit 9.98 uA.
-14. **Start-up overshoot 6.5x.** Kick device 4 um long. Fix: 10 um long, 2.8x, settling still 5-6 us.
+19. **Start-up overshoot 6.5x.** Kick device 4 um long. Fix: 10 um long, 2.8x, settling still 5-6 us.
 
 ## Level shifter and chopper driver (from their block benches)
 
-15. **Shifter output high during an AVDD ramp with no DVDD.** out reached 3.30 V for ~5 us (tt). Cause:
+20. **Shifter output high during an AVDD ramp with no DVDD.** out reached 3.30 V for ~5 us (tt). Cause:
     with both cross-coupled PMOS gates at 0 V the output side won against a 0.3/10 um keeper. Fix: keeper
     0.3/2 um and a 2x2 um PMOS gate capacitor from the complement node to AVDD: 10-17 mV peak.
-16. **Shifter static current at a crossing.** Five 0.3/100 um PMOS in series drew 0.098 uA at ff 3.6 V
+21. **Shifter static current at a crossing.** Five 0.3/100 um PMOS in series drew 0.098 uA at ff 3.6 V
     -40 C (limit 0.1). Fix: six in series, 0.047-0.052 uA at the locked corners, 0.082 uA at that crossing.
-17. **Shifter skew doubled into the phase widths.** 0.8-0.9 ns of skew gave ~1.2 ns of phase-width
+22. **Shifter skew doubled into the phase widths.** 0.8-0.9 ns of skew gave ~1.2 ns of phase-width
     mismatch at fast_hot. Fix: 6 um pull-down on the complement node and output inverters tilted toward a
     fast rise: skew <= 0.17 ns, width mismatch <= 0.64 ns.
-18. **The shifter's fail-safe pull-up broke the simulator.** The shifter's bench stopped with 'timestep too
+23. **The shifter's fail-safe pull-up broke the simulator.** The shifter's bench stopped with 'timestep too
     small' at 5.01 us at slow_cold, 18 of 20 offset runs and the cmrr run stopped the same way at clock
     edges, and the whole macro's operating point did not converge. Cause: the pull-up on the complement
     node was six 0.3/100 um PMOS in series, whose internal nodes had well under 1 fF beside ~0.1 pF of
     channel each. PSP is quasi-static, so each channel's charge moved at once and pumped those nodes to -10
-    to -30 V at the supply ramp and at clock edges. One long device in their place pumped the complement
-    node to -0.5 V and powered the clock shifter up with its output high. Fix: a 0.3/10 um PMOS whose gate
-    is DVDD, under a diode-connected 0.3/30 um PMOS. It is nearly off while DVDD is up and fully on once
-    DVDD is gone, so it needs no long chain, and its one internal node is the diode's own gate. Static
-    current 1.9-35 nA with out high, fail-safe in 1.5-2.0 us, power-up peaks <= 18 mV, at the three corners
-    and the five crossings; the node between the two devices stays within 0 V and AVDD + 0.09 V under a
-    200 kHz clock.
+    to -30 V at the supply ramp and at clock edges, and Newton failed at the next edge. One long device in
+    their place pumped the complement node to -0.5 V and powered the clock shifter up with its output high.
+    Fix: a 0.3/10 um PMOS whose gate is DVDD, under a diode-connected 0.3/30 um PMOS. It is nearly off
+    while DVDD is up and fully on once DVDD is gone, so it needs no long chain, and its one internal node is
+    the diode's own gate. Static current 1.9-35 nA with out high, fail-safe in 1.5-2.0 us, power-up peaks
+    <= 18 mV, at the three corners and the five crossings; the node between the two devices stays within
+    0 V and AVDD + 0.09 V under a 200 kHz clock.
 
 ## Sequencer (from its Icarus benches)
 
-19. **Every output counted as unknown.** `$isunknown({a,b,c})` returned true for known values in Icarus 13.
+24. **Every output counted as unknown.** `$isunknown({a,b,c})` returned true for known values in Icarus 13.
     Fix: `(^{...}) === 1'bx`.
-20. **Zero drops during run counted.** The coverage counter read the model's ready on EN's falling edge,
+25. **Zero drops during run counted.** The coverage counter read the model's ready on EN's falling edge,
     after the model had cleared it. Fix: a flag set by a chop_ck pulse, cleared when EN rises.
-21. **A gate flop on the rising edge passed the bench.** A zero-delay simulation cannot show the runt pulse.
+26. **A gate flop on the rising edge passed the bench.** A zero-delay simulation cannot show the runt pulse.
     Fix: the bench checks that the gate flop changes only while CLK is low.
 
 ## Core layout (coregain bench on the drawn core)
 
-21. **A floating node in every extraction.** signoff run of the core: each coregain operating point converged
+27. **A floating node in every extraction.** signoff run of the core: each coregain operating point converged
     only through ngspice's transient fallback, with a singular matrix at a net of the R2/R1 row. Cause: the
     dummy resistors had both heads joined but tied to nothing else. Fix: the row's dummies are shorted on FB
     and the degeneration's on t1; the fallback note is gone.
-22. **REF's pin behind CH2's tap.** coregain on an RC extraction (parasitics "rc", a trial outside the
+28. **REF's pin behind CH2's tap.** coregain on an RC extraction (parasitics "rc", a trial outside the
     sign-off), tt: -2.03 % of gain error where the C-only extraction gave 0.0007 %. Cause: REF's pin was on
     its channel track, so the divider's current left R1's bus through one single-cut Via3 pair and a Metal4
     line, which added ~20 Ohm to R1 as CH2 saw it. Fix: REF's pin sits on R1's bus (CH2 taps the bus, no
     current), R1's heads carry 14 Via2 cuts each, both buses are Metal3 and Metal4, and the nets that carry
     current leave on 0.8 um lines with four cuts a via. +0.18 % afterwards.
-23. **AVDD's pin at one end of its track.** Same RC trial, tt: +0.16 % of gain error from AVDD's wiring
+29. **AVDD's pin at one end of its track.** Same RC trial, tt: +0.16 % of gain error from AVDD's wiring
     alone (the other nets' wiring scaled to 1 %). Cause: the tail nearer the pin saw a higher AVDD, so Gm1
     and Gm2 got different tail currents. Fix: each tail split in halves placed T1 T2 | degeneration | T2 T1
     with mirrored exits, and AVDD's pin at the centre of its track: -0.017 % at tt, slow_cold and fast_hot.
+30. **Phase lines beside gate and output nets in the core's channel.** Offset bench without mismatch at tt
+    with the extracted core: -31.7 uV, where the schematic gave -2.1 uV. The extraction had 5-7 fF from one
+    phase line to one net of each pair (gb1 to p2b, ga2 to p2, gb2 to p1b, sb to p1) against ~1 fF to the
+    other, because the channel's tracks were packed by their left edges and these nets landed beside a
+    phase line. Zeroing the phase-to-gate couplings in the extracted netlist alone gave -14.6 uV, the
+    phase-to-output ones -25.4 uV. Fix: AVDD, the four phase lines and VSS each get a row of their own in
+    that order, so that no signal track runs beside a phase line (layout/core.tcl). The couplings to the
+    four gate nets now match within 0.1 fF, and the floor is -8.4 uV (150 us run of the offset deck).
+
+## Whole-circuit runs with the extracted core
+
+31. **The powered-down macro's operating point did not converge at 105 C.** supply bench at tt, 105 C,
+    started from the DC operating point at full supply with EN low: gmin stepping and source stepping
+    failed. Fix: the supply bench keeps the 5 us supply ramp, which completes at chgtol 1e-14 and tmax
+    100 ns (289 s of CPU at tt).
+32. **The extracted core doubled the CPU time of every whole-circuit run.** Offset bench without mismatch at
+    tt: 92 s of CPU with the core's schematic, 180 s with its extraction. Magic extracts each finger as a
+    device, so the core holds 248 PMOS and 16 NMOS in place of 44 devices, and ngspice's matrix load (the
+    PSP evaluations) takes 155 of its 191 s. Not mended: the CI-time row stays open (signoff/pending).
+33. **The running macro's operating point failed under two mismatch draws.** Offset bench at tt, samples 4
+    and 18 of the sign-off run: dynamic and true gmin stepping, source stepping and the transient fallback
+    failed ('trouble with node bl'). Sample 12 at slow_cold stopped with 'timestep too small' at node bl at
+    77.5 us. Not mended: `.nodeset` guesses for vbp, vbn, X and OUT mended sample 4 only, and a start
+    from the supply ramp stopped in the ramp at slow_cold. The offset row stays open (attempt 3).
