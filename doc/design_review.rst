@@ -264,7 +264,8 @@ outside the benches.
      - loop bench (lg_1hz_min_db). Gain error over the mismatch set (make gain-mismatch, recorded).
      - Fixed. Loop gain at 1 Hz, worst of both extremes, 75.6, 73.3 and 73.9 dB at tt, slow_cold and
        fast_hot. Crossover 12.6, 10.4 and 15.2 kHz, phase margin 89.4, 89.3 and 89.4 deg (loop, tt and
-       slow_cold schematic, fast_hot with the extracted core). make gain-mismatch has not been run (20 whole-circuit runs).
+       slow_cold schematic, fast_hot with the extracted core). make gain-mismatch has not been run (20 whole-circuit runs). At the crossing ss, 3.0 V, 105 C the
+       loop gain is 67.4 dB (make crossings, extracted core), listed in the README and not a row.
    * - R7. Headroom is printed as a drain voltage, not a margin
      - fast_hot, OUT = REF - 1 V. The PMOS cascode above X has 0.19 V over VDSAT and the diode-side
        cascode (not printed) 0.12 V. At slow_cold the output sink carries 150.6 uA and the output PMOS

@@ -87,9 +87,25 @@ is labelled so by its bench. Open rows stand in signoff/pending.
 The planted faults are caught: a start-up kick on the wrong node fails startup, a clamp one clock short
 fails logic_bench, and one R2 unit drawn 3 um short fails core_gain_error.
 
+### Crossings
+
+`make crossings` ran the short benches once, outside CI, at the crossings of the ranges (extracted core,
+other blocks' schematics). Every row of these benches holds at every crossing:
+
+| crossing | pm (deg) | loop gain at 1 Hz (dB) | cascode margin (V) | noise (nV/rtHz) | startup (us) | offset floor (uV) | dead time, overlap (ns) |
+|---|---|---|---|---|---|---|---|
+| ss, 3.0 V, 105 C | 89.4 | 67.4 | 0.14 | 21.8 | 14.6 | -11.5 | 24.9, 23.4 |
+| ff, 3.0 V, 105 C | 89.4 | 70.1 | 0.17 | 21.3 | 13.9 | -9.6 | 23.1, 22.4 |
+| ss, 3.6 V, -40 C | 89.4 | 78.0 | 0.45 | 15.8 | 10.3 | -8.4 | 21.1, 17.2 |
+| slow_cold, passives at bcs | 89.3 | 74.9 | 0.18 | 15.3 | 11.7 | -8.8 | 19.0, 13.0 |
+| fast_hot, passives at wcs | 89.5 | 71.7 | 0.14 | 22.0 | 13.0 | -8.7 | 25.7, 24.9 |
+
+The level shifter's rows hold there too (skew <= 0.41 ns, static current <= 0.035 uA, power-up peaks
+<= 17.3 mV). The loop gain at ss, 3.0 V, 105 C is 67.4 dB, under the 70 dB that the loop's plan aims at
+(1/T is 0.043 % of gain error, inside the gain budget); it is listed, not a row.
+
 Not run for this design: the gain over the mismatch set (`make gain-mismatch`), the recovery bench
-(`make recovery`: input at three times full scale, the clock stopped for 30 us, an EN pulse) and the
-crossings (`make crossings`) with the extracted core.
+(`make recovery`: input at three times full scale, the clock stopped for 30 us, an EN pulse).
 
 ## Core layout
 
