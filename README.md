@@ -104,8 +104,11 @@ The level shifter's rows hold there too (skew <= 0.41 ns, static current <= 0.03
 <= 17.3 mV). The loop gain at ss, 3.0 V, 105 C is 67.4 dB, under the 70 dB that the loop's plan aims at
 (1/T is 0.043 % of gain error, inside the gain budget); it is listed, not a row.
 
-Not run for this design: the gain over the mismatch set (`make gain-mismatch`), the recovery bench
-(`make recovery`: input at three times full scale, the clock stopped for 30 us, an EN pulse).
+`make recovery` ran once outside CI at tt without mismatch (extracted core): after 50 us at +30 mV (three
+times full scale) the output is back within 0.1 % in 95 us, after an EN pulse low for 20 us in 165 us, and
+with the clock held low for 30 us it never leaves the 0.1 % band (0.9 mV of drift without mismatch), all
+inside the 300 us wake-up limit. Not run: these cases under mismatch or at the other corners, a supply dip,
+a negative overdrive, and the gain over the mismatch set (`make gain-mismatch`, 20 whole-circuit runs).
 
 ## Core layout
 
@@ -155,7 +158,9 @@ Icarus Verilog and the IHP SG13G2 kit under PDK_ROOT. The last line of `signoff 
 ## CI time
 
 The whole of `make test` took 446 CPU-minutes (75 minutes on 8 cores), from `/usr/bin/time` of the
-sign-off run, against a budget of 150 CPU-minutes; the budget is open in signoff/pending. Wall time of each
+sign-off run, and `.ci/run` on a clean clone 435 CPU-minutes (67 minutes on 8 cores, SIGNOFF OPEN with
+every failure on the pending list, the core SIGNOFF PASS), against a budget of 150 CPU-minutes; the budget
+is open in signoff/pending. Wall time of each
 run in the sign-off run's folders, with about six runs at once (the sum, 577 minutes, overstates CPU time by
 about 30 %):
 
