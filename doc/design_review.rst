@@ -32,7 +32,7 @@ outside the benches.
        AVDD - 0.9 V.
      - gain_error and function at fast_hot (system bench). X's room to its window at both output extremes
        (loop bench, x_room_min_v).
-     - Fixed. X's room is at least 0.44 V (loop, tt, slow_cold and fast_hot, schematic). gain_error
+     - Fixed. X's room is at least 0.44 V (loop, sign-off run). gain_error
        0.11-0.17 % and function 0.21-0.33 % FS at every corner (first-cut CI run, schematic). After the
        rework of R4: gain_error 0.033-0.045 % and function 0.10-0.14 % FS (sign-off run).
    * - DR2. Gm2's chopped gate capacitance loads the feedback tap
@@ -104,7 +104,8 @@ outside the benches.
      - medium
      - Each level is measured over its last 10 whole periods and printed only if the 10 periods before
        agree within a tenth of the row's limit at OUT (measure/periods.py, measure/figures.py). Levels are
-       held at least 250 us, except the offset bench's 150 us from the running operating point (R2).
+       held at least 250 us, except in the benches that start from the running operating point (R2): offset
+       (180 us), cmrr (250 and 150 us) and gain (200 us).
      - tests/test_measure.py (a settling tail, both signs, a window outside the record, garbled and missing
        records). Every output row.
      - Fixed. The tests pass (make unit).
@@ -115,7 +116,7 @@ outside the benches.
      - Cc from the slow_cold Gm_d and wcs capacitance, with the crossover at least 8 kHz there. Cc is
        36.5 pF since the rework of R4 (55 pF in the first cut).
      - wakeup at slow_cold. Crossover printed by the loop bench (f_unity_min_hz).
-     - Fixed. Crossover 10.4 kHz at slow_cold (loop, schematic). Wake-up 240 us at slow_cold with 55 pF
+     - Fixed. Crossover 10.4 kHz at slow_cold (loop, sign-off run). Wake-up 240 us at slow_cold with 55 pF
        (first-cut CI run, schematic). With 36.5 pF: 180-185 us at slow_cold, 155-185 us over every corner
        (sign-off run).
    * - DR10. The bench set did not fit 30 minutes of CI
@@ -126,9 +127,10 @@ outside the benches.
        and idd_on share one whole-circuit run per corner. A run without mismatch shows the numerical floor
        (below 2 uV). The offset bench's present settings are in R2.
      - CI time in the README. Floor run (make floor).
-     - Open. Floor -0.117 uV at tt (offset without mismatch, schematic), -12.6 uV in the first cut.
-       make test took 54 and 59 min on 8 cores (first-cut CI run, schematic). Present design: make test took 446 CPU-minutes, 75 minutes on 8 cores
-       (sign-off run), against 150 CPU-minutes. Open (signoff/pending, ci-time).
+     - Open. Floor -8.36 uV at tt with the extracted core (-2.1 uV on the schematic), -12.6 uV in the first
+       cut. make test took 54 and 59 min on 8 cores (first-cut CI run, schematic). Present design: 446
+       CPU-minutes, 75 minutes on 8 cores (sign-off run), against 150 CPU-minutes (signoff/pending,
+       ci-time).
 
 .. list-table:: Second review of the plan
    :header-rows: 1
@@ -210,16 +212,17 @@ outside the benches.
        of CPU for one 250 us offset sample. CI took 54-59 min on 8 cores (~400 CPU-minutes), more than
        the 120 minutes that a CI run may take on a 2-core machine.
      - medium
-     - The offset bench starts from the running operating point at full supply (choppers held, chopping
-       from 2.5 us) and runs 150 us at chgtol 1e-14 and tmax 100 ns under gear. The other chopped benches
-       stay at chgtol 1e-16 and tmax 20 ns, because chgtol 1e-14 stopped every run in the 5 us supply
-       ramp. make test has a budget of 150 CPU-minutes (Armodo architecture, Budgets).
-     - make tight (chgtol 1e-16 and tmax 20 ns, floor and sample 1 at tt). CPU time of make test per bench
-       in the README.
-     - Fixed in the offset bench. Floor at tt -0.117 uV in 92 s of CPU (offset, schematic), where 250 us
-       at chgtol 1e-16 and tmax 20 ns took 270-300 s. With the extracted core the floor is -8.36 uV against -8.29 uV at
-       the tight settings, and samples 1 and 2 agree within 0.08 uV (make tight). make test took 446
-       CPU-minutes (sign-off run): the CPU budget stays open.
+     - Every chopped bench runs at chgtol 1e-14 and tmax 100 ns under gear. Offset, cmrr, system, wakeup
+       and gain start from the DC operating point at full supply (offset and cmrr with the choppers held,
+       chopping from 2.5 us); offset runs 180 us. The supply bench keeps the 5 us supply ramp, because the
+       powered-down macro's operating point at 105 C failed. make test has a budget of 150 CPU-minutes
+       (Armodo architecture, Budgets).
+     - make tight (chgtol 1e-16 and tmax 20 ns, floor and samples 1 and 2 at tt). CPU time of make test
+       per bench in the README.
+     - Open. The settings agree with the tight run: floor -8.36 uV against -8.29 uV, samples 1 and 2
+       within 0.08 uV (extracted core, make tight). An offset sample takes ~240 s of CPU (was 270-300 s
+       for 250 us at the tight settings on the schematic), because the extracted core doubled the cost of
+       each step, and make test took 446 CPU-minutes (sign-off run) and 435 on a clean clone.
    * - R3. The noise bench counts the back end through the loop's gain at 200 kHz
      - With the choppers held, the back end is referred to the input through the loop's gain at 200 kHz
        (4.0 to 5.5), about 20 times too much in amplitude. The bench printed 18.98, 17.24 and
@@ -242,10 +245,10 @@ outside the benches.
        l = 2.5u. Core input pairs 400u/1u.
      - offset row, worst of 20 samples at every corner (offset bench). 0.1-10 Hz figure of the noise
        bench. Attempts recorded in doc/attempts.md.
-     - Open until the mismatch set is run. Floor at tt -0.117 uV (offset, schematic), was -12.6 uV.
-       0.1-10 Hz noise 63.3 nVrms at tt (noise, schematic, estimate). Worst of 20 samples at each corner:
-       Worst of the samples that complete: 20.7, 23.3 and 18.7 uV at tt, slow_cold and fast_hot (sign-off
-       run, extracted core). Three runs give no value, so the row stays open (attempt 3).
+     - Open. Floor at tt -8.36 uV with the extracted core (was -12.6 uV). 0.1-10 Hz noise 59 nVrms at tt
+       (sign-off run, estimate). Worst of the samples that complete: 20.7, 23.3 and 18.7 uV at tt,
+       slow_cold and fast_hot (sign-off run, extracted core). Three runs give no value, so the row stays
+       open (attempt 3).
    * - R5. Ideal sources stand in for the chopper driver in the loop and noise benches
      - Vh_p1 to Vh_q2b drive the phase lines between two of the IP's blocks, which the specification
        forbids (Armodo specification, The check).
@@ -254,7 +257,7 @@ outside the benches.
        low. An operating-point guard prints no figure unless the amplifier is running (AVDD current
        200-2000 uA, run high, OUT at its level).
      - benches/loop.sp, benches/noise.sp.
-     - Fixed. Both operating points converge at tt, slow_cold and fast_hot (loop and noise, schematic).
+     - Fixed. Both operating points converge at tt, slow_cold and fast_hot (loop and noise, sign-off run).
    * - R6. The loop gain is 15 dB short of the plan
      - slow_cold, OUT = REF - 1 V. 55.1 dB at 1 Hz, so 1/T takes 0.18 % of the 0.5 % gain budget before
        extraction and mismatch take their share.
@@ -263,8 +266,8 @@ outside the benches.
        70 dB at every corner and both output extremes.
      - loop bench (lg_1hz_min_db). Gain error over the mismatch set (make gain-mismatch, recorded).
      - Fixed. Loop gain at 1 Hz, worst of both extremes, 75.6, 73.3 and 73.9 dB at tt, slow_cold and
-       fast_hot. Crossover 12.6, 10.4 and 15.2 kHz, phase margin 89.4, 89.3 and 89.4 deg (loop, tt and
-       slow_cold schematic, fast_hot with the extracted core). make gain-mismatch has not been run (20 whole-circuit runs). At the crossing ss, 3.0 V, 105 C the
+       fast_hot. Crossover 12.6, 10.4 and 15.2 kHz, phase margin 89.4, 89.3 and 89.4 deg (sign-off run).
+       make gain-mismatch has not been run (20 whole-circuit runs). At the crossing ss, 3.0 V, 105 C the
        loop gain is 67.4 dB (make crossings, extracted core), listed in the README and not a row.
    * - R7. Headroom is printed as a drain voltage, not a margin
      - fast_hot, OUT = REF - 1 V. The PMOS cascode above X has 0.19 V over VDSAT and the diode-side
@@ -276,7 +279,8 @@ outside the benches.
        cells/sense.spice give these operating points.
      - loop bench (cas_margin_min_v, x_room_min_v).
      - Fixed. Smallest margin 0.33 V at tt, 0.29 V at slow_cold and 0.16 V at fast_hot (the diode-side
-       PMOS cascode). X's room at least 0.44 V (loop, schematic).
+       PMOS cascode). X's room at least 0.44 V (sign-off run). At the crossings the smallest margin is
+       0.14 V (make crossings).
    * - R8. The chopper driver's bench judges conduction at the wrong gate levels
      - An NMOS of CH1 with its source at 1.75 V has a threshold of ~1.0 V with body effect and needs
        ~2.7 V on its gate. The bench counted it on from 0.7 V, so dead time read a few ns short and CH3's
@@ -305,7 +309,7 @@ outside the benches.
        spike sits at tt.
      - high
      - 30 kOhm of rppd in series with the clamp and a slow clamp turn-on (cells/sense.spice), so at most
-       1 V / 30 kOhm flows into REF. The wakeup bench's REF window has not been moved.
+       1 V / 30 kOhm flows into REF. The wakeup bench's REF window now runs two periods past READY's rise.
      - Block decks. A whole-circuit run of EN falling at full scale. The supply bench has one (EN falls at
        200 us at +10 mV) but prints only window means of the REF current.
      - Fixed in the sense amplifier. REF peaks -48 to +90 uA (block decks, schematic). Whole-circuit run:

@@ -73,8 +73,8 @@ bench on its extraction); entries 30 to 33 from whole-circuit runs with the extr
     (attempt 2 in doc/attempts.md).
 12. **The whole-circuit run needs more than 20 minutes.** system bench, tt: stopped by its 20-minute limit.
     Cause: ~3.7 ms a time step for ~350 PSP devices, ~1,400 steps a chopper period at chgtol = 1e-16.
-    Fix: the bench's limit is 50 minutes (the CI run's system runs took ~25 minutes); the speed itself is
-    open (signoff/pending, the CI-time row).
+    Fix: the bench's limit is 50 minutes (the CI run's system runs took ~25 minutes), 75 since the core's
+    extraction doubled the run (entry 32); the speed itself is open (signoff/pending, the CI-time row).
 13. **CMRR not settled at 250 us.** cmrr bench, tt: the output still moved by 0.12 mV in 50 us at 250 us
     (the settling from the supply ramp), more than the row's tolerance of 0.05 mV at OUT. Fix: the first
     common-mode level lasts 400 us; 109.8 dB at tt afterwards (CI run).
