@@ -3,67 +3,67 @@
 * INPUT CHOPPER CH1
 * Transmission gates of ~200 Ohm at mid-supply, an estimate from the triode equation against a noise
 * budget of <= 250 Ohm a switch. The complementary pair matches the injected charges roughly.
-XS1an ga1 p1 INP VSS sg13_hv_nmos w=18u l=0.45u ng=2 as=6.12p ad=3.42p ps=37.4u pd=18.8u
-XS1ap ga1 p1b INP AVDD sg13_hv_pmos w=36u l=0.45u ng=4 as=9.54p ad=6.84p ps=56.1u pd=37.5u
-XS1bn gb1 p1 INN VSS sg13_hv_nmos w=18u l=0.45u ng=2 as=6.12p ad=3.42p ps=37.4u pd=18.8u
-XS1bp gb1 p1b INN AVDD sg13_hv_pmos w=36u l=0.45u ng=4 as=9.54p ad=6.84p ps=56.1u pd=37.5u
-XS1cn gb1 p2 INP VSS sg13_hv_nmos w=18u l=0.45u ng=2 as=6.12p ad=3.42p ps=37.4u pd=18.8u
-XS1cp gb1 p2b INP AVDD sg13_hv_pmos w=36u l=0.45u ng=4 as=9.54p ad=6.84p ps=56.1u pd=37.5u
-XS1dn ga1 p2 INN VSS sg13_hv_nmos w=18u l=0.45u ng=2 as=6.12p ad=3.42p ps=37.4u pd=18.8u
-XS1dp ga1 p2b INN AVDD sg13_hv_pmos w=36u l=0.45u ng=4 as=9.54p ad=6.84p ps=56.1u pd=37.5u
+XS1an ga1 p1 INP VSS sg13_hv_nmos w=18u l=0.45u ng=1 as=6.12p ad=6.12p ps=36.68u pd=36.68u
+XS1ap ga1 p1b INP AVDD sg13_hv_pmos w=36u l=0.45u ng=2 as=6.84p ad=12.24p ps=36.76u pd=73.36u
+XS1bn gb1 p1 INN VSS sg13_hv_nmos w=18u l=0.45u ng=1 as=6.12p ad=6.12p ps=36.68u pd=36.68u
+XS1bp gb1 p1b INN AVDD sg13_hv_pmos w=36u l=0.45u ng=2 as=6.84p ad=12.24p ps=36.76u pd=73.36u
+XS1cn gb1 p2 INP VSS sg13_hv_nmos w=18u l=0.45u ng=1 as=6.12p ad=6.12p ps=36.68u pd=36.68u
+XS1cp gb1 p2b INP AVDD sg13_hv_pmos w=36u l=0.45u ng=2 as=6.84p ad=12.24p ps=36.76u pd=73.36u
+XS1dn ga1 p2 INN VSS sg13_hv_nmos w=18u l=0.45u ng=1 as=6.12p ad=6.12p ps=36.68u pd=36.68u
+XS1dp ga1 p2b INN AVDD sg13_hv_pmos w=36u l=0.45u ng=2 as=6.84p ad=12.24p ps=36.76u pd=73.36u
 
 * FEEDBACK CHOPPER CH2
 * CH1 and CH2 share the p-phase lines, so dead time acts on both transconductors alike
-XS2an ga2 p1 FB VSS sg13_hv_nmos w=18u l=0.45u ng=2 as=6.12p ad=3.42p ps=37.4u pd=18.8u
-XS2ap ga2 p1b FB AVDD sg13_hv_pmos w=36u l=0.45u ng=4 as=9.54p ad=6.84p ps=56.1u pd=37.5u
-XS2bn gb2 p1 REF VSS sg13_hv_nmos w=18u l=0.45u ng=2 as=6.12p ad=3.42p ps=37.4u pd=18.8u
-XS2bp gb2 p1b REF AVDD sg13_hv_pmos w=36u l=0.45u ng=4 as=9.54p ad=6.84p ps=56.1u pd=37.5u
-XS2cn gb2 p2 FB VSS sg13_hv_nmos w=18u l=0.45u ng=2 as=6.12p ad=3.42p ps=37.4u pd=18.8u
-XS2cp gb2 p2b FB AVDD sg13_hv_pmos w=36u l=0.45u ng=4 as=9.54p ad=6.84p ps=56.1u pd=37.5u
-XS2dn ga2 p2 REF VSS sg13_hv_nmos w=18u l=0.45u ng=2 as=6.12p ad=3.42p ps=37.4u pd=18.8u
-XS2dp ga2 p2b REF AVDD sg13_hv_pmos w=36u l=0.45u ng=4 as=9.54p ad=6.84p ps=56.1u pd=37.5u
+XS2an ga2 p1 FB VSS sg13_hv_nmos w=18u l=0.45u ng=1 as=6.12p ad=6.12p ps=36.68u pd=36.68u
+XS2ap ga2 p1b FB AVDD sg13_hv_pmos w=36u l=0.45u ng=2 as=6.84p ad=12.24p ps=36.76u pd=73.36u
+XS2bn gb2 p1 REF VSS sg13_hv_nmos w=18u l=0.45u ng=1 as=6.12p ad=6.12p ps=36.68u pd=36.68u
+XS2bp gb2 p1b REF AVDD sg13_hv_pmos w=36u l=0.45u ng=2 as=6.84p ad=12.24p ps=36.76u pd=73.36u
+XS2cn gb2 p2 FB VSS sg13_hv_nmos w=18u l=0.45u ng=1 as=6.12p ad=6.12p ps=36.68u pd=36.68u
+XS2cp gb2 p2b FB AVDD sg13_hv_pmos w=36u l=0.45u ng=2 as=6.84p ad=12.24p ps=36.76u pd=73.36u
+XS2dn ga2 p2 REF VSS sg13_hv_nmos w=18u l=0.45u ng=1 as=6.12p ad=6.12p ps=36.68u pd=36.68u
+XS2dp ga2 p2b REF AVDD sg13_hv_pmos w=36u l=0.45u ng=2 as=6.84p ad=12.24p ps=36.76u pd=73.36u
 
 * TRANSCONDUCTOR GM1
 * Each input device has its n-well at its own source, so that a degeneration resistor's noise does not
 * also move the bulk. 400u/1u at 50 uA (tt op): gm ~0.77 mS, Cgg ~0.99 pF, gds ~0.77 uS. l = 1u cuts the
 * pair's g_o at sa/sb and its raw offset against the 0.5u first cut; Cgg stays under the 1.2 pF a device
 * that keeps CH2's switched-capacitor load on FB (2 f Cg R1) below 0.05 % of gain.
-XM1a sb ga1 s1a s1a sg13_hv_pmos w=400u l=1u ng=40 as=79p ad=76p ps=436u pd=415u
-XM1b sa gb1 s1b s1b sg13_hv_pmos w=400u l=1u ng=40 as=79p ad=76p ps=436u pd=415u
+XM1a sb ga1 s1a s1a sg13_hv_pmos w=400u l=1u ng=20 as=76p ad=88p ps=407.6u pd=488.8u
+XM1b sa gb1 s1b s1b sg13_hv_pmos w=400u l=1u ng=20 as=76p ad=88p ps=407.6u pd=488.8u
 * Rdeg/2 = 1.5 kOhm per leg, k = gm Rdeg ~2.3 and Gm_d = gm/(1 + k/2) ~0.36 mS
 XR1a s1a t1 VSS rppd w=2u l=11.4u b=0
 XR1b s1b t1 VSS rppd w=2u l=11.4u b=0
 * Tail of ten bias units (10 uA each, 100 uA, 500 um2 of gate). The low current density gives a small
 * VSD(sat), and the headroom budget leaves it >= 0.2 V at slow_cold and the top of the common mode.
-XT1_0 t1 vbp AVDD AVDD sg13_hv_pmos w=25u l=2u ng=2 as=8.5p ad=4.75p ps=51.4u pd=25.8u
-XT1_1 t1 vbp AVDD AVDD sg13_hv_pmos w=25u l=2u ng=2 as=8.5p ad=4.75p ps=51.4u pd=25.8u
-XT1_2 t1 vbp AVDD AVDD sg13_hv_pmos w=25u l=2u ng=2 as=8.5p ad=4.75p ps=51.4u pd=25.8u
-XT1_3 t1 vbp AVDD AVDD sg13_hv_pmos w=25u l=2u ng=2 as=8.5p ad=4.75p ps=51.4u pd=25.8u
-XT1_4 t1 vbp AVDD AVDD sg13_hv_pmos w=25u l=2u ng=2 as=8.5p ad=4.75p ps=51.4u pd=25.8u
-XT1_5 t1 vbp AVDD AVDD sg13_hv_pmos w=25u l=2u ng=2 as=8.5p ad=4.75p ps=51.4u pd=25.8u
-XT1_6 t1 vbp AVDD AVDD sg13_hv_pmos w=25u l=2u ng=2 as=8.5p ad=4.75p ps=51.4u pd=25.8u
-XT1_7 t1 vbp AVDD AVDD sg13_hv_pmos w=25u l=2u ng=2 as=8.5p ad=4.75p ps=51.4u pd=25.8u
-XT1_8 t1 vbp AVDD AVDD sg13_hv_pmos w=25u l=2u ng=2 as=8.5p ad=4.75p ps=51.4u pd=25.8u
-XT1_9 t1 vbp AVDD AVDD sg13_hv_pmos w=25u l=2u ng=2 as=8.5p ad=4.75p ps=51.4u pd=25.8u
+XT1_0 t1 vbp AVDD AVDD sg13_hv_pmos w=25u l=2u ng=1 as=5.5p ad=5.5p ps=30.44u pd=30.44u
+XT1_1 t1 vbp AVDD AVDD sg13_hv_pmos w=25u l=2u ng=1 as=5.5p ad=5.5p ps=30.44u pd=30.44u
+XT1_2 t1 vbp AVDD AVDD sg13_hv_pmos w=25u l=2u ng=1 as=5.5p ad=5.5p ps=30.44u pd=30.44u
+XT1_3 t1 vbp AVDD AVDD sg13_hv_pmos w=25u l=2u ng=1 as=5.5p ad=5.5p ps=30.44u pd=30.44u
+XT1_4 t1 vbp AVDD AVDD sg13_hv_pmos w=25u l=2u ng=1 as=5.5p ad=5.5p ps=30.44u pd=30.44u
+XT1_5 t1 vbp AVDD AVDD sg13_hv_pmos w=25u l=2u ng=1 as=5.5p ad=5.5p ps=30.44u pd=30.44u
+XT1_6 t1 vbp AVDD AVDD sg13_hv_pmos w=25u l=2u ng=1 as=5.5p ad=5.5p ps=30.44u pd=30.44u
+XT1_7 t1 vbp AVDD AVDD sg13_hv_pmos w=25u l=2u ng=1 as=5.5p ad=5.5p ps=30.44u pd=30.44u
+XT1_8 t1 vbp AVDD AVDD sg13_hv_pmos w=25u l=2u ng=1 as=5.5p ad=5.5p ps=30.44u pd=30.44u
+XT1_9 t1 vbp AVDD AVDD sg13_hv_pmos w=25u l=2u ng=1 as=5.5p ad=5.5p ps=30.44u pd=30.44u
 
 * TRANSCONDUCTOR GM2
 * Identical to Gm1 with its outputs crossed (ga1 drives sb, ga2 drives sa), so sa and sb carry
 * Gm1(Vin) - Gm2(FB - REF). The sense amplifier's loop forces FB - REF = Vin, and the divider makes
 * OUT - REF = (1 + R2/R1) Vin = 100 Vin.
-XM2a sa ga2 s2a s2a sg13_hv_pmos w=400u l=1u ng=40 as=79p ad=76p ps=436u pd=415u
-XM2b sb gb2 s2b s2b sg13_hv_pmos w=400u l=1u ng=40 as=79p ad=76p ps=436u pd=415u
+XM2a sa ga2 s2a s2a sg13_hv_pmos w=400u l=1u ng=20 as=76p ad=88p ps=407.6u pd=488.8u
+XM2b sb gb2 s2b s2b sg13_hv_pmos w=400u l=1u ng=20 as=76p ad=88p ps=407.6u pd=488.8u
 XR2a s2a t2 VSS rppd w=2u l=11.4u b=0
 XR2b s2b t2 VSS rppd w=2u l=11.4u b=0
-XT2_0 t2 vbp AVDD AVDD sg13_hv_pmos w=25u l=2u ng=2 as=8.5p ad=4.75p ps=51.4u pd=25.8u
-XT2_1 t2 vbp AVDD AVDD sg13_hv_pmos w=25u l=2u ng=2 as=8.5p ad=4.75p ps=51.4u pd=25.8u
-XT2_2 t2 vbp AVDD AVDD sg13_hv_pmos w=25u l=2u ng=2 as=8.5p ad=4.75p ps=51.4u pd=25.8u
-XT2_3 t2 vbp AVDD AVDD sg13_hv_pmos w=25u l=2u ng=2 as=8.5p ad=4.75p ps=51.4u pd=25.8u
-XT2_4 t2 vbp AVDD AVDD sg13_hv_pmos w=25u l=2u ng=2 as=8.5p ad=4.75p ps=51.4u pd=25.8u
-XT2_5 t2 vbp AVDD AVDD sg13_hv_pmos w=25u l=2u ng=2 as=8.5p ad=4.75p ps=51.4u pd=25.8u
-XT2_6 t2 vbp AVDD AVDD sg13_hv_pmos w=25u l=2u ng=2 as=8.5p ad=4.75p ps=51.4u pd=25.8u
-XT2_7 t2 vbp AVDD AVDD sg13_hv_pmos w=25u l=2u ng=2 as=8.5p ad=4.75p ps=51.4u pd=25.8u
-XT2_8 t2 vbp AVDD AVDD sg13_hv_pmos w=25u l=2u ng=2 as=8.5p ad=4.75p ps=51.4u pd=25.8u
-XT2_9 t2 vbp AVDD AVDD sg13_hv_pmos w=25u l=2u ng=2 as=8.5p ad=4.75p ps=51.4u pd=25.8u
+XT2_0 t2 vbp AVDD AVDD sg13_hv_pmos w=25u l=2u ng=1 as=5.5p ad=5.5p ps=30.44u pd=30.44u
+XT2_1 t2 vbp AVDD AVDD sg13_hv_pmos w=25u l=2u ng=1 as=5.5p ad=5.5p ps=30.44u pd=30.44u
+XT2_2 t2 vbp AVDD AVDD sg13_hv_pmos w=25u l=2u ng=1 as=5.5p ad=5.5p ps=30.44u pd=30.44u
+XT2_3 t2 vbp AVDD AVDD sg13_hv_pmos w=25u l=2u ng=1 as=5.5p ad=5.5p ps=30.44u pd=30.44u
+XT2_4 t2 vbp AVDD AVDD sg13_hv_pmos w=25u l=2u ng=1 as=5.5p ad=5.5p ps=30.44u pd=30.44u
+XT2_5 t2 vbp AVDD AVDD sg13_hv_pmos w=25u l=2u ng=1 as=5.5p ad=5.5p ps=30.44u pd=30.44u
+XT2_6 t2 vbp AVDD AVDD sg13_hv_pmos w=25u l=2u ng=1 as=5.5p ad=5.5p ps=30.44u pd=30.44u
+XT2_7 t2 vbp AVDD AVDD sg13_hv_pmos w=25u l=2u ng=1 as=5.5p ad=5.5p ps=30.44u pd=30.44u
+XT2_8 t2 vbp AVDD AVDD sg13_hv_pmos w=25u l=2u ng=1 as=5.5p ad=5.5p ps=30.44u pd=30.44u
+XT2_9 t2 vbp AVDD AVDD sg13_hv_pmos w=25u l=2u ng=1 as=5.5p ad=5.5p ps=30.44u pd=30.44u
 
 * R2/R1 ARRAY
 * 20 identical rppd units of ~9.0 kOhm. R2 is 11 in series from OUT to FB (~99 kOhm) and R1 is 9 in

@@ -32,14 +32,14 @@ proc exit_at {net x y {w 0.4}} { lappend ::exits [list $net $x $y $w] }
 
 # MOS DEVICES
 # gencell at fixed box lower-left x0 y0 (the ring's centre line); the column pitch and height come from the pins.
-# Fingers: columns 0, 2, ... are D, 1, 3, ... are S; each gets a Metal3 strap (Via2 on its Metal2 columns).
+# Fingers: columns 0, 2, ... are D, 1, 3, ... are S; each gets a Metal3 strap (Via2 on its Metal2 columns),
+# long enough to reach its terminal's exits. With nf 1 the generator names the pins D and S.
 # tie = 1 runs the S strap over the ring's sides (Via2 there): the device's well or tap ring is its source.
 # nets: D S G B; exits: list of {terminal xoffset}; dir: down (upper rows, bottom gate bar) or up (lower row).
 proc mos {name type w l nf x0 y0 nets exits dir {tie 0} {strap 0.6} {dy 0}} {
     box values [snap $x0] [snap $y0] [snap $x0] [snap $y0]
     magic::gencell sg13g2::$type $name w $w l $l nf $nf guard 1 conn_gates 1 viagl 100 viagr 100 viasrc 90 viadrn 90
-    set c0 [at $name D0]
-    set c1 [at $name S1]
+    if {$nf == 1} { set c0 [at $name D]; set c1 [at $name S] } else { set c0 [at $name D0]; set c1 [at $name S1] }
     set pitch [expr {[lindex $c1 0] - [lindex $c0 0]}]
     set xc0 [lindex $c0 0]
     set mid [lindex $c0 1]
@@ -50,13 +50,20 @@ proc mos {name type w l nf x0 y0 nets exits dir {tie 0} {strap 0.6} {dy 0}} {
     set yD [expr {$mid + $dy}]
     set yS [expr {$mid - $dy}]
     # straps
-    wire metal3 $nD [expr {$x0 + 0.3}] [expr {$yD - $strap/2}] [expr {$x0 + $W - 0.3}] [expr {$yD + $strap/2}]
+    set end(D) [expr {$W - 0.3}]
+    set end(S) [expr {$tie ? $W + 0.2 : $W - 0.3}]
+    foreach e $exits {
+        lassign $e term xo ew
+        if {$ew eq ""} { set ew 0.4 }
+        if {$term in {D S}} { set end($term) [expr {max($end($term), $xo + $ew/2)}] }
+    }
+    wire metal3 $nD [expr {$x0 + 0.3}] [expr {$yD - $strap/2}] [expr {$x0 + $end(D)}] [expr {$yD + $strap/2}]
     if {$tie} {
-        wire metal3 $nS [expr {$x0 - 0.2}] [expr {$yS - $strap/2}] [expr {$x0 + $W + 0.2}] [expr {$yS + $strap/2}]
+        wire metal3 $nS [expr {$x0 - 0.2}] [expr {$yS - $strap/2}] [expr {$x0 + $end(S)}] [expr {$yS + $strap/2}]
         via 2 $x0 $yS 0.2 0.4
         via 2 [expr {$x0 + $W}] $yS 0.2 0.4
     } else {
-        wire metal3 $nS [expr {$x0 + 0.3}] [expr {$yS - $strap/2}] [expr {$x0 + $W - 0.3}] [expr {$yS + $strap/2}]
+        wire metal3 $nS [expr {$x0 + 0.3}] [expr {$yS - $strap/2}] [expr {$x0 + $end(S)}] [expr {$yS + $strap/2}]
     }
     for {set k 0} {$k <= $nf} {incr k} {
         set xk [expr {$xc0 + $k * $pitch}]
@@ -101,7 +108,7 @@ proc dummy {name w l x0 y0 net} {
 # UPPER ROWS
 # One channel of horizontal Metal3 tracks runs across the cell. The two rows above it hold CH1, the input
 # array and CH2, and the row below holds the tails, the degeneration and the R2/R1 units.
-set H_in 11.18
+set H_in 21.18
 set gap 3.6
 # The channel holds ntracks rows of tracks (the allocation below stops the script if it needs more).
 set ntracks 19
@@ -112,15 +119,15 @@ set yUA [expr {$yUB + $H_in + $gap}]
 
 # CHOPPERS
 # Four columns each, a column being one transmission gate, PMOS in row B and NMOS in row A to its right
-# exits: NMOS (W 2.68) B 0, G 0.75, S 1.5, D 2.25; PMOS (W 4.34) B 0, G 1.2, S 2.2, D 3.2
+# exits: B 0, G 0.75, S 1.5, D 2.25 on both (PMOS W 2.68, NMOS W 1.85 with its D strap run on to the exit)
 proc chopper {tag x0 ga gb in1 in2} {
     # columns: a (p1: in1 -> ga), b (p1: in2 -> gb), c (p2: in1 -> gb), d (p2: in2 -> ga)
     set cols [list a $ga $in1 p1 p1b  b $gb $in2 p1 p1b  c $gb $in1 p2 p2b  d $ga $in2 p2 p2b]
     set i 0
     foreach {c d s gn gp} $cols {
         set cx [expr {$x0 + 10.0 * $i}]
-        mos XS${tag}${c}p sg13_hv_pmos 9 0.45 4 $cx $::yUB [list $d $s $gp AVDD] {{B 0} {G 1.2} {S 2.2} {D 3.2}} down 0 0.6 1.5
-        mos XS${tag}${c}n sg13_hv_nmos 9 0.45 2 [expr {$cx + 5.8}] $::yUA [list $d $s $gn VSS] {{B 0} {G 0.75} {S 1.5} {D 2.25}} down 0 0.6 1.5
+        mos XS${tag}${c}p sg13_hv_pmos 18 0.45 2 $cx $::yUB [list $d $s $gp AVDD] {{B 0} {G 0.75} {S 1.5} {D 2.25}} down 0 0.6 1.5
+        mos XS${tag}${c}n sg13_hv_nmos 18 0.45 1 [expr {$cx + 5.8}] $::yUA [list $d $s $gn VSS] {{B 0} {G 0.75} {S 1.5} {D 2.25}} down 0 0.6 1.5
         incr i
     }
 }
@@ -128,29 +135,29 @@ set xCH1 2.0
 chopper 1 $xCH1 ga1 gb1 INP INN
 
 # INPUT ARRAY
-# Common centroid, A B C D over D C B A, with dummies of 4 fingers at the ends. Each device is two segments
-# of 20 fingers (w 10 l 1), one in each row. Each segment sits in its own n-well, its ring tied to its
+# Common centroid, A B C D over D C B A, with dummies of 2 fingers at the ends. Each device is two segments
+# of 10 fingers (w 20 l 1), one in each row. Each segment sits in its own n-well, its ring tied to its
 # source strap.
 # A = XM1a (sb, ga1, s1a), B = XM1b (sa, gb1, s1b), C = XM2a (sa, ga2, s2a), D = XM2b (sb, gb2, s2b)
 set dev(A) {XM1a sb s1a ga1}
 set dev(B) {XM1b sa s1b gb1}
 set dev(C) {XM2a sa s2a ga2}
 set dev(D) {XM2b sb s2b gb2}
-set W_seg 28.62
-set W_dum 6.54
+set W_seg 14.82
+set W_dum 3.78
 set dxR 0.0      ;# nudge of the lower row, to keep its Metal4 lines clear of the upper rows' ones
-set xIN [expr {$xCH1 + 30.0 + 5.8 + 2.68 + 5.0}]
-foreach {row y order offs} [list A $yUA {A B C D} {{G 7.0} {S 12.0 0.8} {D 17.0 0.8}} B $yUB {D C B A} {{G 5.0} {S 10.0 0.8} {D 15.0 0.8}}] {
+set xIN [expr {$xCH1 + 30.0 + 5.8 + 1.85 + 5.0}]
+foreach {row y order offs} [list A $yUA {A B C D} {{G 3.5} {S 6.5 0.8} {D 9.5 0.8}} B $yUB {D C B A} {{G 2.5} {S 5.0 0.8} {D 8.0 0.8}}] {
     set x $xIN
-    mos XDM${row}0 sg13_hv_pmos 10 1 4 $x $y {AVDD AVDD AVDD AVDD} [list [list S [expr {$row eq "A" ? 1.5 : 3.5}]]] down 1 0.6 2.0
+    mos XDM${row}0 sg13_hv_pmos 20 1 2 $x $y {AVDD AVDD AVDD AVDD} [list [list S [expr {$row eq "A" ? 1.2 : 2.4}]]] down 1 0.6 2.0
     set xd $x
     set x [expr {$x + $W_dum + $gap}]
     foreach s $order {
         lassign $dev($s) nm nD nS nG
-        mos ${nm}_$row sg13_hv_pmos 10 1 20 $x $y [list $nD $nS $nG $nS] $offs down 1 1.0 2.0
+        mos ${nm}_$row sg13_hv_pmos 20 1 10 $x $y [list $nD $nS $nG $nS] $offs down 1 1.0 2.0
         set x [expr {$x + $W_seg + $gap}]
     }
-    mos XDM${row}1 sg13_hv_pmos 10 1 4 $x $y {AVDD AVDD AVDD AVDD} [list [list S [expr {$row eq "A" ? 1.5 : 3.5}]]] down 1 0.6 2.0
+    mos XDM${row}1 sg13_hv_pmos 20 1 2 $x $y {AVDD AVDD AVDD AVDD} [list [list S [expr {$row eq "A" ? 1.2 : 2.4}]]] down 1 0.6 2.0
     # dummies: D strap, S strap and gate bar joined on Metal3 (all AVDD)
     foreach xx [list $xd $x] {
         set xj [expr {$xx + $W_dum - 0.6}]
@@ -161,22 +168,22 @@ foreach {row y order offs} [list A $yUA {A B C D} {{G 7.0} {S 12.0 0.8} {D 17.0 
 }
 set xCH2 [expr {$xINend + 5.0}]
 chopper 2 $xCH2 ga2 gb2 FB REF
-set xRight [expr {$xCH2 + 30.0 + 5.8 + 2.68}]
+set xRight [expr {$xCH2 + 30.0 + 5.8 + 1.85}]
 
 # LOWER ROW
 # The degeneration sits under the input array's centre, so that the source tracks of both transconductors
-# are short and alike. Each tail is split in two halves of ten fingers, placed T1 T2 | degeneration | T2 T1
+# are short and alike. Each tail is split in two halves of five fingers, placed T1 T2 | degeneration | T2 T1
 # with mirrored exits, and AVDD's port label sits on its track at the centre: a drop along AVDD or a gradient
 # then moves both tail currents alike (with the pin at its track's end, an RC extraction gave +0.16 % of gain error).
-set H_t 13.68
+set H_t 26.18
 set yT [expr {-2.0 - $H_t}]
-set W_t 24.82
+set W_t 12.92
 set xR [expr {($xIN + $xINend) / 2.0 - 8.5 + $dxR}]
 set xMid [expr {$xR + 9.0}]
 set xT [expr {$xR - 5.0 - $W_t}]
-mos XT2a sg13_hv_pmos 12.5 2 10 $xT $yT {t2 AVDD vbp AVDD} {{D 8.0 0.8} {S 11.0 0.8} {G 14.0}} up 1 0.8 2.5
+mos XT2a sg13_hv_pmos 25 2 5 $xT $yT {t2 AVDD vbp AVDD} {{D 3.5 0.8} {S 6.5 0.8} {G 9.5}} up 1 0.8 2.5
 set xT [expr {$xT - 2.5 - $W_t}]
-mos XT1a sg13_hv_pmos 12.5 2 10 $xT $yT {t1 AVDD vbp AVDD} {{D 8.0 0.8} {S 11.0 0.8} {G 14.0}} up 1 0.8 2.5
+mos XT1a sg13_hv_pmos 25 2 5 $xT $yT {t1 AVDD vbp AVDD} {{D 3.5 0.8} {S 6.5 0.8} {G 9.5}} up 1 0.8 2.5
 # degeneration: D R1a R2a R2b R1b D (w 2 l 11.4), top head = source side, bottom head = tail side
 set yR [expr {-2.0 - 12.26}]
 set i 0
@@ -201,17 +208,19 @@ foreach {nm top bot} {XRDL - -  XR1a s1a t1  XR2a s2a t2  XR2b s2b t2  XR1b s1b 
     incr i
 }
 set xT [expr {$xR + 3.0 * 6 + 5.0}]
-set mirror [list [list D [expr {$W_t - 8.0}] 0.8] [list S [expr {$W_t - 11.0}] 0.8] [list G [expr {$W_t - 14.0}]]]
-mos XT2b sg13_hv_pmos 12.5 2 10 $xT $yT {t2 AVDD vbp AVDD} $mirror up 1 0.8 2.5
+set mirror [list [list D [expr {$W_t - 3.5}] 0.8] [list S [expr {$W_t - 6.5}] 0.8] [list G [expr {$W_t - 9.5}]]]
+mos XT2b sg13_hv_pmos 25 2 5 $xT $yT {t2 AVDD vbp AVDD} $mirror up 1 0.8 2.5
 set xT [expr {$xT + $W_t + 2.5}]
-mos XT1b sg13_hv_pmos 12.5 2 10 $xT $yT {t1 AVDD vbp AVDD} $mirror up 1 0.8 2.5
+mos XT1b sg13_hv_pmos 25 2 5 $xT $yT {t1 AVDD vbp AVDD} $mirror up 1 0.8 2.5
+set xTend [expr {$xT + $W_t}]
 
 # R2/R1 ROW
 set Lu 34.8
 set Hu [expr {$Lu + 0.86}]
 set pitchU 2.0
 set yU [expr {-1.5 - 7.0 - $Hu}]
-set xU0 [expr {$xRight - 23 * $pitchU}]
+# The row's right end is under CH2's, unless that brings it within 5 um of the right tail
+set xU0 [expr {max($xRight - 23 * $pitchU, $xTend + 5.0)}]
 # 21 slots at 2 um (the centre one a dummy) between two dummies a side. R1's nine units sit at these
 # slots so that their centroid and spread equal R2's.
 set r1slots {0 2 5 9 11 13 14 17 19}

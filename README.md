@@ -115,16 +115,16 @@ a negative overdrive, and the gain over the mismatch set (`make gain-mismatch`, 
 ![core layout](doc/core_layout.png)
 
 The core (cells/core.spice) is drawn by layout/core.tcl and signed off by signoff/core.toml (kind analog).
-Both choppers sit at the ends of the top rows, and the four input PMOS (400/1 um, two segments of 20 fingers
-each, every segment in its own n-well tied to its source) form one common-centroid array (A B C D over
-D C B A) between dummies. Below one routing channel are the split tails (T1 T2 | degeneration | T2 T1) and
+Both choppers sit at the ends of the top rows, and the four input PMOS (400/1 um, two segments of 10 fingers
+of 20 um each, every segment in its own n-well tied to its source) form one common-centroid array
+(A B C D over D C B A) between dummies. Below one routing channel are the split tails (T1 T2 | degeneration | T2 T1) and
 the row of 20 R2/R1 units, R1's nine units placed so that their centroid and spread equal R2's. REF's pin
 is on R1's bus.
 
 | check | result |
 |---|---|
-| drc (the kit's KLayout deck), lvs, pex ("c") | clean, match, 1.80 pF of wiring capacitance |
-| area | 26,460 um2 (238.3 x 111.0 um) |
+| drc (the kit's KLayout deck), lvs, pex ("c") | clean, match, 1.83 pF of wiring capacitance |
+| area | 24,200 um2 (184.7 x 131.0 um) |
 | core_gain_error (coregain, extracted) | at most 0.0010 % over the corners (at most 0.5 %) |
 | planted fault (one R2 unit 31.8 um instead of 34.8 um) | LVS still matches; core_gain_error 0.77 % at every corner |
 
@@ -175,4 +175,5 @@ about 30 %):
 | logic, both faults, core.toml (drc, lvs, pex, coregain, its fault) | | | under 1 min |
 
 The extracted core doubled the CPU time of each whole-circuit run: Magic extracts each finger, so the core
-holds 264 MOS devices in place of 44.
+held 264 MOS devices in place of 44. The core has since been redrawn with fingers twice as wide, and its
+extraction holds 132 MOS. The times above are from the earlier drawing.

@@ -169,7 +169,10 @@ bench on its extraction); entries 30 to 33 from whole-circuit runs with the extr
 32. **The extracted core doubled the CPU time of every whole-circuit run.** Offset bench without mismatch at
     tt: 92 s of CPU with the core's schematic, 180 s with its extraction. Magic extracts each finger as a
     device, so the core holds 248 PMOS and 16 NMOS in place of 44 devices, and ngspice's matrix load (the
-    PSP evaluations) takes 155 of its 191 s. Not mended: the CI-time row stays open (signoff/pending).
+    PSP evaluations) takes 155 of its 191 s. Partly mended: the core is redrawn with fingers twice as wide
+    and half as many (input segments w 20 nf 10, tail halves w 25 nf 5, choppers w 18 nf 2 and nf 1), so its
+    extraction holds 124 PMOS and 8 NMOS. The CI-time row stays open (signoff/pending) until the
+    whole-circuit benches are rerun.
 33. **The running macro's operating point failed under two mismatch draws.** Offset bench at tt, samples 4
     and 18 of the sign-off run: dynamic and true gmin stepping, source stepping and the transient fallback
     failed ('trouble with node bl'). Sample 12 at slow_cold stopped with 'timestep too small' at node bl at
