@@ -5,7 +5,7 @@ PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test unit signoff pending sim floor tight crossings recovery gain-mismatch sequencer logic layout layout-png
+.PHONY: test unit signoff pending sim floor tight crossings recovery gain-mismatch opguess sequencer logic layout layout-png
 
 test: unit signoff pending
 
@@ -28,15 +28,22 @@ floor: sequencer layout
 	signoff sim signoff/armodo.toml offset --corner tt --samples 0
 
 # The offset bench at the tight settings (chgtol 1e-16, tmax 20 ns), floor and samples 1 and 2 at tt, against which
-# the CI settings (chgtol 1e-14, tmax 100 ns) were checked.
+# the CI settings (chgtol 1e-13, tmax 100 ns) were checked.
 tight: sequencer layout
 	mkdir -p build/tight
-	sed -e 's/chgtol=1e-14/chgtol=1e-16/' -e 's/tran 20n \([0-9]*u\) 0 100n/tran 20n \1 0 20n/' benches/offset.sp > build/tight/offset.sp
+	sed -e 's/chgtol=1e-13/chgtol=1e-16/' -e 's/tran 20n \([0-9]*u\) 0 100n/tran 20n \1 0 20n/' benches/offset.sp > build/tight/offset.sp
 	signoff sim benches/tight.toml offset --samples 0
 	signoff sim benches/tight.toml offset --samples 2
 
 crossings: sequencer layout
 	for bench in loop noise startup chopdrv lvlshift offset; do signoff sim benches/crossings.toml $$bench --samples 0 || exit 1; done
+
+# Nodesets of the running macro for the benches that start from its operating point, from the offset bench's
+# operating points at the three corners. Rerun after a change that moves an operating point.
+opguess: sequencer layout
+	signoff sim signoff/armodo.toml offset --samples 0
+	python3 -m measure.opguess $(addsuffix /run.log,$(addprefix build/signoff/armodo.sim.offset/spec/offset/,tt slow_cold fast_hot)) > build/opguess.inc
+	mv build/opguess.inc benches/opguess.inc
 
 recovery: sequencer layout
 	signoff sim benches/recovery.toml recovery

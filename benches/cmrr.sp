@@ -3,7 +3,8 @@
 .include benches/control_run.inc
 .include benches/fixture.inc
 .param ramped = 0
-.option chgtol=1e-14
+.option chgtol=1e-13
+.include benches/opguess.inc
 
 * The whole bridge rides on bgnd. The run starts from the operating point with the choppers held (chopping
 * from 2.5 us); the low level lasts 250 us, so the output settles from the held state to within a tenth of

@@ -3,7 +3,8 @@
 .include benches/control_run.inc
 .include benches/fixture.inc
 .param ramped = 0
-.option chgtol=1e-14
+.option chgtol=1e-13
+.include benches/opguess.inc
 
 Vcm bgnd 0 0
 Vsp INP bl pwl(0 5m 200u 5m 201u -5m)

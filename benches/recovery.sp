@@ -3,7 +3,7 @@
 .include benches/sequencer.inc
 .include benches/fixture.inc
 .param ramped = 0
-.option chgtol=1e-14
+.option chgtol=1e-13
 
 * EVENTS
 * EN rises at 10 us; +30 mV at the input 350-400 us; CLK held low 700-730 us; EN low 1000-1020 us

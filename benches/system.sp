@@ -3,7 +3,7 @@
 .include benches/sequencer.inc
 .include benches/fixture.inc
 .param ramped = 0
-.option chgtol=1e-14
+.option chgtol=1e-13
 
 Vcm bgnd 0 0
 Vsp INP bl pwl(0 5m 350u 5m 351u 0 600u 0 601u -5m)

@@ -3,7 +3,7 @@
 .include benches/sequencer.inc
 .include benches/fixture.inc
 .param ramped = 0
-.option chgtol=1e-14
+.option chgtol=1e-13
 
 Vcm bgnd 0 0
 Vsp INP bl {vin_mv/2000}

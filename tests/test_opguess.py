@@ -1,0 +1,64 @@
+"""Tests of the nodeset generator against small operating-point printouts."""
+
+import pytest
+
+from measure import opguess
+from measure.periods import MeasureError
+
+
+def printout(rows):
+    """An ngspice log with its 'Initial Transient Solution' table, as the offset bench writes it."""
+    lines = ["Note: Starting dynamic gmin stepping", "", "Initial Transient Solution", "--------------------------", "",
+             "Node                                   Voltage", "----                                   -------"]
+    lines += [f"{name:40s}{value:g}" for name, value in rows.items()]
+    lines += ["", "Note: Simulation executed from .control section"]
+    return "\n".join(lines)
+
+
+def test_table_reads_every_row():
+    rows = opguess.table(printout({"avdd": 3.3, "xa.xa.xd.a": 3.3, "xa.xa.xm.xs.x": 2.25546, "vidd#branch": 4.9e-4}))
+    assert rows == {"avdd": 3.3, "xa.xa.xd.a": 3.3, "xa.xa.xm.xs.x": 2.25546, "vidd#branch": 4.9e-4}
+
+
+def test_missing_or_garbled_table_fails():
+    with pytest.raises(MeasureError):
+        opguess.table("Note: no operating point here\n")
+    with pytest.raises(MeasureError):
+        opguess.table(printout({"xa.xa.xd.a": 3.3}).replace("3.3", "3.3 V"))
+    with pytest.raises(MeasureError):
+        opguess.table(printout({"xa.xa.xd.a": 3.3}).replace("3.3", "high"))
+
+
+def test_kept_nodes():
+    assert opguess.kept("xa.xa.xm.xs.x", "xa")
+    assert not opguess.kept("xa.xa.xm.xc.net_222_52_n8_93", "xa")
+    assert not opguess.kept("xa.xa.xm.xs.xbr.dt", "xa")
+    assert not opguess.kept("xa.xa.xm.xs.xcf.1", "xa")
+    assert not opguess.kept("vidd#branch", "xa")
+    assert not opguess.kept("bl", "xa")
+
+
+def test_each_corner_value_lands_on_its_supply():
+    # unequal values, so a swapped corner shows: slow_cold 2.0 at 3.0 V, tt 2.2 at 3.3 V, fast_hot 2.5 at 3.6 V
+    corners = {"tt": {"xa.x": 2.2, "xa.y": 0.8}, "slow_cold": {"xa.x": 2.0, "xa.y": 0.7}, "fast_hot": {"xa.x": 2.5, "xa.y": 0.95}}
+    lines = opguess.nodesets(corners)
+    assert lines == [".nodeset v(xa.x)={vdd < 3.15 ? 2 : vdd > 3.45 ? 2.5 : 2.2}",
+                     ".nodeset v(xa.y)={vdd < 3.15 ? 0.7 : vdd > 3.45 ? 0.95 : 0.8}"]
+    # the expression evaluated at each corner's supply gives that corner's value
+    for name, vdd in opguess.CORNER_VDD.items():
+        for line in lines:
+            node = line.split("(")[1].split(")")[0]
+            expr = line.split("={")[1].rstrip("}")
+            low, rest = expr.split(" ? ", 1)
+            slow, rest = rest.split(" : ", 1)
+            high, rest = rest.split(" ? ", 1)
+            fast, typical = rest.split(" : ")
+            value = float(slow) if vdd < 3.15 else float(fast) if vdd > 3.45 else float(typical)
+            assert value == corners[name][node]
+
+
+def test_a_missing_corner_fails():
+    with pytest.raises(MeasureError):
+        opguess.nodesets({"tt": {"xa.x": 1.0}, "slow_cold": {"xa.x": 1.0}})
+    with pytest.raises(MeasureError):
+        opguess.nodesets({"tt": {"bl": 1.0}, "slow_cold": {"bl": 1.0}, "fast_hot": {"bl": 1.0}})
