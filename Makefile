@@ -40,10 +40,12 @@ crossings: sequencer layout
 
 # Nodesets of the running macro for the benches that start from its operating point, from the offset bench's
 # operating points at the three corners. Rerun after a change that moves an operating point.
+OPLOGS = $(addsuffix /run.log,$(addprefix build/signoff/armodo.sim.offset/spec/offset/,tt slow_cold fast_hot))
 opguess: sequencer layout
 	signoff sim signoff/armodo.toml offset --samples 0
-	python3 -m measure.opguess $(addsuffix /run.log,$(addprefix build/signoff/armodo.sim.offset/spec/offset/,tt slow_cold fast_hot)) > build/opguess.inc
-	mv build/opguess.inc benches/opguess.inc
+	python3 -m measure.opguess $(OPLOGS) > build/opguess.inc
+	python3 -m measure.opguess --path xa $(OPLOGS) > build/opguess_body.inc
+	mv build/opguess.inc build/opguess_body.inc benches/
 
 recovery: sequencer layout
 	signoff sim benches/recovery.toml recovery

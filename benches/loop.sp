@@ -2,6 +2,7 @@
 .include cells/armodo.spice
 .include benches/control_run.inc
 .include benches/fixture.inc
+.include benches/opguess_body.inc
 
 Vcm bgnd 0 0
 Vsp INP bl 0

@@ -44,8 +44,11 @@ def kept(node, instance):
     return node.startswith(instance + ".") and "#" not in node and "net_" not in node and not re.search(r"\.(dt|\d+)$", node)
 
 
-def nodesets(corners, instance="xa"):
-    """Lines of the include, from {corner name: {node: volts}} for the three corners."""
+def nodesets(corners, instance="xa.xa", path=None):
+    """Lines of the include, from {corner name: {node: volts}} for the three corners.
+
+    The offset bench holds the macro's body at `instance`; `path` writes its nodes for a bench that holds the
+    body elsewhere (the loop bench's XA is the body itself)."""
     if set(corners) != set(CORNER_VDD):
         raise MeasureError(f"opguess needs the corners {', '.join(CORNER_VDD)}, got {', '.join(sorted(corners)) or 'none'}")
     nodes = sorted(set.intersection(*(set(filter(lambda n: kept(n, instance), rows)) for rows in corners.values())))
@@ -57,17 +60,19 @@ def nodesets(corners, instance="xa"):
     for node in nodes:
         slow, typical, fast = (corners[name][node] for name in ("slow_cold", "tt", "fast_hot"))
         slow, typical, fast = (round(value, 4) + 0.0 for value in (slow, typical, fast))  # to 0.1 mV, no -0
-        lines.append(f".nodeset v({node})={{vdd < {low:g} ? {slow:g} : vdd > {high:g} ? {fast:g} : {typical:g}}}")
+        name = node if path is None else path + node[len(instance):]
+        lines.append(f".nodeset v({name})={{vdd < {low:g} ? {slow:g} : vdd > {high:g} ? {fast:g} : {typical:g}}}")
     return lines
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="opguess")
+    parser.add_argument("--path", help="the macro's body as the bench names it, for example xa (default: as the offset bench)")
     parser.add_argument("logs", nargs=3, metavar="LOG", help="run.log of the offset bench at tt, slow_cold, fast_hot")
     args = parser.parse_args(argv)
     try:
         corners = {name: table(open(path, errors="replace").read()) for name, path in zip(("tt", "slow_cold", "fast_hot"), args.logs)}
-        lines = nodesets(corners)
+        lines = nodesets(corners, path=args.path)
     except (OSError, MeasureError) as error:
         print(f"opguess: {error}", file=sys.stderr)
         return 1

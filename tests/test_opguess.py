@@ -40,10 +40,11 @@ def test_kept_nodes():
 
 def test_each_corner_value_lands_on_its_supply():
     # unequal values, so a swapped corner shows: slow_cold 2.0 at 3.0 V, tt 2.2 at 3.3 V, fast_hot 2.5 at 3.6 V
-    corners = {"tt": {"xa.x": 2.2, "xa.y": 0.8}, "slow_cold": {"xa.x": 2.0, "xa.y": 0.7}, "fast_hot": {"xa.x": 2.5, "xa.y": 0.95}}
+    corners = {"tt": {"xa.xa.x": 2.2, "xa.xa.y": 0.8}, "slow_cold": {"xa.xa.x": 2.0, "xa.xa.y": 0.7},
+               "fast_hot": {"xa.xa.x": 2.5, "xa.xa.y": 0.95}}
     lines = opguess.nodesets(corners)
-    assert lines == [".nodeset v(xa.x)={vdd < 3.15 ? 2 : vdd > 3.45 ? 2.5 : 2.2}",
-                     ".nodeset v(xa.y)={vdd < 3.15 ? 0.7 : vdd > 3.45 ? 0.95 : 0.8}"]
+    assert lines == [".nodeset v(xa.xa.x)={vdd < 3.15 ? 2 : vdd > 3.45 ? 2.5 : 2.2}",
+                     ".nodeset v(xa.xa.y)={vdd < 3.15 ? 0.7 : vdd > 3.45 ? 0.95 : 0.8}"]
     # the expression evaluated at each corner's supply gives that corner's value
     for name, vdd in opguess.CORNER_VDD.items():
         for line in lines:
@@ -55,6 +56,12 @@ def test_each_corner_value_lands_on_its_supply():
             fast, typical = rest.split(" : ")
             value = float(slow) if vdd < 3.15 else float(fast) if vdd > 3.45 else float(typical)
             assert value == corners[name][node]
+
+
+def test_path_moves_the_body():
+    corners = {name: {"xa.xa.xm.xs.x": 2.0, "xa.xa.p1": 3.0, "xa.other": 1.0} for name in ("tt", "slow_cold", "fast_hot")}
+    lines = opguess.nodesets(corners, path="xa")
+    assert [line.split("=")[0] for line in lines] == [".nodeset v(xa.p1)", ".nodeset v(xa.xm.xs.x)"]
 
 
 def test_a_missing_corner_fails():

@@ -168,13 +168,27 @@ bench on its extraction); entries 30 to 33 from whole-circuit runs with the extr
     100 ns (289 s of CPU at tt).
 32. **The extracted core doubled the CPU time of every whole-circuit run.** Offset bench without mismatch at
     tt: 92 s of CPU with the core's schematic, 180 s with its extraction. Magic extracts each finger as a
-    device, so the core holds 248 PMOS and 16 NMOS in place of 44 devices, and ngspice's matrix load (the
-    PSP evaluations) takes 155 of its 191 s. Partly mended: the core is redrawn with fingers twice as wide
-    and half as many (input segments w 20 nf 10, tail halves w 25 nf 5, choppers w 18 nf 2 and nf 1), so its
-    extraction holds 124 PMOS and 8 NMOS. The CI-time row stays open (signoff/pending) until the
-    whole-circuit benches are rerun.
+    device, so the core held 248 PMOS and 16 NMOS in place of 44 devices, and ngspice's matrix load (the
+    PSP evaluations) took 155 of its 191 s. A 40 us trial of the offset deck gave 56 s of CPU with the
+    extraction and 24 s with the schematic, in proportion to the 389 and 165 MOS of the whole circuit. Fix:
+    the core is redrawn with fingers twice as wide and half as many (input segments w 20 nf 10, tail halves
+    w 25 nf 5, choppers w 18 nf 2 and nf 1), so its extraction holds 124 PMOS and 8 NMOS.
 33. **The running macro's operating point failed under two mismatch draws.** Offset bench at tt, samples 4
     and 18 of the sign-off run: dynamic and true gmin stepping, source stepping and the transient fallback
-    failed ('trouble with node bl'). Sample 12 at slow_cold stopped with 'timestep too small' at node bl at
-    77.5 us. Not mended: `.nodeset` guesses for vbp, vbn, X and OUT mended sample 4 only, and a start
-    from the supply ramp stopped in the ramp at slow_cold. The offset row stays open (attempt 3).
+    failed ('trouble with node bl'). With the redrawn core, sample 1 at tt failed the same way. Where it
+    converged, the operating point took ~4,900 Newton iterations (gmin stepping, then source stepping),
+    ~10 s of CPU a run. Cause: the chopper driver's latch, the level shifters and the sense amplifier's
+    high-gain nodes start from no useful guess. `.nodeset` on vbp, vbn, X and OUT alone mended sample 4
+    only, and guesses on the logic alone or on the analog nodes alone did not converge. Fix: benches that
+    start from the running state include benches/opguess.inc, nodesets of every named node of the macro
+    from the three corners' operating points, picked by the supply (measure/opguess.py, `make opguess`).
+    The operating point now converges at once (16-20 iterations) at tt, slow_cold and fast_hot and for the
+    samples that failed.
+34. **chgtol 1e-12 stopped runs while the input gates float.** Offset deck at tt without mismatch, chgtol
+    1e-12: 'timestep too small' at 42.5 us, 19 ns after p1 fell, with ga1 and gb1 floating in the dead time
+    (ngspice names node bl); at slow_cold at 12.5 us. tmax 250 ns at chgtol 1e-13 stopped the same way at 67.5
+    us. The system and wake-up benches at chgtol 1e-12 stopped 0.55 us after EN rose, and the supply bench at
+    chgtol 1e-13 at 566 us (DVDD falling). A run at chgtol 1e-12 with gmin 1e-11 completed but gave a floor of
+    7.54 uV against 8.81 uV at the tight settings (both without nodesets). Fix: the chopped benches run at
+    chgtol 1e-13 and tmax 100 ns (floor 8.921 uV against 8.917 uV at chgtol 1e-16 and tmax 20 ns, sample 1
+    3.184 against 3.122 uV), and the supply bench stays at chgtol 1e-14.
