@@ -3,7 +3,7 @@
 .include benches/control_run.inc
 .include benches/fixture.inc
 .param ramped = 0
-.option chgtol=1e-13
+.option chgtol=1e-13 trtol=3
 .include benches/opguess.inc
 
 * The whole bridge rides on bgnd. The run starts from the operating point with the choppers held (chopping

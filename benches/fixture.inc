@@ -11,10 +11,6 @@ Rt1 vbr bl 1k
 Rb1 bl bgnd 1k
 Rt2 vbr br 1k
 Rb2 br bgnd 1k
-* ~1 pF of pad, ESD and board lead at each bridge output. Without it ngspice stopped one run in six at a
-* chopper edge ('timestep too small', node bl) at chgtol 1e-13.
-Cbl bl 0 1p
-Cbr br 0 1p
 
 * REFERENCE
 Vref refs 0 dc {vdd/2} pwl(0 {vdd/2*(1-ramped)} 5u {vdd/2})

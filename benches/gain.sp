@@ -3,7 +3,7 @@
 .include benches/control_run.inc
 .include benches/fixture.inc
 .param ramped = 0
-.option chgtol=1e-13
+.option chgtol=1e-13 trtol=3
 .include benches/opguess.inc
 
 Vcm bgnd 0 0

@@ -183,12 +183,20 @@ bench on its extraction); entries 30 to 33 from whole-circuit runs with the extr
     start from the running state include benches/opguess.inc, nodesets of every named node of the macro
     from the three corners' operating points, picked by the supply (measure/opguess.py, `make opguess`).
     The operating point now converges at once (16-20 iterations) at tt, slow_cold and fast_hot and for the
-    samples that failed.
-34. **chgtol 1e-12 stopped runs while the input gates float.** Offset deck at tt without mismatch, chgtol
-    1e-12: 'timestep too small' at 42.5 us, 19 ns after p1 fell, with ga1 and gb1 floating in the dead time
-    (ngspice names node bl); at slow_cold at 12.5 us. tmax 250 ns at chgtol 1e-13 stopped the same way at 67.5
-    us. The system and wake-up benches at chgtol 1e-12 stopped 0.55 us after EN rose, and the supply bench at
-    chgtol 1e-13 at 566 us (DVDD falling). A run at chgtol 1e-12 with gmin 1e-11 completed but gave a floor of
-    7.54 uV against 8.81 uV at the tight settings (both without nodesets). Fix: the chopped benches run at
-    chgtol 1e-13 and tmax 100 ns (floor 8.921 uV against 8.917 uV at chgtol 1e-16 and tmax 20 ns, sample 1
-    3.184 against 3.122 uV), and the supply bench stays at chgtol 1e-14.
+    samples that failed. With the redrawn core the loop bench's operating point at slow_cold failed as
+    well: source stepping failed, ngspice's transient fallback settled in a powered-down state, and the
+    phase margin had no value. The loop and noise benches now include the same nodesets
+    (benches/opguess_body.inc names the loop bench's instance path), and the loop at slow_cold gives 89.3
+    degrees again.
+34. **Runs stopped at chopper edges with 'timestep too small' at node bl.** Offset deck at chgtol 1e-12: at
+    42.5 us at tt (19 ns after p1 fell, with ga1 and gb1 floating in the dead time) and at 12.5 us at
+    slow_cold; tmax 250 ns at chgtol 1e-13 stopped at 67.5 us. At chgtol 1e-13 and tmax 100 ns, the
+    sign-off run lost 11 of 60 offset samples and the cmrr run at tt the same way, each 2-30 ns after a
+    clock edge, where the chopper driver's dead-time inverter switches or a phase turns on. ngspice names
+    bl, the first node of the bridge, which then had no capacitance of its own. The system and wake-up
+    benches at chgtol 1e-12 stopped 0.55 us after EN rose, and the supply bench at chgtol 1e-13 at 566 us
+    (DVDD falling). A run at chgtol 1e-12 with gmin 1e-11 completed but gave a floor of 7.54 uV against
+    8.81 uV at the tight settings. Fix: the fixture puts 1 pF of pad and lead at each bridge output (bl,
+    br), and the chopped benches run at chgtol 1e-13 and tmax 100 ns; the supply bench stays at chgtol
+    1e-14. The nine runs that had stopped and were tried again (eight offset samples and cmrr at tt) complete with it, and
+    the offset floor at tt is 8.744 uV against 8.730 uV at chgtol 1e-16 and tmax 20 ns (`make tight`).
