@@ -28,7 +28,7 @@ floor: sequencer layout
 	signoff sim signoff/armodo.toml offset --corner tt --samples 0
 
 # The offset bench at the tight settings (chgtol 1e-16, tmax 20 ns), floor and samples 1 and 2 at tt, against which
-# the CI settings (chgtol 1e-13, tmax 100 ns) were checked.
+# the CI settings (chgtol 1e-13, trtol 3, tmax 100 ns) were checked.
 tight: sequencer layout
 	mkdir -p build/tight
 	sed -e 's/chgtol=1e-13/chgtol=1e-16/' -e 's/tran 20n \([0-9]*u\) 0 100n/tran 20n \1 0 20n/' benches/offset.sp > build/tight/offset.sp

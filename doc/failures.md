@@ -188,15 +188,18 @@ bench on its extraction); entries 30 to 33 from whole-circuit runs with the extr
     phase margin had no value. The loop and noise benches now include the same nodesets
     (benches/opguess_body.inc names the loop bench's instance path), and the loop at slow_cold gives 89.3
     degrees again.
-34. **Runs stopped at chopper edges with 'timestep too small' at node bl.** Offset deck at chgtol 1e-12: at
-    42.5 us at tt (19 ns after p1 fell, with ga1 and gb1 floating in the dead time) and at 12.5 us at
-    slow_cold; tmax 250 ns at chgtol 1e-13 stopped at 67.5 us. At chgtol 1e-13 and tmax 100 ns, the
-    sign-off run lost 11 of 60 offset samples and the cmrr run at tt the same way, each 2-30 ns after a
-    clock edge, where the chopper driver's dead-time inverter switches or a phase turns on. ngspice names
-    bl, the first node of the bridge, which then had no capacitance of its own. The system and wake-up
-    benches at chgtol 1e-12 stopped 0.55 us after EN rose, and the supply bench at chgtol 1e-13 at 566 us
-    (DVDD falling). A run at chgtol 1e-12 with gmin 1e-11 completed but gave a floor of 7.54 uV against
-    8.81 uV at the tight settings. Fix: the fixture puts 1 pF of pad and lead at each bridge output (bl,
-    br), and the chopped benches run at chgtol 1e-13 and tmax 100 ns; the supply bench stays at chgtol
-    1e-14. The nine runs that had stopped and were tried again (eight offset samples and cmrr at tt) complete with it, and
-    the offset floor at tt is 8.744 uV against 8.730 uV at chgtol 1e-16 and tmax 20 ns (`make tight`).
+34. **Runs stopped at clock edges with 'timestep too small' at node bl.** Offset deck at chgtol 1e-12: at 42.5
+    us at tt and 12.5 us at slow_cold; tmax 250 ns at chgtol 1e-13 stopped at 67.5 us. At chgtol 1e-13 and
+    tmax 100 ns the sign-off run lost 11 of the 60 offset samples and the cmrr run at tt. Each stop lies 2-30
+    ns after a clock edge, where an inverter switches after a step of 2-3 ns: the chopper driver's dead-time
+    inverter reading its RC node, or the clock buffer at the bench's CLK. Newton then fails at every smaller
+    step, and ngspice names bl, the first free node of the netlist. The system and wake-up benches at chgtol
+    1e-12 stopped 0.55 us after EN rose, and the supply bench at chgtol 1e-13 at 566 us (DVDD falling). Trials
+    that did not mend it: 1 pF at each bridge output (the next sign-off run lost 9 offset samples and cmrr at
+    slow_cold), gmin 1e-11 (the floor moved to 7.54 uV against 8.81 uV at the tight settings), itl4 of 40 to
+    100, and KLU. Fix, in part: the offset, cmrr and gain benches run at trtol 3 (LTE three times tighter)
+    with chgtol 1e-13 and tmax 100 ns. The nine samples that had stopped complete, the three cmrr runs
+    complete, and 59 of 60 offset samples complete; sample 1 at fast_hot still stops at 25.0065 us, inside the
+    bench clock buffer's falling edge. The system and wake-up benches complete at chgtol 1e-13 with the
+    default trtol, and the supply bench stays at chgtol 1e-14. The offset floor at tt is -8.922 uV against
+    -8.917 uV with the same deck at chgtol 1e-16 and tmax 20 ns.
