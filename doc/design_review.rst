@@ -9,9 +9,9 @@ Severity is high where a binding row or the chip's function fails, medium where 
 or unproven, and low for documentation or style. The first-cut CI run is ``signoff run signoff/armodo.toml``
 as ``make test`` called it on the first cut. A bench named with corners (loop, tt) is
 ``signoff sim signoff/armodo.toml loop --corner tt`` on the present design. The sign-off run is ``make test``
-on the present design (8 cores): every whole-circuit bench simulates the core's extraction (capacitance only)
-with the other blocks' schematics. Block decks are runs of the sense amplifier alone with ideal level shifters,
-outside the benches.
+as ``.ci/run`` called it on a clean clone of commit 5585cc5 (8 cores): every whole-circuit bench simulates the
+redrawn core's extraction (capacitance only) with the other blocks' schematics. Block decks are runs of the
+sense amplifier alone with ideal level shifters, outside the benches.
 
 .. list-table:: Review of the plan
    :header-rows: 1
@@ -34,7 +34,7 @@ outside the benches.
        (loop bench, x_room_min_v).
      - Fixed. X's room is at least 0.44 V (loop, sign-off run). gain_error
        0.11-0.17 % and function 0.21-0.33 % FS at every corner (first-cut CI run, schematic). After the
-       rework of R4: gain_error 0.033-0.045 % and function 0.10-0.14 % FS (sign-off run).
+       rework of R4: gain_error 0.033-0.045 % and function 0.11-0.14 % FS (sign-off run).
    * - DR2. Gm2's chopped gate capacitance loads the feedback tap
      - Every corner, gain. CH2 swaps Gm2's gates between FB and REF and draws 2 f Cg (FB - REF), a
        resistance 1/(2 f Cg) across R1. At the planned gm of 1.2 mS the gates reach 2-5 pF, which costs
@@ -65,7 +65,7 @@ outside the benches.
        after_run phase.
      - Fixed. t_settle 170-240 us at both signs and a REF peak of 64-74 uA from EN to READY (first-cut CI
        run, schematic). With the hold of R11 and the clamp of R10: t_settle 155-185 us and a REF peak (100 ns mean) of
-       58.7-77.4 uA through the clamp and its release (sign-off run, rows wakeup and ref_wakeup).
+       54.5-75.0 uA through the clamp and its release (sign-off run, rows wakeup and ref_wakeup).
    * - DR5. The output stage could not source full scale at slow_cold
      - slow_cold (ss, 3.0 V, -40 C), OUT = REF + 1 V. The rppd beta multiplier gives x0.58-0.71 of its tt
        current, so a 170 uA sink became 99-121 uA against 110 uA of load and divider.
@@ -74,7 +74,7 @@ outside the benches.
        cells/sense.spice). Every block is sized at its corner's bias.
      - gain_error and function at slow_cold (system bench).
      - Fixed. 0.170 % and 0.329 % FS at slow_cold (first-cut CI run, schematic). After the rework of R4:
-       0.045 % and 0.137 % FS at slow_cold (sign-off run).
+       0.045 % and 0.139 % FS at slow_cold (sign-off run).
    * - DR6. A missing or low DVDD left the level shifters undefined
      - AVDD up, DVDD at 0 or ramping below the hv NMOS threshold (~0.85 V cold). Neither pull-down
        conducts and the cross-coupled PMOS float high or latch at random, which can switch the bias on
@@ -86,7 +86,7 @@ outside the benches.
        dvdd_off phase in idd_off at 105 C.
      - Fixed. Power-up peaks at most 17.3 mV and static current at most 0.035 uA at the three corners and
        the five crossings (lvlshift, schematic). idd_off 0.012 uA at 105 C with the old pull-up (first-cut
-       CI run, schematic). With the new pull-up: 0.0044-0.0129 uA over the four off phases (sign-off run).
+       CI run, schematic). With the new pull-up: 0.0036-0.0121 uA over the four off phases (sign-off run).
    * - DR7. The sequencer resets only on EN
      - AVDD ramping slower than ~50 us with EN already high releases the clamp before the reference is up.
        DVDD rising with EN high leaves the flops unknown.
@@ -127,10 +127,10 @@ outside the benches.
        and idd_on share one whole-circuit run per corner. A run without mismatch shows the numerical floor
        (below 2 uV). The offset bench's present settings are in R2.
      - CI time in the README. Floor run (make floor).
-     - Open. Floor -8.36 uV at tt with the extracted core (-2.1 uV on the schematic), -12.6 uV in the first
-       cut. make test took 54 and 59 min on 8 cores (first-cut CI run, schematic). Present design: 446
-       CPU-minutes, 75 minutes on 8 cores (sign-off run), against 150 CPU-minutes (signoff/pending,
-       ci-time).
+     - Open. Floor -8.92 uV at tt with the redrawn core (make floor), -12.6 uV in the first cut. make
+       test took 54 and 59 min on 8 cores (first-cut CI run, schematic) and 446 CPU-minutes with the first
+       drawing of the core; now 226 CPU-minutes (clean-clone CI run) against 150 (signoff/pending,
+       ci-time; attempts document).
 
 .. list-table:: Second review of the plan
    :header-rows: 1
@@ -152,7 +152,7 @@ outside the benches.
        105 C.
      - Fixed. out_v_dvdd_lost at most 0.35 uV at the three corners and the five crossings (lvlshift,
        schematic). idd_off 0.012 uA over the four off phases with the old pull-up (first-cut CI run,
-       schematic). With the new pull-up: 0.0044-0.0129 uA (sign-off run).
+       schematic). With the new pull-up: 0.0036-0.0121 uA (sign-off run).
    * - Case 2. The active current budget omits the load current
      - tt, +10 mV. The output PMOS sources the 110 uA of load and divider on top of the sink's current, and
        the budget of 540 uA becomes ~650 uA, the limit.
@@ -168,8 +168,8 @@ outside the benches.
      - The README's pin table gives CLK's high time as 2.5 us +/- 5 ns, and the offset budget carries the
        term (Armodo architecture, Budgets).
      - offset bench, with the clock's high time at 2.505 us.
-     - Fixed in the pin table and the bench. The offset row itself is open: 57 of 60 runs complete,
-       worst 23.3 uV (sign-off run, attempt 3).
+     - Fixed in the pin table and the bench. The offset row itself is open: 59 of 60 runs complete,
+       worst 22.4 uV (sign-off run, attempt 4).
    * - Case 4. Model agreement can hide a sign slip
      - 99.7 and 100.3 V/V both give 0.3 % of gain error, so a model with one error term of the wrong sign
        would agree with the transistors on unsigned errors.
@@ -205,24 +205,26 @@ outside the benches.
      - Fixed. Power-up peaks at most 17.3 mV, skew at most 0.408 ns, static current at most 0.035 uA and
        DVDD-lost output at most 0.35 uV at the three corners and the five crossings (lvlshift, schematic).
        The macro's DC operating point with the driver in converges at tt, slow_cold and fast_hot (loop and
-       noise, schematic). Offset samples: 57 of 60 complete. Two fail the DC operating point at tt
-       and one stops at node bl at slow_cold (sign-off run), so R1's robustness part stays open.
+       noise, schematic); with nodesets from the three corners (benches/opguess.inc) it converges at
+       once, also for the mismatch draws that failed it. Offset samples: 59 of 60 complete (sample 1 at
+       fast_hot stops at a clock edge, failure 34), so R1's robustness part stays open.
    * - R2. Chopped transients spend 80 % of their steps at clock edges
      - 1,540 time points a chopper period, 1,250 of them within 100 ns after the two clock edges, and 297 s
        of CPU for one 250 us offset sample. CI took 54-59 min on 8 cores (~400 CPU-minutes), more than
        the 120 minutes that a CI run may take on a 2-core machine.
      - medium
-     - Every chopped bench runs at chgtol 1e-14 and tmax 100 ns under gear. Offset, cmrr, system, wakeup
-       and gain start from the DC operating point at full supply (offset and cmrr with the choppers held,
-       chopping from 2.5 us); offset runs 180 us. The supply bench keeps the 5 us supply ramp, because the
-       powered-down macro's operating point at 105 C failed. make test has a budget of 150 CPU-minutes
-       (Armodo architecture, Budgets).
+     - Every chopped bench runs at chgtol 1e-13 and tmax 100 ns under gear, the offset, cmrr and gain
+       benches also at trtol 3. Offset, cmrr, system, wakeup and gain start from the DC operating point at
+       full supply (offset and cmrr with the choppers held, chopping from 2.5 us, and nodesets from the
+       three corners); offset runs 180 us. The supply bench keeps the 5 us supply ramp at chgtol 1e-14,
+       because the powered-down macro's operating point at 105 C failed. The core is redrawn with half as
+       many fingers. make test has a budget of 150 CPU-minutes (Armodo architecture, Budgets).
      - make tight (chgtol 1e-16 and tmax 20 ns, floor and samples 1 and 2 at tt). CPU time of make test
        per bench in the README.
-     - Open. The settings agree with the tight run: floor -8.36 uV against -8.29 uV, samples 1 and 2
-       within 0.08 uV (extracted core, make tight). An offset sample takes ~240 s of CPU (was 270-300 s
-       for 250 us at the tight settings on the schematic), because the extracted core doubled the cost of
-       each step, and make test took 446 CPU-minutes (sign-off run) and 435 on a clean clone.
+     - Open. The settings agree with the tight run: floor 8.92 uV against 8.92 uV, sample 1 3.18 against
+       3.12 uV (chgtol 1e-13 before trtol 3), 3.14 uV at trtol 3 (extracted core, make tight and the tight
+       deck on sample 1). An offset sample takes ~124 s of CPU against 70 s, and make test 226
+       CPU-minutes (clean-clone CI run) against 150; 446 before the core was redrawn.
    * - R3. The noise bench counts the back end through the loop's gain at 200 kHz
      - With the choppers held, the back end is referred to the input through the loop's gain at 200 kHz
        (4.0 to 5.5), about 20 times too much in amplitude. The bench printed 18.98, 17.24 and
@@ -245,10 +247,10 @@ outside the benches.
        l = 2.5u. Core input pairs 400u/1u.
      - offset row, worst of 20 samples at every corner (offset bench). 0.1-10 Hz figure of the noise
        bench. Attempts recorded in doc/attempts.md.
-     - Open. Floor at tt -8.36 uV with the extracted core (was -12.6 uV). 0.1-10 Hz noise 59 nVrms at tt
-       (sign-off run, estimate). Worst of the samples that complete: 20.7, 23.3 and 18.7 uV at tt,
-       slow_cold and fast_hot (sign-off run, extracted core). Three runs give no value, so the row stays
-       open (attempt 3).
+     - Open. Floor at tt -8.92 uV with the redrawn core's extraction (was -12.6 uV in the first cut).
+       0.1-10 Hz noise 59 nVrms at tt (sign-off run, estimate). Worst of the samples that complete: 21.0,
+       22.4 and 20.2 uV at tt, slow_cold and fast_hot (sign-off run, extracted core). One run (fast_hot
+       sample 1) gives no value, so the row stays open (attempt 4).
    * - R5. Ideal sources stand in for the chopper driver in the loop and noise benches
      - Vh_p1 to Vh_q2b drive the phase lines between two of the IP's blocks, which the specification
        forbids (Armodo specification, The check).
@@ -257,7 +259,9 @@ outside the benches.
        low. An operating-point guard prints no figure unless the amplifier is running (AVDD current
        200-2000 uA, run high, OUT at its level).
      - benches/loop.sp, benches/noise.sp.
-     - Fixed. Both operating points converge at tt, slow_cold and fast_hot (loop and noise, sign-off run).
+     - Fixed. Both operating points converge at tt, slow_cold and fast_hot (loop and noise, sign-off run),
+       with the redrawn core only with the nodesets of benches/opguess.inc (failure 33). At the crossing
+       ss, 3.6 V, -40 C they do not converge (failure 35, signoff/pending).
    * - R6. The loop gain is 15 dB short of the plan
      - slow_cold, OUT = REF - 1 V. 55.1 dB at 1 Hz, so 1/T takes 0.18 % of the 0.5 % gain budget before
        extraction and mismatch take their share.
@@ -265,10 +269,11 @@ outside the benches.
      - Higher impedance at X from the rework of R4 (NMOS cascodes 40u/4u, cascoded sinks), for at least
        70 dB at every corner and both output extremes.
      - loop bench (lg_1hz_min_db). Gain error over the mismatch set (make gain-mismatch, recorded).
-     - Fixed. Loop gain at 1 Hz, worst of both extremes, 75.6, 73.3 and 73.9 dB at tt, slow_cold and
+     - Fixed. Loop gain at 1 Hz, worst of both extremes, 75.6, 73.3 and 73.8 dB at tt, slow_cold and
        fast_hot. Crossover 12.6, 10.4 and 15.2 kHz, phase margin 89.4, 89.3 and 89.4 deg (sign-off run).
-       make gain-mismatch has not been run (20 whole-circuit runs). At the crossing ss, 3.0 V, 105 C the
-       loop gain is 67.4 dB (make crossings, extracted core), listed in the README and not a row.
+       make gain-mismatch (19 of 20 samples at tt, outside CI): gain 99.59-100.40 V/V, worst 0.41 %.
+       At the crossing ss, 3.0 V, 105 C the loop gain is 67.4 dB (make crossings, extracted core), listed
+       in the README and not a row.
    * - R7. Headroom is printed as a drain voltage, not a margin
      - fast_hot, OUT = REF - 1 V. The PMOS cascode above X has 0.19 V over VDSAT and the diode-side
        cascode (not printed) 0.12 V. At slow_cold the output sink carries 150.6 uA and the output PMOS
@@ -278,7 +283,7 @@ outside the benches.
        PMOS above CH4 with the diode side, the sinks' own cascodes). The size comments in
        cells/sense.spice give these operating points.
      - loop bench (cas_margin_min_v, x_room_min_v).
-     - Fixed. Smallest margin 0.33 V at tt, 0.29 V at slow_cold and 0.16 V at fast_hot (the diode-side
+     - Fixed. Smallest margin 0.33 V at tt, 0.29 V at slow_cold and 0.17 V at fast_hot (the diode-side
        PMOS cascode). X's room at least 0.44 V (sign-off run). At the crossings the smallest margin is
        0.14 V (make crossings).
    * - R8. The chopper driver's bench judges conduction at the wrong gate levels

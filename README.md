@@ -61,55 +61,71 @@ range; the sequencer starts from unknown flops otherwise.
 
 ## Results
 
-The sign-off run is `make test` on this design (8 cores): `signoff run signoff/armodo.toml`, every
-whole-circuit bench with the core's extraction (capacitance only) and the other blocks' schematics, worst
-over tt, slow_cold and fast_hot unless said. Noise is an estimate from .noise with the choppers held, and
-is labelled so by its bench. Open rows stand in signoff/pending.
+The sign-off run is `.ci/run` on a clean clone of commit 5585cc5 (8 cores, empty HOME), which calls `make
+test`: `signoff run signoff/armodo.toml`, every whole-circuit bench with the redrawn core's extraction
+(capacitance only) and the other blocks' schematics, worst over tt, slow_cold and fast_hot unless said.
+Later commits change only the README, doc/ and the pending list's wording. Noise is an estimate from .noise
+with the choppers held, and is labelled so by its bench. Open rows stand in signoff/pending.
 
 | row | limit | figure (worst corner) | source | state |
 |---|---|---|---|---|
-| gain_error | <= 0.5 % | 0.045 % (slow_cold); 0.033 % tt, 0.035 % fast_hot; signed gain 99.955-99.967 V/V | extracted core, sign-off run | met |
-| offset | <= 50 uV, 20 samples | 57 of 60 runs: 23.3 uV (slow_cold), 20.7 uV tt, 18.7 uV fast_hot; tt samples 4 and 18 fail the operating point and slow_cold sample 12 stops at 77.5 us; -8.36 uV without mismatch (tt) | extracted core, sign-off run and `make floor` | open (attempt 3) |
-| cmrr | >= 100 dB | 116.1 dB (tt); 118.5 slow_cold, 117.1 fast_hot | extracted core, sign-off run | met |
-| noise | <= 30 nV/rtHz | 20.2 (fast_hot); 18.4 tt, 16.6 slow_cold, at 200 kHz; 0.1-10 Hz 53-66 nVrms | extracted core, sign-off run, estimate | met |
+| gain_error | <= 0.5 % | 0.045 % (slow_cold); 0.033 % tt, 0.036 % fast_hot; signed gain 99.955-99.967 V/V | extracted core, sign-off run | met |
+| offset | <= 50 uV, 20 samples | 59 of 60 runs: 22.4 uV (slow_cold), 21.0 uV tt, 20.2 uV fast_hot (19 samples); fast_hot sample 1 stops at 25.0065 us; -8.92 uV without mismatch (tt) | extracted core, sign-off run and `make floor` | open (attempt 4) |
+| cmrr | >= 100 dB | 118.0 dB (tt); 121.2 slow_cold, 119.2 fast_hot | extracted core, sign-off run | met |
+| noise | <= 30 nV/rtHz | 20.2 (fast_hot); 18.4 tt, 16.7 slow_cold, at 200 kHz; 0.1-10 Hz 53-66 nVrms | extracted core, sign-off run, estimate | met |
 | noise_stretch | <= 20 nV/rtHz | 20.2 (fast_hot) | extracted core, sign-off run, estimate | stretch, missed at fast_hot |
-| wakeup | <= 300 us | 185 us (slow_cold, -10 mV); 155-170 us elsewhere; READY 87.5 us after EN | extracted core, sign-off run | met |
-| idd_active | <= 650 uA at tt | 608.7 uA (tt, the highest level); 510.6 uA slow_cold, 751.6 uA fast_hot (not bounded) | extracted core, sign-off run | met |
-| idd_off | <= 1 uA at 105 C | 0.0129 uA (fast_hot), worst of four off phases | extracted core, sign-off run | met |
-| function_tt, function | <= 1 % FS | 0.110 % (tt); 0.137 % (slow_cold) | extracted core, sign-off run | met |
-| stability | >= 45 deg | 89.3 deg (slow_cold); crossover 10.4-15.2 kHz, loop gain at 1 Hz >= 73.3 dB, cascode VDS - VDSAT >= 0.16 V, X's room >= 0.44 V | extracted core, sign-off run | met |
+| wakeup | <= 300 us | 185 us (slow_cold, -10 mV); 155-180 us elsewhere; READY 87.5 us after EN | extracted core, sign-off run | met |
+| idd_active | <= 650 uA at tt | 608.7 uA (tt, the highest level); 510.6 uA slow_cold, 751.5 uA fast_hot (not bounded) | extracted core, sign-off run | met |
+| idd_off | <= 1 uA at 105 C | 0.0121 uA (fast_hot), worst of four off phases | extracted core, sign-off run | met |
+| function_tt, function | <= 1 % FS | 0.115 % (tt); 0.139 % (slow_cold) | extracted core, sign-off run | met |
+| stability | >= 45 deg | 89.3 deg (slow_cold); crossover 10.4-15.2 kHz, loop gain at 1 Hz >= 73.3 dB, cascode VDS - VDSAT >= 0.165 V, X's room >= 0.44 V | extracted core, sign-off run | met |
 | startup | <= 40 us | 12.75 us (fast_hot) | bias schematic, sign-off run | met |
 | logic_bench | 0 failures | 0 | Icarus, sign-off run | met |
 | chopper driver (project's rows) | dead time and overlap 10-30 ns, widths within 2 ns | dead time 18.7-25.7 ns, overlap 17.9-23.8 ns, width mismatch 0.56 ns | schematic, sign-off run | met |
 | level shifter (project's rows) | skew <= 2 ns, static <= 0.1 uA, fail-safe and power-up <= 0.1 V | 0.41 ns, 0.035 uA, 0.35 uV, 17.1 mV | schematic, sign-off run | met |
-| REF pin (project's rows) | <= 110 uA (100 ns mean) | 77.4 uA through the clamp and its release (tt); 46.8 uA when EN falls at +10 mV, 46.7 uA when DVDD is lost (fast_hot, 105 C) | extracted core, sign-off run | met |
+| REF pin (project's rows) | <= 110 uA (100 ns mean) | 75.0 uA through the clamp and its release (tt); 46.8 uA when EN falls at +10 mV, 46.7 uA when DVDD is lost (fast_hot, 105 C) | extracted core, sign-off run | met |
 | model_agreement, flow_drc, slack_slow, slack_fast | | not built yet | | open |
+
+The core's own configuration (signoff/core.toml) ended SIGNOFF PASS in the same run: DRC clean, LVS match,
+core_gain_error at most 0.0010 %, area 24,200 um2, and its planted fault caught.
 
 The planted faults are caught: a start-up kick on the wrong node fails startup, a clamp one clock short
 fails logic_bench, and one R2 unit drawn 3 um short fails core_gain_error.
 
 ### Crossings
 
-`make crossings` ran the short benches once, outside CI, at the crossings of the ranges (extracted core,
-other blocks' schematics). Every row of these benches holds at every crossing:
+`make crossings` ran the short benches once, outside CI, at the crossings of the ranges (the redrawn core's
+extraction, other blocks' schematics, the present bench settings). Every figure that was made holds its
+row:
 
 | crossing | pm (deg) | loop gain at 1 Hz (dB) | cascode margin (V) | noise (nV/rtHz) | startup (us) | offset floor (uV) | dead time, overlap (ns) |
 |---|---|---|---|---|---|---|---|
-| ss, 3.0 V, 105 C | 89.4 | 67.4 | 0.14 | 21.8 | 14.6 | -11.5 | 24.9, 23.4 |
-| ff, 3.0 V, 105 C | 89.4 | 70.1 | 0.17 | 21.3 | 13.9 | -9.6 | 23.1, 22.4 |
-| ss, 3.6 V, -40 C | 89.4 | 78.0 | 0.45 | 15.8 | 10.3 | -8.4 | 21.1, 17.2 |
-| slow_cold, passives at bcs | 89.3 | 74.9 | 0.18 | 15.3 | 11.7 | -8.8 | 19.0, 13.0 |
-| fast_hot, passives at wcs | 89.5 | 71.7 | 0.14 | 22.0 | 13.0 | -8.7 | 25.7, 24.9 |
+| ss, 3.0 V, 105 C | 89.4 | 67.4 | 0.15 | 21.9 | 14.6 | -11.8 | 24.9, 23.4 |
+| ff, 3.0 V, 105 C | 89.4 | 70.0 | 0.17 | 21.4 | 13.9 | -10.0 | 23.1, 22.4 |
+| ss, 3.6 V, -40 C | no value | no value | no value | no value | 10.3 | no value | 21.1, 17.2 |
+| slow_cold, passives at bcs | 89.3 | 74.9 | 0.18 | 15.3 | 11.7 | -8.9 | 19.0, 13.0 |
+| fast_hot, passives at wcs | 89.5 | 71.6 | 0.14 | 22.0 | 13.0 | -9.4 | 25.7, 24.9 |
 
-The level shifter's rows hold there too (skew <= 0.41 ns, static current <= 0.035 uA, power-up peaks
-<= 17.3 mV). The loop gain at ss, 3.0 V, 105 C is 67.4 dB, under the 70 dB that the loop's plan aims at
-(1/T is 0.043 % of gain error, inside the gain budget); it is listed, not a row.
+At ss, 3.6 V, -40 C the loop, noise and offset benches' operating points fail: their nodesets are picked by
+the supply, and at 3.6 V they are fast_hot's, from 105 C (failure 35 in the failures document; listed in
+signoff/pending). With the first drawing of the core and no nodesets these three converged there (pm
+89.4 deg, 78.0 dB, 15.8 nV/rtHz, -8.4 uV). The level shifter's rows hold at all five crossings (skew <= 0.41
+ns, static current <= 0.035 uA, power-up peaks <= 17.3 mV). The loop gain at ss, 3.0 V, 105 C is 67.4 dB,
+under the 70 dB that the loop's plan aims at (1/T is 0.043 % of gain error, inside the gain budget); it is
+listed, not a row.
 
-`make recovery` ran once outside CI at tt without mismatch (extracted core): after 50 us at +30 mV (three
-times full scale) the output is back within 0.1 % in 95 us, after an EN pulse low for 20 us in 165 us, and
-with the clock held low for 30 us it never leaves the 0.1 % band (0.9 mV of drift without mismatch), all
-inside the 300 us wake-up limit. Not run: these cases under mismatch or at the other corners, a supply dip,
-a negative overdrive, and the gain over the mismatch set (`make gain-mismatch`, 20 whole-circuit runs).
+`make recovery` ran once outside CI at tt without mismatch (the redrawn core's extraction): after 50 us at
++30 mV (three times full scale) the output is back within 0.1 % in 95 us, after an EN pulse low for 20 us in
+165 us, and with the clock held low for 30 us it never leaves the 0.1 % band, all inside the 300 us wake-up
+limit. Not run: these cases under mismatch or at the other corners, a supply dip and a negative overdrive.
+
+`make gain-mismatch` ran once outside CI (20 mismatch samples at tt, the redrawn core's extraction, levels
+of +10 and -10 mV held 200 us each): 19 samples give a signed gain of 99.59 to 100.40 V/V (mean 99.96,
+standard deviation 0.23 V/V), so the worst gain error is 0.41 % (sample 9), inside the 0.5 % of the gain
+row, which the specification judges without mismatch. Sample 15 stopped with 'timestep too small' at 92.5
+us (failure 34 in the failures document). The spread is larger than the architecture's estimate for the
+R2/R1 ratio alone (sigma <= 0.05 %), which points at the Gm1/Gm2 ratio (tails and input pairs); the
+split between them was not measured. It is recorded, not a row.
 
 ## Core layout
 
@@ -159,23 +175,23 @@ Icarus Verilog and the IHP SG13G2 kit under PDK_ROOT. The last line of `signoff 
 
 ## CI time
 
-The whole of `make test` took 446 CPU-minutes (75 minutes on 8 cores), from `/usr/bin/time` of the
-sign-off run, and `.ci/run` on a clean clone 435 CPU-minutes (67 minutes on 8 cores, SIGNOFF OPEN with
-every failure on the pending list, the core SIGNOFF PASS), against a budget of 150 CPU-minutes; the budget
-is open in signoff/pending. Wall time of each
-run in the sign-off run's folders, with about six runs at once (the sum, 577 minutes, overstates CPU time by
-about 30 %):
+The whole of `make test` took 226 CPU-minutes and 38 minutes, from `/usr/bin/time` of `.ci/run` on a clean
+clone (commit 5585cc5, 8 cores, empty HOME), which calls it; that run is the sign-off run above. This is over
+the budget of 150 CPU-minutes (signoff/pending, ci-time; three attempts in doc/attempts.md). While it ran, the
+gain-mismatch and recovery runs outside CI shared the 8 cores, so the wall times below, read from the run
+folders, add up to 294 minutes and overstate CPU time by about 30 %:
 
-| bench | runs | each | all |
+| bench | runs | each (wall) | all (wall) |
 |---|---|---|---|
-| offset | 60 | ~5.1 min | 306 min |
-| system | 3 | ~44 min | 133 min |
-| wakeup | 6 | ~13.4 min | 80 min |
-| cmrr | 3 | ~10.8 min | 32 min |
-| supply | 3 | ~4.6 min | 14 min |
-| chopdrv, lvlshift, loop, noise, startup | 3 each | 7-92 s | 12 min |
+| offset | 60 | ~2.8 min | 169 min |
+| system | 3 | ~19.6 min | 59 min |
+| wakeup | 6 | ~5.4 min | 32 min |
+| cmrr | 3 | ~4.8 min | 14 min |
+| supply | 3 | ~3.2 min | 10 min |
+| chopdrv, lvlshift, loop, noise, startup | 3 each | 2-95 s | 10 min |
 | logic, both faults, core.toml (drc, lvs, pex, coregain, its fault) | | | under 1 min |
 
-The extracted core doubled the CPU time of each whole-circuit run: Magic extracts each finger, so the core
-held 264 MOS devices in place of 44. The core has since been redrawn with fingers twice as wide, and its
-extraction holds 132 MOS. The times above are from the earlier drawing.
+In a separate run beside the cmrr bench (`signoff sim signoff/armodo.toml offset --samples 20`), the 60
+offset samples took 124 CPU-minutes, ~124 s a sample against the architecture's 70 s. The earlier drawing of the core took 446
+CPU-minutes for make test: Magic extracts each finger, and that drawing held 264 MOS devices in place of
+the present 132.

@@ -60,3 +60,46 @@ three runs that give no value. In trials, `.nodeset` guesses for vbp, vbn, X and
 operating point but not sample 18's, and a start from the supply ramp with the clock held until 7.5 us
 stopped at slow_cold during the ramp, again at node bl.
 
+
+**Attempt 4.** The core is redrawn with fingers twice as wide (its extraction holds 132 MOS in place of
+264), the benches that start from the running state include nodesets from the three corners' operating
+points (benches/opguess.inc, `make opguess`), and the offset, cmrr and gain benches run at chgtol 1e-13,
+trtol 3 and tmax 100 ns. Figures are from `signoff sim signoff/armodo.toml offset --samples 20` on the
+committed design, which runs the sign-off's decks and seeds; the clean-clone CI run gave the same figures:
+
+- tt: 20 of 20 samples, worst 21.0 uV; samples 4 and 18, which failed the operating point in attempt 3,
+  give 9.6 and 15.9 uV.
+- slow_cold: 20 of 20 samples, worst 22.4 uV.
+- fast_hot: 19 of 20 samples, worst 20.2 uV. Sample 1 stops with 'timestep too small' at 25.0065 us,
+  inside the falling edge of the bench's clock buffer (failure 34 in the failures document).
+- Without mismatch at tt: -8.92 uV (`make floor`). The offset deck at chgtol 1e-16 and tmax 20 ns gave
+  8.917 and 3.122 uV (magnitudes) on the floor and sample 1, against 8.922 and 3.139 uV at the present
+  settings.
+
+At chgtol 1e-13 with the default trtol, the sign-off run lost 11 of 60 samples the same way, and with 1 pF
+at each bridge output 9. The row stays open for the one run that gives no value; every run that completes
+meets it and the aim of 25 uV.
+
+## CI time (make test at most 150 CPU-minutes)
+
+This is the architecture's budget (Budgets, CI time), not a row of the specification, and it is kept here
+with the rows because it is not met.
+
+**Attempt 1** (the first cut, schematic, chgtol 1e-16, 250 us offset runs from the supply ramp): CI took 54
+and 59 minutes on 8 cores, about 400 CPU-minutes.
+
+**Attempt 2** (chgtol 1e-14, tmax 100 ns, offset and cmrr from the running operating point, offset 180 us,
+the core's extraction with 264 MOS): make test took 446 CPU-minutes and 75 minutes on 8 cores.
+
+**Attempt 3** (the core redrawn with 132 MOS, chgtol 1e-13 on every chopped bench except supply, nodesets
+for the benches that start from the running state): make test took 170 CPU-minutes and 24 minutes on 8
+cores, with 11 offset samples and the cmrr run at tt stopping early (failure 34). Adding trtol 3 to the
+offset, cmrr and gain benches, which their robustness needs, raised the offset set to 124 CPU-minutes
+(7,462 s for 60 samples, ~124 s a sample against the 70 s budget). The whole of make test then takes
+226 CPU-minutes in the clean-clone CI run (the README's CI time), with the gain-mismatch and recovery
+runs outside CI sharing the cores.
+
+The offset set alone is about 60 % of the total. Each sample simulates 180 us, of which 100 us are the two
+10-period windows of the settledness check and most of the rest the loop's settling from the operating
+point with the choppers held (up to ~1.4 mV input-referred at the start). A whole-circuit time point costs
+in proportion to the ~257 MOS devices, about 125 of them outside the core.

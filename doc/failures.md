@@ -203,3 +203,9 @@ bench on its extraction); entries 30 to 33 from whole-circuit runs with the extr
     bench clock buffer's falling edge. The system and wake-up benches complete at chgtol 1e-13 with the
     default trtol, and the supply bench stays at chgtol 1e-14. The offset floor at tt is -8.922 uV against
     -8.917 uV with the same deck at chgtol 1e-16 and tmax 20 ns.
+35. **Supply-picked nodesets misled the operating point at one crossing.** `make crossings` at ss, 3.6 V, -40
+    C: the operating points of the loop, noise and offset benches failed (gmin and source stepping; ngspice's
+    transient fallback reached a powered-down state or failed), so stability, noise and the offset floor have
+    no value there. Cause: the nodesets pick their values by the supply, and at 3.6 V they take fast_hot's,
+    from 105 C; ngspice's expressions cannot read the temperature. Before the nodesets all three converged at
+    this crossing. Not mended (signoff/pending, crossing-op); the four other crossings converge.
