@@ -43,8 +43,8 @@ crossings: sequencer layout
 OPLOGS = $(addsuffix /run.log,$(addprefix build/signoff/armodo.sim.offset/spec/offset/,tt slow_cold fast_hot))
 opguess: sequencer layout
 	signoff sim signoff/armodo.toml offset --samples 0
-	python3 -m measure.opguess $(OPLOGS) > build/opguess.inc
-	python3 -m measure.opguess --path xa $(OPLOGS) > build/opguess_body.inc
+	$(PYTHON) -m measure.opguess $(OPLOGS) > build/opguess.inc
+	$(PYTHON) -m measure.opguess --path xa $(OPLOGS) > build/opguess_body.inc
 	mv build/opguess.inc build/opguess_body.inc benches/
 
 recovery: sequencer layout

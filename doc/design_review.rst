@@ -221,10 +221,10 @@ sense amplifier alone with ideal level shifters, outside the benches.
        many fingers. make test has a budget of 150 CPU-minutes (Armodo architecture, Budgets).
      - make tight (chgtol 1e-16 and tmax 20 ns, floor and samples 1 and 2 at tt). CPU time of make test
        per bench in the README.
-     - Open. The settings agree with the tight run: floor 8.92 uV against 8.92 uV, sample 1 3.18 against
-       3.12 uV (chgtol 1e-13 before trtol 3), 3.14 uV at trtol 3 (extracted core, make tight and the tight
-       deck on sample 1). An offset sample takes ~124 s of CPU against 70 s, and make test 226
-       CPU-minutes (clean-clone CI run) against 150; 446 before the core was redrawn.
+     - Open. The settings agree with the tight run within 0.03 uV: floor 8.922 against 8.912 uV, samples
+       1 and 2 3.139 and 15.006 against 3.115 and 14.997 uV (extracted core, make tight). An offset sample
+       takes ~124 s of CPU against 70 s, and make test 226 CPU-minutes (clean-clone CI run) against 150;
+       446 before the core was redrawn.
    * - R3. The noise bench counts the back end through the loop's gain at 200 kHz
      - With the choppers held, the back end is referred to the input through the loop's gain at 200 kHz
        (4.0 to 5.5), about 20 times too much in amplitude. The bench printed 18.98, 17.24 and

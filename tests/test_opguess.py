@@ -45,17 +45,13 @@ def test_each_corner_value_lands_on_its_supply():
     lines = opguess.nodesets(corners)
     assert lines == [".nodeset v(xa.xa.x)={vdd < 3.15 ? 2 : vdd > 3.45 ? 2.5 : 2.2}",
                      ".nodeset v(xa.xa.y)={vdd < 3.15 ? 0.7 : vdd > 3.45 ? 0.95 : 0.8}"]
-    # the expression evaluated at each corner's supply gives that corner's value
-    for name, vdd in opguess.CORNER_VDD.items():
-        for line in lines:
-            node = line.split("(")[1].split(")")[0]
-            expr = line.split("={")[1].rstrip("}")
-            low, rest = expr.split(" ? ", 1)
-            slow, rest = rest.split(" : ", 1)
-            high, rest = rest.split(" ? ", 1)
-            fast, typical = rest.split(" : ")
-            value = float(slow) if vdd < 3.15 else float(fast) if vdd > 3.45 else float(typical)
-            assert value == corners[name][node]
+    # each expression, read as Python (no value is 0, which and/or would pass over), gives every corner's own
+    # value at that corner's supply
+    for line in lines:
+        node = line[len(".nodeset v("):line.index(")")]
+        expression = line.split("={")[1].rstrip("}").replace(" ? ", " and ").replace(" : ", " or ")
+        for name, vdd in opguess.CORNER_VDD.items():
+            assert eval(expression, {"vdd": vdd}) == corners[name][node]
 
 
 def test_path_moves_the_body():

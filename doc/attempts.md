@@ -1,8 +1,9 @@
 # Attempts at rows not yet met
 
 We record here each binding row that is still missed, attempt by attempt, with the run that measured it
-and its figure. A row can be called out of reach only after three recorded attempts. Attempts 1 and 2 are
-from the schematic, attempt 3 from the whole circuit with the core's extraction (capacitance only).
+and its figure. A row can be called out of reach only after three recorded attempts. The offset row's
+attempts 1 and 2 are from the schematic, attempts 3 and 4 from the whole circuit with the core's extraction
+(capacitance only), the first drawing and the redrawn core.
 
 ## offset (input offset, worst of 20 fixed-seed mismatch samples, at most 50 uV at every corner)
 
@@ -72,9 +73,9 @@ committed design, which runs the sign-off's decks and seeds; the clean-clone CI 
 - slow_cold: 20 of 20 samples, worst 22.4 uV.
 - fast_hot: 19 of 20 samples, worst 20.2 uV. Sample 1 stops with 'timestep too small' at 25.0065 us,
   inside the falling edge of the bench's clock buffer (failure 34 in the failures document).
-- Without mismatch at tt: -8.92 uV (`make floor`). The offset deck at chgtol 1e-16 and tmax 20 ns gave
-  8.917 and 3.122 uV (magnitudes) on the floor and sample 1, against 8.922 and 3.139 uV at the present
-  settings.
+- Without mismatch at tt: -8.92 uV (`make floor`). `make tight` (the same deck at chgtol 1e-16 and tmax
+  20 ns) gave 8.912, 3.115 and 14.997 uV on the floor and samples 1 and 2, against 8.922, 3.139 and 15.006
+  uV at the present settings.
 
 At chgtol 1e-13 with the default trtol, the sign-off run lost 11 of 60 samples the same way, and with 1 pF
 at each bridge output 9. The row stays open for the one run that gives no value; every run that completes

@@ -173,19 +173,19 @@ bench on its extraction); entries 30 to 33 from whole-circuit runs with the extr
     extraction and 24 s with the schematic, in proportion to the 389 and 165 MOS of the whole circuit. Fix:
     the core is redrawn with fingers twice as wide and half as many (input segments w 20 nf 10, tail halves
     w 25 nf 5, choppers w 18 nf 2 and nf 1), so its extraction holds 124 PMOS and 8 NMOS.
-33. **The running macro's operating point failed under two mismatch draws.** Offset bench at tt, samples 4
-    and 18 of the sign-off run: dynamic and true gmin stepping, source stepping and the transient fallback
-    failed ('trouble with node bl'). With the redrawn core, sample 1 at tt failed the same way. Where it
-    converged, the operating point took ~4,900 Newton iterations (gmin stepping, then source stepping),
-    ~10 s of CPU a run. Cause: the chopper driver's latch, the level shifters and the sense amplifier's
-    high-gain nodes start from no useful guess. `.nodeset` on vbp, vbn, X and OUT alone mended sample 4
-    only, and guesses on the logic alone or on the analog nodes alone did not converge. Fix: benches that
-    start from the running state include benches/opguess.inc, nodesets of every named node of the macro
-    from the three corners' operating points, picked by the supply (measure/opguess.py, `make opguess`).
-    The operating point now converges at once (16-20 iterations) at tt, slow_cold and fast_hot and for the
-    samples that failed. With the redrawn core the loop bench's operating point at slow_cold failed as
-    well: source stepping failed, ngspice's transient fallback settled in a powered-down state, and the
-    phase margin had no value. The loop and noise benches now include the same nodesets
+33. **The running macro's operating point failed under two mismatch draws.** Offset bench at tt, samples 4 and
+    18 of the sign-off run: dynamic and true gmin stepping, source stepping and the transient fallback failed
+    ('trouble with node bl'). With the redrawn core, sample 1 at tt failed the same way. Where it converged,
+    the operating point took ~4,900 Newton iterations (gmin stepping, then source stepping), ~10 s of CPU a
+    run. Cause: the chopper driver's latch, the level shifters and the sense amplifier's high-gain nodes start
+    from no useful guess. `.nodeset` on vbp, vbn, X and OUT alone mended sample 4 only, and guesses on the
+    logic alone or on the analog nodes alone did not converge. Fix: benches that start from the running state
+    include benches/opguess.inc, nodesets of every named node of the macro from the three corners' operating
+    points, picked by the supply (measure/opguess.py, `make opguess`). The operating point now converges
+    without gmin or source stepping at tt, slow_cold and fast_hot (16 Newton iterations at tt), and the
+    samples that failed complete in the sign-off run. With the redrawn core the loop bench's operating point
+    at slow_cold failed as well: source stepping failed, ngspice's transient fallback settled in a powered-
+    down state, and the phase margin had no value. The loop and noise benches now include the same nodesets
     (benches/opguess_body.inc names the loop bench's instance path), and the loop at slow_cold gives 89.3
     degrees again.
 34. **Runs stopped at clock edges with 'timestep too small' at node bl.** Offset deck at chgtol 1e-12: at 42.5
@@ -202,7 +202,7 @@ bench on its extraction); entries 30 to 33 from whole-circuit runs with the extr
     complete, and 59 of 60 offset samples complete; sample 1 at fast_hot still stops at 25.0065 us, inside the
     bench clock buffer's falling edge. The system and wake-up benches complete at chgtol 1e-13 with the
     default trtol, and the supply bench stays at chgtol 1e-14. The offset floor at tt is -8.922 uV against
-    -8.917 uV with the same deck at chgtol 1e-16 and tmax 20 ns.
+    -8.912 uV with the same deck at chgtol 1e-16 and tmax 20 ns (`make tight`).
 35. **Supply-picked nodesets misled the operating point at one crossing.** `make crossings` at ss, 3.6 V, -40
     C: the operating points of the loop, noise and offset benches failed (gmin and source stepping; ngspice's
     transient fallback reached a powered-down state or failed), so stability, noise and the offset floor have
