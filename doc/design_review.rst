@@ -9,7 +9,7 @@ Severity is high where a binding row or the chip's function fails, medium where 
 or unproven, and low for documentation or style. The first-cut CI run is ``signoff run signoff/armodo.toml``
 as ``make test`` called it on the first cut. A bench named with corners (loop, tt) is
 ``signoff sim signoff/armodo.toml loop --corner tt`` on the present design. The sign-off run is ``make test``
-as ``.ci/run`` called it on a clean clone of commit 5585cc5 (8 cores): every whole-circuit bench simulates the
+as ``.ci/run`` called it on a clean clone of commit af7cfab (8 cores): every whole-circuit bench simulates the
 redrawn core's extraction (capacitance only) with the other blocks' schematics. Block decks are runs of the
 sense amplifier alone with ideal level shifters, outside the benches.
 
@@ -129,7 +129,7 @@ sense amplifier alone with ideal level shifters, outside the benches.
      - CI time in the README. Floor run (make floor).
      - Open. Floor -8.92 uV at tt with the redrawn core (make floor), -12.6 uV in the first cut. make
        test took 54 and 59 min on 8 cores (first-cut CI run, schematic) and 446 CPU-minutes with the first
-       drawing of the core; now 226 CPU-minutes (clean-clone CI run) against 150 (signoff/pending,
+       drawing of the core; now 203 CPU-minutes (clean-clone CI run) against 150 (signoff/pending,
        ci-time; attempts document).
 
 .. list-table:: Second review of the plan
@@ -223,7 +223,7 @@ sense amplifier alone with ideal level shifters, outside the benches.
        per bench in the README.
      - Open. The settings agree with the tight run within 0.03 uV: floor 8.922 against 8.912 uV, samples
        1 and 2 3.139 and 15.006 against 3.115 and 14.997 uV (extracted core, make tight). An offset sample
-       takes ~124 s of CPU against 70 s, and make test 226 CPU-minutes (clean-clone CI run) against 150;
+       takes ~114 s of CPU against 70 s, and make test 203 CPU-minutes (clean-clone CI run) against 150;
        446 before the core was redrawn.
    * - R3. The noise bench counts the back end through the loop's gain at 200 kHz
      - With the choppers held, the back end is referred to the input through the loop's gain at 200 kHz

@@ -4,7 +4,7 @@ import sys
 import klayout.lay as lay
 
 
-def main(src, dst, width=1400):
+def main(src, dst, width=1000):
     view = lay.LayoutView()
     view.load_layout(src, True)
     lyp = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")

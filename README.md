@@ -61,10 +61,10 @@ range; the sequencer starts from unknown flops otherwise.
 
 ## Results
 
-The sign-off run is `.ci/run` on a clean clone of commit 5585cc5 (8 cores, empty HOME), which calls `make
+The sign-off run is `.ci/run` on a clean clone of commit af7cfab (8 cores, empty HOME), which calls `make
 test`: `signoff run signoff/armodo.toml`, every whole-circuit bench with the redrawn core's extraction
 (capacitance only) and the other blocks' schematics, worst over tt, slow_cold and fast_hot unless said.
-Later commits change only the README, doc/ and the pending list's wording. Noise is an estimate from .noise
+Later commits change only the README, doc/, the pending list's wording and the layout picture's size. Noise is an estimate from .noise
 with the choppers held, and is labelled so by its bench. Open rows stand in signoff/pending.
 
 | row | limit | figure (worst corner) | source | state |
@@ -175,23 +175,23 @@ Icarus Verilog and the IHP SG13G2 kit under PDK_ROOT. The last line of `signoff 
 
 ## CI time
 
-The whole of `make test` took 226 CPU-minutes and 38 minutes, from `/usr/bin/time` of `.ci/run` on a clean
-clone (commit 5585cc5, 8 cores, empty HOME), which calls it; that run is the sign-off run above. This is over
-the budget of 150 CPU-minutes (signoff/pending, ci-time; three attempts in doc/attempts.md). While it ran, the
-gain-mismatch and recovery runs outside CI shared the 8 cores, so the wall times below, read from the run
-folders, add up to 294 minutes and overstate CPU time by about 30 %:
+The whole of `make test` took 203 CPU-minutes and 26.5 minutes, from `/usr/bin/time` of `.ci/run` on a clean
+clone of commit af7cfab (8 cores, empty HOME, nothing else running), which calls it; that run is the sign-off
+run above. This is over the budget of 150 CPU-minutes (signoff/pending, ci-time; three attempts in
+doc/attempts.md). An earlier clean-clone run of commit 5585cc5 took 226 CPU-minutes and 38 minutes while
+other runs shared the cores. Wall time of each run in the sign-off run's folders, with up to eight runs at
+once (the sum, 203 minutes, matches the CPU time):
 
-| bench | runs | each (wall) | all (wall) |
+| bench | runs | each | all |
 |---|---|---|---|
-| offset | 60 | ~2.8 min | 169 min |
-| system | 3 | ~19.6 min | 59 min |
-| wakeup | 6 | ~5.4 min | 32 min |
-| cmrr | 3 | ~4.8 min | 14 min |
-| supply | 3 | ~3.2 min | 10 min |
-| chopdrv, lvlshift, loop, noise, startup | 3 each | 2-95 s | 10 min |
+| offset | 60 | ~1.9 min | 114 min |
+| system | 3 | ~10.0 min | 30 min |
+| wakeup | 6 | ~4.7 min | 28 min |
+| cmrr | 3 | ~4.2 min | 12 min |
+| supply | 3 | ~3.1 min | 9 min |
+| chopdrv, lvlshift, loop, noise, startup | 3 each | 2-91 s | 9 min |
 | logic, both faults, core.toml (drc, lvs, pex, coregain, its fault) | | | under 1 min |
 
-In a separate run beside the cmrr bench (`signoff sim signoff/armodo.toml offset --samples 20`), the 60
-offset samples took 124 CPU-minutes, ~124 s a sample against the architecture's 70 s. The earlier drawing of the core took 446
-CPU-minutes for make test: Magic extracts each finger, and that drawing held 264 MOS devices in place of
-the present 132.
+The offset set is ~114 s of CPU a sample against the architecture's 70 s. The earlier drawing of the core
+took 446 CPU-minutes for make test: Magic extracts each finger, and that drawing held 264 MOS devices in
+place of the present 132.

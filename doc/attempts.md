@@ -97,8 +97,7 @@ for the benches that start from the running state): make test took 170 CPU-minut
 cores, with 11 offset samples and the cmrr run at tt stopping early (failure 34). Adding trtol 3 to the
 offset, cmrr and gain benches, which their robustness needs, raised the offset set to 124 CPU-minutes
 (7,462 s for 60 samples, ~124 s a sample against the 70 s budget). The whole of make test then takes
-226 CPU-minutes in the clean-clone CI run (the README's CI time), with the gain-mismatch and recovery
-runs outside CI sharing the cores.
+203 CPU-minutes in the final clean-clone CI run (the README's CI time), the offset set ~114 of them.
 
 The offset set alone is about 60 % of the total. Each sample simulates 180 us, of which 100 us are the two
 10-period windows of the settledness check and most of the rest the loop's settling from the operating
