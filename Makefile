@@ -5,9 +5,13 @@ PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test unit signoff pending sim floor tight crossings recovery gain-mismatch opguess sequencer logic layout layout-png
+.PHONY: test setup unit signoff pending sim floor tight offset-ends datasheet-plots crossings recovery gain-mismatch opguess sequencer logic flow layout layout-png
 
-test: unit signoff pending
+test: setup unit signoff pending
+
+# Python packages that measure/, model/, flow/ and tests/ import
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -19,8 +23,15 @@ pending:
 	@echo "== signoff/pending: what is not met or not built yet"
 	@cat signoff/pending
 
-sim: sequencer layout
+sim: setup sequencer layout
 	signoff sim signoff/armodo.toml system --corner tt
+	$(PYTHON) -m measure.plots sim build/signoff/armodo.sim.system/spec/system/tt/system.dat build/system_tt.png
+
+# The datasheet's plots in doc/plots, from a sign-off run's folder and the offset set at 2.495 us (make
+# offset-ends). Generated files, committed with this generator.
+RUN ?= build/signoff/armodo
+datasheet-plots:
+	$(PYTHON) -m measure.plots datasheet $(RUN) doc/plots --low-end build/ends/low
 
 # OUTSIDE CI
 # The offset bench without mismatch at tt: the design's systematic residual and the numerical floor.
@@ -32,8 +43,18 @@ floor: sequencer layout
 tight: sequencer layout
 	mkdir -p build/tight
 	sed -e 's/chgtol=1e-13/chgtol=1e-16/' -e 's/tran 20n \([0-9]*u\) 0 100n/tran 20n \1 0 20n/' benches/offset.sp > build/tight/offset.sp
+	grep -q 'chgtol=1e-16' build/tight/offset.sp && grep -q '^tran 20n [0-9]*u 0 20n$$' build/tight/offset.sp
 	signoff sim benches/tight.toml offset --samples 0
 	signoff sim benches/tight.toml offset --samples 2
+
+# The offset set at both ends of CLK's high-time tolerance: the sign-off's deck at 2.505 us and a copy at 2.495 us,
+# 20 samples at every corner each.
+offset-ends: sequencer layout
+	signoff sim signoff/armodo.toml offset --out build/ends/high
+	mkdir -p build/ends
+	sed 's/^\.param high_time = 2\.505u$$/.param high_time = 2.495u/' benches/offset.sp > build/ends/offset.sp
+	grep -q '^\.param high_time = 2\.495u$$' build/ends/offset.sp
+	signoff sim benches/ends.toml offset --out build/ends/low
 
 crossings: sequencer layout
 	for bench in loop noise startup chopdrv lvlshift offset; do signoff sim benches/crossings.toml $$bench --samples 0 || exit 1; done
@@ -62,6 +83,10 @@ build/sequencer.vvp: rtl/sequencer.sv
 
 logic:
 	sh tb/run_logic.sh
+
+# The sequencer through the kit's stock OpenROAD flow, into build/flow: route violations and each corner's slack.
+flow:
+	sh flow/run.sh
 
 # The drawn core: Magic runs layout/core.tcl in a fresh build/magic (it would load an old core.mag), which
 # stops on a Metal2-4 clash between nets; then EXTBlock goes over each rppd (Magic leaves it out).

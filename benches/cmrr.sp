@@ -7,13 +7,14 @@
 .include benches/opguess.inc
 
 * The whole bridge rides on bgnd. The run starts from the operating point with the choppers held (chopping
-* from 2.5 us); the low level lasts 250 us, so the output settles from the held state to within a tenth of
+* from 2.5 us); the low level lasts 120 us, so the output settles from the held state to within a tenth of
 * the row's limit.
-Vcm bgnd 0 pwl(0 -0.25 250u -0.25 251u 0.25)
+Vcm bgnd 0 pwl(0 -0.25 120u -0.25 121u 0.25)
 Vsp INP bl 0
 Vsn br INN 0
 Vdv DVDD 0 dc {dvdd}
-Vck clks 0 pulse(0 {dvdd} 2.5u 5n 5n 2.495u 5u)
+.param high_time = 2.5u
+.include benches/clock.inc
 
 XCR DVDD 0 CLK bias_en chop_ck ready control_run
 XA AVDD DVDD 0 INP INN REF OUT bias_en chop_ck ready armodo
@@ -21,7 +22,7 @@ XA AVDD DVDD 0 INP INN REF OUT bias_en chop_ck ready armodo
 .control
 set noaskquit
 save OUT REF
-tran 20n 400u 0 100n
+tran 20n 240u 0 100n
 let vd = v(OUT) - v(REF)
 set wr_singlescale
 set wr_vecnames

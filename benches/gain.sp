@@ -10,7 +10,8 @@ Vcm bgnd 0 0
 Vsp INP bl pwl(0 5m 200u 5m 201u -5m)
 Vsn br INN pwl(0 5m 200u 5m 201u -5m)
 Vdv DVDD 0 dc {dvdd}
-Vck clks 0 pulse(0 {dvdd} 2.5u 5n 5n 2.495u 5u)
+.param high_time = 2.5u
+.include benches/clock.inc
 
 XCR DVDD 0 CLK bias_en chop_ck ready control_run
 XA AVDD DVDD 0 INP INN REF OUT bias_en chop_ck ready armodo

@@ -13,7 +13,8 @@ Vdv DVDD 0 dc {dvdd}
 
 * The clock's high time sits at the edge of the pin's tolerance (2.5 us + 5 ns), so the phase widths differ by
 * ~10 ns and the raw offset's share of the residual is the largest the pin allows.
-Vck clks 0 pulse(0 {dvdd} 2.5u 5n 5n 2.5u 5u)
+.param high_time = 2.505u
+.include benches/clock.inc
 
 XCR DVDD 0 CLK bias_en chop_ck ready control_run
 XA AVDD DVDD 0 INP INN REF OUT bias_en chop_ck ready armodo
@@ -21,7 +22,7 @@ XA AVDD DVDD 0 INP INN REF OUT bias_en chop_ck ready armodo
 .control
 set noaskquit
 save OUT REF
-tran 20n 180u 0 100n
+tran 20n 110u 0 100n
 let vd = v(OUT) - v(REF)
 set wr_singlescale
 set wr_vecnames

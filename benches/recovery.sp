@@ -11,7 +11,7 @@ Vcm bgnd 0 0
 Vsp INP bl pwl(0 5m 350u 5m 350.1u 15m 400u 15m 400.1u 5m)
 Vsn br INN pwl(0 5m 350u 5m 350.1u 15m 400u 15m 400.1u 5m)
 Vdv DVDD 0 dc {dvdd}
-Vckp ckp 0 pulse(0 {dvdd} 2.5u 5n 5n 2.495u 5u)
+Vckp ckp 0 pulse(0 {dvdd} 2.5u 4n 4n 2.496u 5u)
 Vckg ckg 0 pwl(0 1 700u 1 700.01u 0 730u 0 730.01u 1)
 Bck clks 0 V = v(ckp) * v(ckg)
 Ven ens 0 pwl(0 0 10u 0 10.005u {dvdd} 1000u {dvdd} 1000.005u 0 1020u 0 1020.005u {dvdd})

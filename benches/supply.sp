@@ -7,7 +7,8 @@
 Vcm bgnd 0 0
 Vsp INP bl 5m
 Vsn br INN 5m
-Vck clks 0 pulse(0 {dvdd} 2.5u 5n 5n 2.495u 5u)
+.param high_time = 2.5u
+.include benches/clock.inc
 
 * OFF PHASES
 * The run starts from the supply ramp: the operating point of the powered-down macro at 105 C did not converge.

@@ -6,10 +6,11 @@
 .option chgtol=1e-13
 
 Vcm bgnd 0 0
-Vsp INP bl pwl(0 5m 350u 5m 351u 0 600u 0 601u -5m)
-Vsn br INN pwl(0 5m 350u 5m 351u 0 600u 0 601u -5m)
+Vsp INP bl pwl(0 5m 260u 5m 261u 0 420u 0 421u -5m)
+Vsn br INN pwl(0 5m 260u 5m 261u 0 420u 0 421u -5m)
 Vdv DVDD 0 dc {dvdd}
-Vck clks 0 pulse(0 {dvdd} 2.5u 5n 5n 2.495u 5u)
+.param high_time = 2.5u
+.include benches/clock.inc
 
 * EN rises once both supplies are in range
 Ven ens 0 pwl(0 0 10u 0 10.005u {dvdd})
@@ -21,7 +22,7 @@ XA AVDD DVDD 0 INP INN REF OUT bias_en chop_ck ready armodo
 .control
 set noaskquit
 save OUT REF ready vidd#branch
-tran 20n 850u 0 100n
+tran 20n 580u 0 100n
 let vd = v(OUT) - v(REF)
 let idd = i(vidd)
 let ready = v(ready)

@@ -9,7 +9,8 @@ Vcm bgnd 0 0
 Vsp INP bl {vin_mv/2000}
 Vsn br INN {vin_mv/2000}
 Vdv DVDD 0 dc {dvdd}
-Vck clks 0 pulse(0 {dvdd} 2.5u 5n 5n 2.495u 5u)
+.param high_time = 2.5u
+.include benches/clock.inc
 Ven ens 0 pwl(0 0 10u 0 10.005u {dvdd})
 Ren ens EN 50
 
@@ -22,7 +23,7 @@ XA AVDD DVDD 0 INP INN REFpin OUT bias_en chop_ck ready armodo
 .control
 set noaskquit
 save OUT REF ready viref#branch
-tran 20n 450u 0 100n
+tran 20n 350u 0 100n
 let vd = v(OUT) - v(REF)
 let iref = i(viref)
 let ready = v(ready)

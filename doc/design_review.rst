@@ -341,3 +341,76 @@ sense amplifier alone with ideal level shifters, outside the benches.
      - Open, within budget. In the whole circuit the REF current's 100 ns mean peaks at 34.9-46.8 uA
        when EN falls (sign-off run). The raw current carries ~0.6 mA spikes of ~1 ns (~0.5 pC) at every
        chopper edge, from the CH2 switches. The block decks' spike has not been traced.
+
+.. list-table:: Review of the drawn core
+   :header-rows: 1
+   :widths: 14 24 7 22 16 17
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - state
+   * - R12. The offset row's one missing sample is a numerical stop on the bench's clock edge
+     - fast_hot, mismatch sample 1: 'timestep too small' at 25.0065 us, 1.5 ns into the falling ramp of
+       the bench's CLK (5 ns edges) inside the kit buffer of benches/control_run.inc.
+     - high
+     - One bench clock for every chopped bench (benches/clock.inc) with 4 ns edges and its high time set
+       between the 50 % points. trtol 3 stays on the offset, cmrr and gain benches, because with the
+       default trtol two tt samples stopped 20 ns after clock edges (failure 36).
+     - offset row, all 60 runs (sign-off run). `make tight` on the floor and samples 1 and 2.
+     - Fixed. All 60 runs complete; worst 20.74 uV (tt), 19.50 uV (slow_cold), 17.28 uV (fast_hot)
+       (offset set run with `signoff sim`, the sign-off's deck and seeds).
+   * - R13. The offset set runs at one end of CLK's high-time tolerance only
+     - tt, sample 15: -20.34 uV at a high time of 2.505 us and -15.14 uV at 2.495 us.
+     - medium
+     - `make offset-ends` runs the 20 samples at both ends at every corner (the sign-off's deck at 2.505
+       us, a copy at 2.495 us); the README quotes the worst of both with the tolerance it holds for.
+     - `make offset-ends`, recorded in the README.
+     - Fixed; figures in the README.
+   * - R14. CMRR is shown without mismatch only
+     - tt, mismatch samples 1 and 2: 112.13 and 114.73 dB against 118.0 dB without mismatch.
+     - medium
+     - A make target for CMRR over 20 samples at tt and its worst sample at the other corners.
+     - Not built.
+     - Open.
+   * - R15. A stopped clock leaves the output at 100 times the raw offset while READY stays high
+     - Choppers held: OUT = REF + 100 Vos_raw, +128.5 mV at tt sample 15 and -71.4 mV at fast_hot sample
+       1, with READY asserted. The README's held-clock recovery ran without mismatch only.
+     - medium
+     - The datasheet states what a lost clock does to OUT and READY; the recovery run is repeated with
+       mismatch samples.
+     - Not built.
+     - Open.
+   * - R16. The phase lines run beside the chopper's source nets, and CH2 sees unequal source impedances
+     - FB couples 7.04, 3.78, 6.70 and 3.46 fF to p1, p1b, p2 and p2b. Moving FB's phase couplings to VSS
+       moves the extracted floor from -8.92 to -6.42 uV against -3.46 uV on the schematic.
+     - medium
+     - Chopper exits ordered gate, bulk, source, drain (or a grounded track between), equal coupling to a
+       phase and its complement, CH2's charge into FB and REF balanced; a supply-step bench.
+     - Not built.
+     - Open.
+   * - R17. The core's gain spread under mismatch takes most of the gain limit
+     - coregain over 20 samples: worst 0.385 % (tt), 0.409 % (slow_cold), 0.359 % (fast_hot), sigma
+       0.19-0.21 %, so three sigma is about 0.6 %.
+     - high
+     - More and wider degeneration units in one common-centroid row across both transconductors, R2/R1
+       units of twice the width.
+     - core_gain_error with 20 samples at every corner (signoff/core.toml, now locked).
+     - Open. The sampled row holds on the present drawing (every sample under 0.5 %); the spread is not
+       reduced yet.
+   * - R18. The layout script holds a track allocator and a spacing checker
+     - layout/core.tcl (425 lines) assigns channel tracks and checks spacing pair by pair; dead settings;
+       the tails' centroid 0.5 um off the input array's axis.
+     - low
+     - Tracks at fixed positions from a short table, no spacing checker, whole-word names, tails on axis.
+     - The core's DRC and LVS in signoff.
+     - Open.
+   * - R19. Style
+     - rtl/sequencer.sv opens with a long header; cells/bias.spice, cells/core.spice, benches/blocks.toml
+       and benches/supply.sp carry header-like notes, textbook lines or strung facts.
+     - low
+     - The specification's Style section.
+     - Reading the files.
+     - Open in part. rtl/sequencer.sv begins with one sentence; the other files are not mended yet.

@@ -6,7 +6,7 @@ from measure import figures, noise
 from measure.periods import MeasureError, load_record
 
 
-def main(argv=None):
+def arguments():
     parser = argparse.ArgumentParser(prog="python3 -m measure")
     parser.add_argument("bench", choices=["offset", "cmrr", "system", "wakeup", "supply", "noise", "recovery"])
     parser.add_argument("--record")
@@ -17,7 +17,11 @@ def main(argv=None):
     parser.add_argument("--window", nargs=3, action="append", metavar=("NAME", "START", "STOP"))
     parser.add_argument("--peak", nargs=3, action="append", metavar=("NAME", "START", "STOP"))
     parser.add_argument("--event", nargs=3, action="append", metavar=("NAME", "START", "END"))
-    args = parser.parse_args(argv)
+    return parser
+
+
+def main(argv=None):
+    args = arguments().parse_args(argv)
     folder = os.environ.get("SIGNOFF_DIR", ".")
     path = args.record or os.path.join(folder, f"{args.bench}.dat")
     try:

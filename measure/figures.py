@@ -7,6 +7,7 @@ PERIOD = 5e-6  # chopper period (200 kHz), shared with the decks
 FULL_SCALE = 1.0  # V at OUT for 10 mV in at a gain of 100
 GAIN = 100.0
 READY_HIGH = 0.5  # V: above half of the lowest DVDD (1.08 V)
+WINDOW = 4  # whole chopper periods in every measured mean, and in the window checked before it
 
 
 def column(columns, name):
@@ -16,12 +17,12 @@ def column(columns, name):
 
 
 def offset(columns, end, limit_uv=50.0):
-    """vos_abs_uv: abs(OUT - REF)/100 over the last 10 periods before `end`, at Vin = 0."""
+    """vos_abs_uv: abs(OUT - REF)/100 over the last WINDOW periods before `end`, at Vin = 0."""
     time, vd = column(columns, "time"), column(columns, "vd")
     tolerance = limit_uv * 1e-6 * GAIN / 10
-    mean, _ = settled_mean(time, vd, end, PERIOD, tolerance)
+    mean, _ = settled_mean(time, vd, end, PERIOD, tolerance, WINDOW)
     return {"vos_abs_uv": abs(mean) / GAIN * 1e6, "vos_uv": mean / GAIN * 1e6,
-            "ripple_mvpp": ripple(time, vd, end - 10 * PERIOD, end) * 1e3}
+            "ripple_mvpp": ripple(time, vd, end - WINDOW * PERIOD, end) * 1e3}
 
 
 def cmrr(columns, ends, step_v=0.5, limit_db=100.0):
@@ -30,8 +31,8 @@ def cmrr(columns, ends, step_v=0.5, limit_db=100.0):
     if len(ends) != 2:
         raise MeasureError("cmrr takes two levels, low then high common mode")
     tolerance = GAIN * step_v / 10 ** (limit_db / 20) / 10
-    low, _ = settled_mean(time, vd, ends[0], PERIOD, tolerance)
-    high, _ = settled_mean(time, vd, ends[1], PERIOD, tolerance)
+    low, _ = settled_mean(time, vd, ends[0], PERIOD, tolerance, WINDOW)
+    high, _ = settled_mean(time, vd, ends[1], PERIOD, tolerance, WINDOW)
     change = abs(high - low)
     if change == 0:
         raise MeasureError("the output did not move at all between the common-mode levels: no CMRR can be read")
@@ -44,22 +45,22 @@ def system(columns, levels):
     `levels` is a list of (vin in V, end of the level in s). G is the signed gain from the +10 mV and
     -10 mV levels (gain_vv), and gain_err_pct = abs(G/100 - 1) x 100. fs_err_pct is the worst error against
     REF + 100 Vin over all levels, in % of 1 V. idd_on_ua is the highest period-mean AVDD pin current over
-    the levels, and ripple_mvpp the largest peak-to-peak over a level's last 10 periods. No figure is made
+    the levels, and ripple_mvpp the largest peak-to-peak over a level's last WINDOW periods. No figure is made
     unless READY rose.
     """
     time, vd = column(columns, "time"), column(columns, "vd")
     idd, ready = column(columns, "idd"), column(columns, "ready")
-    first = min(end for _, end in levels) - 20 * PERIOD
+    first = min(end for _, end in levels) - 2 * WINDOW * PERIOD
     if window_mean(time, ready, first, first + PERIOD) < READY_HIGH:
         raise MeasureError(f"READY is not high at {first * 1e6:.0f} us, where the first measured window starts")
     means, errors, currents, ripples = {}, {}, [], []
     for vin, end in levels:
         # a tenth of the gain row's limit at OUT: 0.5 % of 1 V / 10
-        mean, _ = settled_mean(time, vd, end, PERIOD, 0.005 * FULL_SCALE / 10)
+        mean, _ = settled_mean(time, vd, end, PERIOD, 0.005 * FULL_SCALE / 10, WINDOW)
         means[vin] = mean
         errors[vin] = abs(mean - GAIN * vin) / FULL_SCALE * 100
-        currents.append(window_mean(time, idd, end - 10 * PERIOD, end))
-        ripples.append(ripple(time, vd, end - 10 * PERIOD, end))
+        currents.append(window_mean(time, idd, end - WINDOW * PERIOD, end))
+        ripples.append(ripple(time, vd, end - WINDOW * PERIOD, end))
     plus = [vin for vin in means if vin > 0]
     minus = [vin for vin in means if vin < 0]
     if not plus or not minus:
@@ -73,12 +74,12 @@ def system(columns, levels):
 def wakeup(columns, t_enable, end):
     """t_settle_us from EN to the end of the last 1-period mean outside 0.1 % of the final output.
 
-    The final output is the settled mean of the last 10 periods before `end`. The peak REF pin current
+    The final output is the settled mean of the last WINDOW periods before `end`. The peak REF pin current
     (iref, its 100 ns mean) from EN to two periods after READY's rise, the clamp and its release, is printed
     beside, in uA."""
     time, vd = column(columns, "time"), column(columns, "vd")
     iref, ready = column(columns, "iref"), column(columns, "ready")
-    final, _ = settled_mean(time, vd, end, PERIOD, 0.001 * FULL_SCALE / 10)
+    final, _ = settled_mean(time, vd, end, PERIOD, 0.001 * FULL_SCALE / 10, WINDOW)
     band = 0.001 * abs(final)
     if band <= 0:
         raise MeasureError("the final output is exactly REF: 0.1 % of it is no band")
@@ -111,13 +112,13 @@ def ref_peak(time, current, start, stop):
 
 def recovery(columns, events):
     """t_rec_NAME_us from each event to the end of the last 1-period mean outside 0.1 % of the output it
-    settles to, the settled mean of the last 10 periods before the event's end.
+    settles to, the settled mean of the last WINDOW periods before the event's end.
 
     `events` maps a name to its (start, end) in s, each end before the next event."""
     time, vd = column(columns, "time"), column(columns, "vd")
     figures = {}
     for name, (start, end) in events.items():
-        final, _ = settled_mean(time, vd, end, PERIOD, 0.001 * FULL_SCALE / 10)
+        final, _ = settled_mean(time, vd, end, PERIOD, 0.001 * FULL_SCALE / 10, WINDOW)
         band = 0.001 * abs(final)
         if band <= 0:
             raise MeasureError(f"{name}: the final output is exactly REF: 0.1 % of it is no band")

@@ -1,18 +1,4 @@
-// Armodo wake-up sequencer (DVDD domain, kit standard cells).
-//
-// en is the macro's reset and power-good: while it is low every flop is held
-// at 0 asynchronously and every output is low. When en rises:
-//   - bias_en follows en at once (combinational), so the bias starts first;
-//   - en is synchronised into the clk domain by two flops (sync[0], sync[1]);
-//   - the output stays clamped (ready low) for CLAMP_CLOCKS rising clk edges
-//     after the synchroniser, then ready rises: at the 18th rising edge of clk
-//     after en, 2 + 16 clocks, 85-90 us at 200 kHz depending on en's phase;
-//   - a flop clocked on the falling edge of clk opens the clock gate half a
-//     period later, so the gate only changes while clk is low (no runt pulse)
-//     and chop_ck's first rising edge is the 19th rising edge of clk after en.
-// Before ready chop_ck is low: the choppers rest statically in phase 1.
-// Outputs are also ANDed with en, so they are known 0 while en is low, even
-// before the flops have been cleared (DVDD rising with EN low).
+// Wake-up sequencer: bias first, a clamp of 16 clocks after a two-flop synchroniser, then ready and the chopper clock.
 
 `timescale 1ns / 1ps
 
@@ -55,6 +41,8 @@ module sequencer (
         else     gate <= done;
     end
 
+    // Outputs are ANDed with en, so they are known 0 while en is low, even before the
+    // flops have been cleared (DVDD rising with EN low).
     assign bias_en = en;
     assign ready   = en & done;
     assign chop_ck = en & gate & clk;

@@ -74,11 +74,23 @@ def test_offset_known_value_and_sign():
         assert result["ripple_mvpp"] == pytest.approx(25.0, rel=0.01)
 
 
+def test_offset_fails_while_the_loop_still_settles():
+    # 1.3 mV of raw offset at the input decays with the loop's 12 us: at 60 us the last two 4-period means
+    # differ by 9.7 mV at OUT (over the 0.5 mV tolerance); at 110 us by 0.15 mV, and the figure is 0.35 uV
+    # above its final 12 uV
+    t = grid(110e-6)
+    vd = 100 * (12e-6 + 1.3e-3 * np.exp(-t / 12e-6)) + triangle(t, 20e-3)
+    with pytest.raises(NotSettled):
+        figures.offset({"time": t, "vd": vd}, 60e-6)
+    assert figures.offset({"time": t, "vd": vd}, 110e-6)["vos_uv"] == pytest.approx(12.35, abs=0.05)
+
+
 def test_cmrr_known_value_either_sign():
     t = grid(500e-6)
     for sign in (1, -1):
-        # 0.5 V of common mode moves OUT by 50 uV: 20 log10(100 x 0.5 / 50e-6) = 120 dB
-        vd = np.where(t < 250e-6, 1e-3, 1e-3 + sign * 50e-6) + triangle(t, 5e-3)
+        # 0.5 V of common mode moves OUT by 50 uV: 20 log10(100 x 0.5 / 50e-6) = 120 dB. The step comes 1 us
+        # after the low level's window, as in the bench.
+        vd = np.where(t < 251e-6, 1e-3, 1e-3 + sign * 50e-6) + triangle(t, 5e-3)
         result = figures.cmrr({"time": t, "vd": vd}, (250e-6, 500e-6))
         assert result["cmrr_db"] == pytest.approx(120.0, abs=0.05)
         assert result["dout_uv"] == pytest.approx(50.0 * sign, abs=0.05)

@@ -209,3 +209,12 @@ bench on its extraction); entries 30 to 33 from whole-circuit runs with the extr
     no value there. Cause: the nodesets pick their values by the supply, and at 3.6 V they take fast_hot's,
     from 105 C; ngspice's expressions cannot read the temperature. Before the nodesets all three converged at
     this crossing. Not mended (signoff/pending, crossing-op); the four other crossings converge.
+36. **The bench clock's 5 ns edge stopped one offset sample, and the default trtol stops others.** Offset
+    bench at fast_hot, mismatch sample 1: 'timestep too small' at 25.0065 us, 1.5 ns into a falling ramp of
+    the bench's CLK, inside the kit buffer that drives chop_ck (benches/control_run.inc). At the default
+    trtol the same sample stopped at 65.0065 us, again 1.5 ns into a fall. With 4 ns edges and the default
+    trtol, tt samples 4 and 5 stopped 20-26 ns after clock edges (20.0264 and 87.5204 us), in the chopper
+    driver's dead-time stage, as in failure 34. Fix: one bench clock for every chopped bench
+    (benches/clock.inc), with 4 ns edges and its high time set between the 50 % points, and trtol 3 kept
+    on the offset, cmrr and gain benches. All 60 offset runs then complete. The cause below the step
+    control was not traced; the stop moves with the edge's timing, not with any node of the IP.
