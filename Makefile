@@ -5,7 +5,7 @@ PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test setup unit signoff pending sim floor tight offset-ends datasheet-plots crossings recovery gain-mismatch opguess sequencer logic flow layout layout-png
+.PHONY: test setup unit signoff pending sim floor tight offset-ends datasheet-plots model-records crossings recovery gain-mismatch opguess sequencer logic flow layout layout-png
 
 test: setup unit signoff pending
 
@@ -73,6 +73,13 @@ recovery: sequencer layout
 
 gain-mismatch: sequencer layout
 	signoff sim benches/mismatch.toml gain --samples 20
+
+# One-second records of OUT at 0 and +/-10 mV from the model (offset, noise, ripple, seed 1) and the 0.1 Hz to
+# 1 kHz input noise, from the model bench's parameters at each corner, into build/model_records.
+MODEL_RUN = build/signoff/armodo.sim.model/spec/model
+model-records: sequencer layout
+	signoff sim signoff/armodo.toml model
+	$(PYTHON) -m model.records $(MODEL_RUN)/*/parameters.json --out build/model_records
 
 # What d_cosim loads (benches/sequencer.inc): the sequencer compiled for Icarus Verilog's VVP engine.
 sequencer: build/sequencer.vvp

@@ -1,5 +1,6 @@
 import argparse
 import glob
+import json
 import os
 import re
 import shlex
@@ -149,6 +150,35 @@ def offset(run, out, low_end=None):
     save(figure, out)
 
 
+def noise(run, out):
+    from model import equations
+    from model.bench import model
+
+    figure, axes = plt.subplots(figsize=(6, 4))
+    frequency = np.logspace(-1, 3, 200)
+    for corner in CORNERS:
+        path = os.path.join(run, "spec", "model", corner, "parameters.json")
+        try:
+            with open(path) as handle:
+                parameters = json.load(handle)
+        except (OSError, ValueError) as error:
+            raise MeasureError(f"{path}: cannot read the model's parameters ({error})") from error
+        m = model(parameters)
+        density = np.sqrt(m["white_v"] ** 2 + m["flicker_v2"] / frequency)
+        band = equations.band_noise(m["white_v"], m["flicker_v2"], 0.1, 1e3)
+        estimate = figure_of(os.path.join(run, "spec", "noise", corner), "vn_chop_nv")
+        axes.semilogx(frequency, density * 1e9, color=COLOURS[corner],
+                      label=f"{corner}: model, {band * 1e9:.0f} nVrms 0.1 Hz-1 kHz; .noise at 200 kHz {estimate:.1f}")
+        axes.axhline(estimate, color=COLOURS[corner], ls=":", lw=0.8)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("input noise (nV/rtHz)")
+    axes.set_ylim(bottom=0)
+    axes.legend(fontsize=7)
+    axes.grid(alpha=0.3, which="both")
+    stamp(figure, f"{run} (model bench parameters; dotted: noise bench estimate from .noise, choppers held)")
+    save(figure, out)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure.plots")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -168,6 +198,7 @@ def main(argv=None):
         transfer(args.run, os.path.join(args.out, "transfer.png"))
         wakeup(args.run, os.path.join(args.out, "wakeup.png"))
         offset(args.run, os.path.join(args.out, "offset.png"), args.low_end)
+        noise(args.run, os.path.join(args.out, "noise.png"))
     except MeasureError as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1

@@ -1,0 +1,92 @@
+* model loop: loop gain, held-phase offsets and noise of the running macro, choppers held by the real driver
+.include cells/armodo.spice
+.include benches/control_run.inc
+.include benches/fixture.inc
+.include benches/opguess_body.inc
+
+Vcm bgnd 0 0
+Vsp INP bl dc 0 ac 0
+Vsn br INN dc 0
+Vdv DVDD 0 dc {dvdd}
+
+* chop_ck low holds phase 1, high holds phase 2
+Vck clks 0 dc 0
+
+XCR DVDD 0 CLK bias_en chop_ck ready control_run
+XA AVDD DVDD 0 INP INN REF OUTS OUT bias_en chop_ck ready armodo_body
+
+* Tian's probe in the one wire from the output stage (OUTS) to the divider and pin (OUT)
+Vpr OUT OUTS dc 0 ac 0
+Ipr 0 OUT dc 0 ac 0
+
+.control
+set num_threads=1
+set noaskquit
+set filetype=ascii
+set wr_singlescale
+set wr_vecnames
+
+* PHASE 1 AT ZERO INPUT
+op
+let idd_ua = 1e6*i(vidd)
+let run_v = v(xa.xm.run)
+let p1_out_ref_v = v(OUT) - v(REF)
+let p1_na_nb_v = v(xa.xm.xs.na) - v(xa.xm.xs.nb)
+let p1_sa_v = v(xa.xm.sa)
+let p1_sb_v = v(xa.xm.sb)
+* DVDD's level is kept for the phase-2 hold, because every later plot is an AC or noise one
+let dvdd_v = v(DVDD)
+set dvdd_level = $&dvdd_v
+print idd_ua run_v p1_out_ref_v p1_na_nb_v p1_sa_v p1_sb_v
+
+* NOISE
+* The sweep leaves an integrated plot after its density plot (noise2), so the density plot is named.
+alter @vsp[acmag] = 1
+noise v(OUT,REF) Vsp lin 1 200k 200k 1
+write noise_chop.raw all
+noise v(OUT,REF) Vsp dec 2 0.1 1k 1
+setplot noise2
+write noise_sweep.raw all
+alter @vsp[acmag] = 0
+
+* LOOP GAIN AT BOTH OUTPUT EXTREMES
+foreach half 0.005 -0.005
+  alter vsp dc = $half
+  alter vsn dc = $half
+  op
+  let idd_ua = 1e6*i(vidd)
+  let out_ref_v = v(OUT) - v(REF)
+  print idd_ua out_ref_v
+  alter @vpr[acmag] = 1
+  alter @ipr[acmag] = 0
+  ac dec 20 0.1 100meg
+  let v1 = v(OUT)
+  let i1 = vpr#branch
+  set first = $curplot
+  alter @vpr[acmag] = 0
+  alter @ipr[acmag] = 1
+  ac dec 20 0.1 100meg
+  let v2 = v(OUT)
+  let i2 = vpr#branch
+  let v1 = {$first}.v1
+  let i1 = {$first}.i1
+  let t = -1/(1-1/(2*(i1*v2-v1*i2)+v1+i2))
+  let t_re = real(t)
+  let t_im = imag(t)
+  wrdata loop_{$half}.dat t_re t_im
+  alter @ipr[acmag] = 0
+end
+
+* PHASE 2 AT ZERO INPUT
+alter vsp dc = 0
+alter vsn dc = 0
+alter vck dc = $dvdd_level
+op
+let idd_ua = 1e6*i(vidd)
+let run_v = v(xa.xm.run)
+let p2_out_ref_v = v(OUT) - v(REF)
+let p2_na_nb_v = v(xa.xm.xs.na) - v(xa.xm.xs.nb)
+let p2_p2_v = v(xa.p2)
+print idd_ua run_v p2_out_ref_v p2_na_nb_v p2_p2_v
+.endc
+.end

@@ -81,6 +81,20 @@ At chgtol 1e-13 with the default trtol, the sign-off run lost 11 of 60 samples t
 at each bridge output 9. The row stays open for the one run that gives no value; every run that completes
 meets it and the aim of 25 uV.
 
+**Attempt 5** (met). One bench clock with 4 ns edges (benches/clock.inc), trtol 3 kept, and runs of 110 us
+whose figure is the mean of the last 4 periods, checked against the 4 before (failure 36 in the failures
+document). Figures are from `signoff sim signoff/armodo.toml offset` on the committed deck, which runs the
+sign-off's deck and seeds:
+
+- All 60 runs complete. Worst 20.74 uV at tt (sample 15), 21.67 uV at slow_cold (sample 15), 17.28 uV at
+  fast_hot.
+- The shorter run moves no figure by more than 0.4 uV. The floor at the three corners and samples 1 to 5
+  at each corner ran to 180 us; their 4-period figures at 110 us differ from the 10-period figures at 180
+  us by at most 0.40 uV (slow_cold sample 1), 0.14 uV at tt and 0.03 uV at fast_hot, and by 0.00 uV on
+  the floors (-8.945, -10.301 and -8.046 uV).
+- `make tight` (chgtol 1e-16, tmax 20 ns) gives -8.910, -3.256 and -14.951 uV on the floor and samples 1
+  and 2 at tt, against -8.945, -3.345 and -14.967 uV at the CI settings: within 0.09 uV.
+
 ## CI time (make test at most 150 CPU-minutes)
 
 This is the architecture's budget (Budgets, CI time), not a row of the specification, and it is kept here

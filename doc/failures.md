@@ -218,3 +218,13 @@ bench on its extraction); entries 30 to 33 from whole-circuit runs with the extr
     (benches/clock.inc), with 4 ns edges and its high time set between the 50 % points, and trtol 3 kept
     on the offset, cmrr and gain benches. All 60 offset runs then complete. The cause below the step
     control was not traced; the stop moves with the edge's timing, not with any node of the IP.
+37. **The model's gain misses a term of the chopped loop.** Model bench, extracted core, every corner: the
+    model gives 99.987-99.994 V/V from the chopped transconductances and the held loop's DC gain (74-77 dB),
+    the transistors 99.955-99.967 V/V. The held circuit's gain agrees with the model's held figure within
+    0.001 pp, so the extra 0.025 % comes from chopping. With the dead time and CH3/CH4 overlap cut to a few
+    ns (the planted fault's drawing) the gap fell from 0.027 to 0.016 pp at tt. Not mended: model_agreement
+    holds (at most 0.033 pp against 0.1), and the term is named in the datasheet's model section.
+38. **The model's residual offset leaves out the demodulator.** Model bench without mismatch: -1.3 uV from
+    CH1/CH2 injection, the phase widths and the post-demodulator term, against -7.3 to -9.3 uV from the
+    transistors. The injection of CH3 and CH4 into sa, sb and the cascode sources is not modelled. Not
+    mended; no row judges the model's offset, and the datasheet quotes the transistors' figures.
