@@ -4,13 +4,15 @@ Design review
 
 This table keeps every fault that the design reviews of Armodo found, each with the case that shows it. The
 review of the plan gave DR1 to DR10 (Armodo design review of the plan), a second review of the plan gave
-cases 1 to 4, and the review of the first cut gave R1 to R11 (same document, Review of the first cut).
+cases 1 to 4, the review of the first cut gave R1 to R11 (same document, Review of the first cut), and the
+review of the drawn core R12 to R19 (same document, Review of the drawn core).
 Severity is high where a binding row or the chip's function fails, medium where a figure or a check is wrong
 or unproven, and low for documentation or style. The first-cut CI run is ``signoff run signoff/armodo.toml``
 as ``make test`` called it on the first cut. A bench named with corners (loop, tt) is
 ``signoff sim signoff/armodo.toml loop --corner tt`` on the present design. The sign-off run is ``make test``
-as ``.ci/run`` called it on a clean clone of commit af7cfab (8 cores): every whole-circuit bench simulates the
-redrawn core's extraction (capacitance only) with the other blocks' schematics. Block decks are runs of the
+as ``.ci/run`` called it on a clean clone (8 cores), of commit af7cfab in the first three tables and of commit
+cc28781 in the review of the drawn core: every whole-circuit bench simulates the redrawn core's extraction
+(capacitance only) with the other blocks' schematics. Block decks are runs of the
 sense amplifier alone with ideal level shifters, outside the benches.
 
 .. list-table:: Review of the plan
@@ -360,15 +362,16 @@ sense amplifier alone with ideal level shifters, outside the benches.
        between the 50 % points. trtol 3 stays on the offset, cmrr and gain benches, because with the
        default trtol two tt samples stopped 20 ns after clock edges (failure 36).
      - offset row, all 60 runs (sign-off run). `make tight` on the floor and samples 1 and 2.
-     - Fixed. All 60 runs complete; worst 20.74 uV (tt), 19.50 uV (slow_cold), 17.28 uV (fast_hot)
-       (offset set run with `signoff sim`, the sign-off's deck and seeds).
+     - Fixed. All 60 runs complete in the sign-off run; worst 21.67 uV (slow_cold, sample 15), 20.74 uV
+       (tt), 17.28 uV (fast_hot). `make tight` agrees within 0.09 uV on the floor and samples 1 and 2.
    * - R13. The offset set runs at one end of CLK's high-time tolerance only
      - tt, sample 15: -20.34 uV at a high time of 2.505 us and -15.14 uV at 2.495 us.
      - medium
      - `make offset-ends` runs the 20 samples at both ends at every corner (the sign-off's deck at 2.505
        us, a copy at 2.495 us); the README quotes the worst of both with the tolerance it holds for.
-     - `make offset-ends`, recorded in the README.
-     - Fixed; figures in the README.
+     - `make offset-ends`, recorded in the README and the datasheet.
+     - Fixed. At 2.495 us all 60 runs complete, worst 24.09 uV (slow_cold, sample 18), 21.89 uV (tt),
+       20.71 uV (fast_hot); the worst of both ends is 24.1 uV.
    * - R14. CMRR is shown without mismatch only
      - tt, mismatch samples 1 and 2: 112.13 and 114.73 dB against 118.0 dB without mismatch.
      - medium
@@ -414,3 +417,12 @@ sense amplifier alone with ideal level shifters, outside the benches.
      - The specification's Style section.
      - Reading the files.
      - Open in part. rtl/sequencer.sv begins with one sentence; the other files are not mended yet.
+   * - OUT dips below REF during the clamp (found in the sign-off run)
+     - Every wake-up: while the bias starts, OUT falls 0.20 V (fast_hot) to 0.27 V (slow_cold) below REF,
+       more than 10 mV from about 7 to 39 us after EN, although the clamp ties it to REF through 30 kOhm.
+     - low
+     - None yet, because the path (the output stage's hold or the sink turning on against the clamp's
+       series resistor) has not been traced. READY is low throughout, and OUT is back at REF long before
+       the clamp ends.
+     - wakeup bench (its record), wakeup plot in the datasheet.
+     - Open, stated in the datasheet.

@@ -117,3 +117,14 @@ The offset set alone is about 60 % of the total. Each sample simulates 180 us, o
 10-period windows of the settledness check and most of the rest the loop's settling from the operating
 point with the choppers held (up to ~1.4 mV input-referred at the start). A whole-circuit time point costs
 in proportion to the ~257 MOS devices, about 125 of them outside the core.
+
+**Attempt 4** (met). The bench clock's 4 ns edges, trtol 3 and runs measured over 4 chopper periods (offset
+attempt 5 above): the offset runs end at 110 us, cmrr at 240 us, the system bench at 580 us and the wake-up
+bench at 350 us. The system bench's levels were sized on a run of the 850 us deck at slow_cold: after a 1 V
+step the 4-period mean is within 0.03 mV of the level's final mean 160 us later, and within 0.01 mV at the
++10 mV level's end at 260 us; the gain error moved from 0.0450 to 0.0470 % at slow_cold. The cmrr levels
+were sized on a run of the 400 us deck at slow_cold: 120 us into each level the 4-period means are within 0.3
+uV at OUT of the 10-period means at the levels' ends, against a change of 43 uV between the levels. The model bench (7.6 minutes), the flow (0.8) and the
+dead-time fault (about 5) came in at the same time. make test took 143.3 CPU-minutes on 8 cores in the
+clean-clone CI run of commit cc28781 (the README's CI time).
+

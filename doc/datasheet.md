@@ -1,0 +1,152 @@
+# Armodo: chopper-stabilised instrumentation amplifier, IHP SG13G2
+
+Armodo is a current-feedback instrumentation amplifier (CFIA) for a 1 kOhm resistive pressure bridge, delivered
+as a hard macro on IHP SG13G2 with sg13_hv devices. It has a fixed gain of 100 (40 dB), set by an rppd divider
+(R2/R1 = 99 from 20 identical units) and the match of two identical, source-degenerated PMOS transconductors.
+Both transconductors are chopped at 200 kHz, so their offset and 1/f noise are moved to the chopper frequency
+and removed by the demodulator in the folded-cascode sense amplifier. Nothing is trimmed. The macro is powered
+down while EN is low and wakes up through a sequencer: the bias starts at once, the output is clamped to REF
+for 16 clocks after a two-flop synchroniser, then chopping starts and READY rises.
+
+## Block diagram
+
+```
+ INP,INN -[CH1]- Gm1: PMOS pair, Rdeg/2 per leg, tail --+--> sa --[CH3]-- NMOS cascodes --+
+ FB,REF  -[CH2]- Gm2: identical, outputs crossed -------+--> sb --[CH3]-- NMOS cascodes --+
+   ^                     rppd-degenerated folding sinks below sa, sb                     |
+   |                     PMOS loads -[CH4]- PMOS cascodes: low-voltage cascode mirror, output X
+   |                                  X -> PMOS common source + NMOS sink -> OUT
+   |                                  Miller Cc (cmim, 36.5 pF) + Rz (rppd) from OUT to X
+   +-- FB = REF + (OUT - REF)/100 from the R2/R1 unit array <--------------------------------+
+ CLK,EN -> sequencer (DVDD) -> bias_en, chop_ck, ready -> 3 fail-safe level shifters -> bias, chopdrv, run
+```
+
+## Pins
+
+| pin | direction | description |
+|---|---|---|
+| AVDD, VSS | supply | 3.0 to 3.6 V |
+| DVDD | supply | 1.08 to 1.32 V, the sequencer and the level shifters' inputs |
+| INP, INN | input | bridge outputs, +/-10 mV differential, common mode AVDD/2 +/- 0.25 V |
+| REF | input | AVDD/2 from the system; returns the load and divider current (up to +/-110 uA) |
+| OUT | output | REF + 100 (V(INP) - V(INN)) into 10 kOhm and 20 pF; tied to REF through the clamp while not running |
+| CLK | input | 200 kHz chopper clock at DVDD, high time 2.5 us +/- 5 ns between the 50 % points |
+| EN | input | high runs; low powers down at once and resets the sequencer |
+| READY | output | high from the end of the clamp, when chopping starts |
+
+## Modes
+
+| mode | entered by | bias | choppers | OUT | READY | AVDD current |
+|---|---|---|---|---|---|---|
+| off | EN low, at once | off | static in phase 1 | clamped to REF | low | under 1 uA at 105 C |
+| clamp | EN rising | starting | static in phase 1 | clamped to REF | low | bias and first stage |
+| run | 2 synchroniser and 16 clamp clocks after EN (about 90 us) | on | 200 kHz | REF + 100 Vin | high | about 610 uA at typical |
+
+EN is both the macro's reset and its power-good. It must stay low until AVDD and DVDD are both in range,
+because the sequencer starts from unknown flops otherwise. When DVDD is lost, the fail-safe level shifters turn
+the bias off, clamp OUT to REF and hold the choppers static, whatever EN does.
+
+CLK's high time sets the widths of the two chopper phases. An error of 5 ns leaves 2 x 5 ns / 5 us of the raw
+offset in the output, about 8 uV at 4 mV of raw offset, so the offset is given below at both ends of the
+tolerance.
+
+If CLK stops while EN is high, the choppers rest in one phase and READY stays high, but OUT moves to REF plus 100
+times the raw offset of the transconductors. The design review found +128.5 mV at tt (mismatch sample 15) and
+-71.4 mV at fast_hot (sample 1), 7 to 13 % of full scale, back within 1 mV 25 to 45 us after the clock returned
+(Review of the drawn core, R15). The system must keep CLK running while it reads OUT, or drop EN.
+
+During the clamp, while the bias starts, OUT dips below REF by 0.20 V (fast_hot) to 0.27 V (slow_cold). It is
+more than 10 mV below REF from about 7 to 39 us after EN, with its lowest point 13 to 24 us after EN (wakeup
+bench, sign-off run), and back at REF well before the clamp ends at 87.5 us.
+
+## Electrical characteristics
+
+Figures are from the sign-off run: `.ci/run` on a clean clone of commit cc28781 (8 cores), which calls `make
+test`. Every whole-circuit bench simulates the drawn core's extraction (capacitance only) with the other blocks'
+schematics, at tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, passives wcs) and fast_hot (ff, 3.6 V, 105 C,
+passives bcs). A figure is the worst over the three corners unless a corner is named. Noise figures are
+estimates from .noise with the choppers held, or from the model, as marked.
+
+| parameter | limit | figure | worst corner | source |
+|---|---|---|---|---|
+| Gain error from 40 dB | <= 0.5 % | 0.047 % (signed gain 99.953 V/V); 0.034 % tt, 0.036 % fast_hot | slow_cold | extracted core, system bench |
+| Gain error set by the core, 20 mismatch samples | <= 0.5 % | 0.409 % (sample 8) | slow_cold | extracted core alone, coregain bench (core configuration) |
+| Output error, +10, 0 and -10 mV | <= 1 % FS | 0.140 % FS; 0.115 % FS at tt | slow_cold | extracted core, system bench |
+| Input offset, 20 mismatch samples, CLK high time 2.505 us | <= 50 uV | 21.7 uV (sample 15); 20.7 uV tt, 17.3 uV fast_hot | slow_cold | extracted core, offset bench |
+| Input offset, 20 mismatch samples, CLK high time 2.495 us | <= 50 uV | 24.1 uV (sample 18); 21.9 uV tt, 20.7 uV fast_hot | slow_cold | extracted core, `make offset-ends` |
+| Input offset without mismatch | | -8.9 uV tt, -10.3 uV slow_cold, -8.0 uV fast_hot | | extracted core, offset deck without mismatch, run to 180 us |
+| Input offset, stretch | <= 10 uV | 24.1 uV, missed | slow_cold | as above |
+| CMRR at DC, 0.5 V common-mode step | >= 100 dB | 117.9 dB; 121.2 dB slow_cold, 118.6 dB fast_hot | tt | extracted core, cmrr bench, no mismatch |
+| Input noise at 200 kHz, bridge included | <= 30 nV/rtHz | 20.2; 18.4 tt, 16.7 slow_cold | fast_hot | extracted core, noise bench, estimate |
+| Input noise at 200 kHz, stretch | <= 20 nV/rtHz | 20.2, missed by 0.21 | fast_hot | as above |
+| Input noise, 0.1 to 10 Hz | | 53-66 nVrms | fast_hot | noise bench, estimate; model 53-66 nVrms |
+| Input noise, 0.1 Hz to 1 kHz | | 527-639 nVrms, 1/f corner 0.07-0.16 Hz | fast_hot | model, from the model bench's parameters |
+| Wake-up, EN to within 0.1 % of the final output, +/-10 mV | <= 300 us | 185 us (-10 mV); 155-180 us elsewhere; READY 87.5 us after EN | slow_cold | extracted core, wakeup bench |
+| AVDD current, running | <= 650 uA at tt | 608.7 uA; 510.6 uA slow_cold, 751.5 uA fast_hot (not bounded) | tt | extracted core, system bench |
+| AVDD current, powered down at 105 C | <= 1 uA | 0.012 uA, worst of four off phases | fast_hot | extracted core, supply bench |
+| Phase margin, OUT = REF +/- 1 V | >= 45 deg | 89.3 deg; crossover 10.4-15.2 kHz, loop gain at 1 Hz >= 73.3 dB | slow_cold | extracted core, loop bench |
+| Cascode VDS - VDSAT, X's room to its window | | >= 0.165 V; >= 0.44 V | fast_hot | extracted core, loop bench |
+| Bias start-up to 99 % | <= 40 us | 12.75 us | fast_hot | bias schematic, startup bench |
+| Model's gain error against the transistors | <= 0.1 pp | 0.033 pp; 0.027 tt, 0.023 fast_hot | slow_cold | model bench |
+| Output ripple at OUT | | 2.32-2.44 mVpp at +/-10 mV; up to 43 mVpp at 0 mV with mismatch (sample 18) | fast_hot | system and offset benches |
+| REF pin current, 100 ns mean | <= 110 uA | 75.0 uA through the clamp's release; 46.8 uA when EN falls at +10 mV; 46.7 uA when DVDD is lost | tt; fast_hot at 105 C | wakeup and supply benches |
+| Chopper dead time and overlap | 10-30 ns | dead time 18.7-25.7 ns, overlap 17.9-23.8 ns, widths within 0.56 ns | | chopdrv bench, schematic |
+| Level shifter | skew <= 2 ns, static <= 0.1 uA, fail-safe and power-up <= 0.1 V | 0.41 ns, 0.035 uA, 0.35 uV, 17.1 mV | | lvlshift bench, schematic |
+| Sequencer bench and reset test | 0 failures | 0 | | Icarus |
+| Sequencer, routed with the stock flow | 0 violations, slack >= 0 | 0 violations; slack +0.291 ns slow, +0.123 ns fast (both hold), 5 % derate | | flow bench |
+| Core area | | 24,200 um2 (184.7 x 131.0 um), DRC clean, LVS match | | core configuration |
+
+The worst offset over both ends of CLK's tolerance is 24.1 uV, so the offset holds for a high time of 2.5 us +/-
+5 ns. CMRR with mismatch has not been run here; the design review measured 112.1 and 114.7 dB on tt samples 1
+and 2 (Review of the drawn core, R14).
+
+## Main curves
+
+![output against input](plots/transfer.png)
+
+The output at +10, 0 and -10 mV at the three corners (system bench, period means), and its error in % of full
+scale.
+
+![wake-up](plots/wakeup.png)
+
+OUT from EN at +/-10 mV at the three corners, and READY at tt (wakeup bench).
+
+![offset](plots/offset.png)
+
+The 20 mismatch samples at each corner at both ends of CLK's high-time tolerance (offset bench and `make
+offset-ends`).
+
+![noise](plots/noise.png)
+
+Input noise density from the model at each corner (front end at 200 kHz plus the back end's white and 1/f noise
+through the loop), with the noise bench's .noise estimate at 200 kHz dotted.
+
+![core layout](core_layout.png)
+
+The drawn core: both transconductors with their choppers, the common-centroid input array, the split tails and
+the R2/R1 unit row.
+
+The plots are generated by measure/plots.py (`make datasheet-plots RUN=...`) from the sign-off run's folders and
+the offset set at 2.495 us, and the core picture by layout/png.py (`make layout-png`).
+
+## Model
+
+The model (model/) computes the gain as (Gm1/Gm2)(1 + R2/R1) T/(1 + T), the residual offset from CH1 and CH2's
+injected charge into their source impedances, from the raw offset times the phase-width error and from the
+post-demodulator term (g_o/Gm_d)(V(na) - V(nb)), the noise as the front end's white density at 200 kHz plus the
+back end's 1/f noise, and the ripple as the raw offset integrated on Cc. Its parameters come from block
+simulations that the model bench runs at each corner, beside a short chopped transient of the whole circuit at
++10 and -10 mV that gives the transistors' gain.
+
+| corner | model gain (V/V) | transistor gain (V/V) | agreement (pp) | white noise (nV/rtHz) | 0.1 Hz-1 kHz (nVrms) |
+|---|---|---|---|---|---|
+| tt | 99.994 | 99.967 | 0.027 | 18.4 | 583 |
+| slow_cold | 99.987 | 99.955 | 0.033 | 16.7 | 527 |
+| fast_hot | 99.987 | 99.964 | 0.023 | 20.2 | 639 |
+
+The gains are from the sign-off run's model bench; the 0.1 Hz to 1 kHz noise from `python3 -m model.records` on
+that run's parameters (the second step of `make model-records`), whose one-second records at 0 and +/-10 mV
+give the same band within 1.1 %. Two terms are missing, so the model is not yet a substitute for the
+transistors on offset: the chopped loop loses about 0.025 % more gain than the held loop's 1/T, and the
+demodulator's own injection (CH3, CH4) is left out, so the model's residual offset without mismatch is -1.3 uV
+against the transistors' -7.3 to -9.3 uV.
