@@ -5,7 +5,7 @@ PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test setup unit signoff pending sim floor tight offset-ends datasheet-plots model-records crossings recovery gain-mismatch opguess sequencer logic flow layout layout-png
+.PHONY: test setup unit signoff pending sim floor tight offset-ends cmrr-mismatch datasheet-plots model-records crossings recovery gain-mismatch opguess sequencer logic flow layout layout-png
 
 test: setup unit signoff pending
 
@@ -26,6 +26,10 @@ pending:
 sim: setup sequencer layout
 	signoff sim signoff/armodo.toml system --corner tt
 	$(PYTHON) -m measure.plots sim build/signoff/armodo.sim.system/spec/system/tt/system.dat build/system_tt.png
+
+# CMRR over the 20-sample mismatch set at every corner
+cmrr-mismatch: sequencer layout
+	signoff sim benches/cmrr_mismatch.toml cmrr --out build/cmrr_mismatch
 
 # The datasheet's plots in doc/plots, from a sign-off run's folder and the offset set at 2.495 us (make
 # offset-ends). Generated files, committed with this generator.

@@ -11,9 +11,12 @@ Vsn br INN 5m
 .include benches/clock.inc
 
 * OFF PHASES
-* The run starts from the supply ramp: the operating point of the powered-down macro at 105 C did not converge.
-* EN low from the start (measured 30-50 us); EN high 50-200 us, then low (260-300 us); DVDD collapsed with EN
-* low (350-400 us); EN high from 420 us until DVDD and EN fall together at 560-570 us (650-700 us).
+* The run starts from the supply ramp, because the operating point of the powered-down macro at 105 C did not
+* converge. Each phase is measured over the window in parentheses:
+*   EN low from the start (30-50 us)
+*   EN high 50-200 us, then low (260-300 us)
+*   DVDD collapsed with EN low (350-400 us)
+*   EN high from 420 us until DVDD and EN fall together at 560-570 us (650-700 us)
 Vdv DVDD 0 pwl(0 {dvdd} 300u {dvdd} 310u 0 400u 0 410u {dvdd} 560u {dvdd} 570u 0)
 Ven ens 0 pwl(0 0 50u 0 50.005u {dvdd} 200u {dvdd} 200.005u 0 420u 0 420.005u {dvdd} 560u {dvdd} 570u 0)
 Ren ens EN 50

@@ -1,8 +1,8 @@
 .subckt core AVDD VSS INP INN OUT REF p1 p1b p2 p2b vbp sa sb
 
 * INPUT CHOPPER CH1
-* Transmission gates of ~200 Ohm at mid-supply, an estimate from the triode equation against a noise
-* budget of <= 250 Ohm a switch. The complementary pair matches the injected charges roughly.
+* ~200 Ohm at mid-supply against a noise budget of 250 Ohm a switch; the complementary pair roughly
+* balances the injected charge
 XS1an ga1 p1 INP VSS sg13_hv_nmos w=18u l=0.45u ng=1 as=6.12p ad=6.12p ps=36.68u pd=36.68u
 XS1ap ga1 p1b INP AVDD sg13_hv_pmos w=36u l=0.45u ng=2 as=6.84p ad=12.24p ps=36.76u pd=73.36u
 XS1bn gb1 p1 INN VSS sg13_hv_nmos w=18u l=0.45u ng=1 as=6.12p ad=6.12p ps=36.68u pd=36.68u
@@ -24,10 +24,10 @@ XS2dn ga2 p2 REF VSS sg13_hv_nmos w=18u l=0.45u ng=1 as=6.12p ad=6.12p ps=36.68u
 XS2dp ga2 p2b REF AVDD sg13_hv_pmos w=36u l=0.45u ng=2 as=6.84p ad=12.24p ps=36.76u pd=73.36u
 
 * TRANSCONDUCTOR GM1
-* Each input device has its n-well at its own source, so that a degeneration resistor's noise does not
-* also move the bulk. 400u/1u at 50 uA (tt op): gm ~0.77 mS, Cgg ~0.99 pF, gds ~0.77 uS. l = 1u cuts the
-* pair's g_o at sa/sb and its raw offset against the 0.5u first cut; Cgg stays under the 1.2 pF a device
-* that keeps CH2's switched-capacitor load on FB (2 f Cg R1) below 0.05 % of gain.
+* n-well at each device's own source, so that the degeneration's noise does not move the bulk
+* 400u/1u at 50 uA: gm ~0.77 mS, Cgg ~0.99 pF, gds ~0.77 uS (tt, first drawing's operating point). l = 1u
+* keeps g_o at sa/sb and the raw offset low, and Cgg under the 1.2 pF that holds CH2's load on FB
+* (2 f Cg R1) below 0.05 % of gain.
 XM1a sb ga1 s1a s1a sg13_hv_pmos w=400u l=1u ng=20 as=76p ad=88p ps=407.6u pd=488.8u
 XM1b sa gb1 s1b s1b sg13_hv_pmos w=400u l=1u ng=20 as=76p ad=88p ps=407.6u pd=488.8u
 * Rdeg/2 = 1.5 kOhm per leg, k = gm Rdeg ~2.3 and Gm_d = gm/(1 + k/2) ~0.36 mS

@@ -416,7 +416,9 @@ sense amplifier alone with ideal level shifters, outside the benches.
      - low
      - The specification's Style section.
      - Reading the files.
-     - Open in part. rtl/sequencer.sv begins with one sentence; the other files are not mended yet.
+     - Fixed in the files named. rtl/sequencer.sv begins with one sentence; bias.spice and core.spice carry
+       size reasons beside the devices and no header note; blocks.toml has no opening summary; supply.sp
+       lists its phases. Comments only, so no figure moved.
    * - OUT dips below REF during the clamp (found in the sign-off run)
      - Every wake-up: while the bias starts, OUT falls 0.20 V (fast_hot) to 0.27 V (slow_cold) below REF,
        more than 10 mV from about 7 to 39 us after EN, although the clamp ties it to REF through 30 kOhm.

@@ -68,7 +68,8 @@ Electrical characteristics). The sign-off run is `.ci/run` on a clean clone of c
 HOME, a copy of the shared lock beside it), which calls `make test`. `signoff run signoff/armodo.toml` ended
 **SIGNOFF PASS** (29 of 29 spec items, 3 of 3 faults, lock passed), and `signoff run signoff/core.toml`
 **SIGNOFF PASS**. Every whole-circuit bench simulates the drawn core's extraction (capacitance only) with the
-other blocks' schematics. Later commits change only the README, doc/ and signoff/pending.
+other blocks' schematics. Later commits change only the README, doc/, signoff/pending and the plot generator's notes
+(measure/plots.py, whose tests ran).
 
 | row | limit | figure (worst corner) | state |
 |---|---|---|---|
