@@ -5,7 +5,7 @@ PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test setup unit signoff pending sim floor tight offset-ends cmrr-mismatch datasheet-plots model-records crossings recovery gain-mismatch opguess sequencer logic flow layout layout-png
+.PHONY: test setup unit signoff pending sim floor tight offset-ends cmrr-mismatch supply-step clock-stop datasheet-plots model-records crossings recovery gain-mismatch opguess sequencer logic flow layout layout-png
 
 test: setup unit signoff pending
 
@@ -26,16 +26,6 @@ pending:
 sim: setup sequencer layout
 	signoff sim signoff/armodo.toml system --corner tt
 	$(PYTHON) -m measure.plots sim build/signoff/armodo.sim.system/spec/system/tt/system.dat build/system_tt.png
-
-# CMRR over the 20-sample mismatch set at every corner
-cmrr-mismatch: sequencer layout
-	signoff sim benches/cmrr_mismatch.toml cmrr --out build/cmrr_mismatch
-
-# The datasheet's plots in doc/plots, from a sign-off run's folder and the offset set at 2.495 us (make
-# offset-ends). Generated files, committed with this generator.
-RUN ?= build/signoff/armodo
-datasheet-plots:
-	$(PYTHON) -m measure.plots datasheet $(RUN) doc/plots --low-end build/ends/low
 
 # OUTSIDE CI
 # The offset bench without mismatch at tt: the design's systematic residual and the numerical floor.
@@ -59,6 +49,24 @@ offset-ends: sequencer layout
 	sed 's/^\.param high_time = 2\.505u$$/.param high_time = 2.495u/' benches/offset.sp > build/ends/offset.sp
 	grep -q '^\.param high_time = 2\.495u$$' build/ends/offset.sp
 	signoff sim benches/ends.toml offset --out build/ends/low
+
+# CMRR over the 20-sample mismatch set at every corner
+cmrr-mismatch: sequencer layout
+	signoff sim benches/cmrr_mismatch.toml cmrr --out build/cmrr_mismatch
+
+# The macro's AVDD alone stepped by 0.1 V, at the three corners
+supply-step: sequencer layout
+	signoff sim benches/supplystep.toml supplystep --out build/supply_step
+
+# CLK held low for 52.5 us during a run, two mismatch samples at every corner
+clock-stop: sequencer layout
+	signoff sim benches/clockstop.toml clockstop --out build/clock_stop
+
+# The datasheet's plots in doc/plots, from a sign-off run's folder and the offset set at 2.495 us (make
+# offset-ends). Generated files, committed with this generator.
+RUN ?= build/signoff/armodo
+datasheet-plots:
+	$(PYTHON) -m measure.plots datasheet $(RUN) doc/plots --low-end build/ends/low
 
 crossings: sequencer layout
 	for bench in loop noise startup chopdrv lvlshift offset; do signoff sim benches/crossings.toml $$bench --samples 0 || exit 1; done

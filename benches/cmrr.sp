@@ -7,9 +7,9 @@
 .include benches/opguess.inc
 
 * The whole bridge rides on bgnd. The run starts from the operating point with the choppers held (chopping
-* from 2.5 us); the low level lasts 120 us, so the output settles from the held state to within a tenth of
-* the row's limit.
-Vcm bgnd 0 pwl(0 -0.25 120u -0.25 121u 0.25)
+* from 2.5 us). The low level lasts 160 us, so the output of a mismatch sample settles from the held state
+* to within a tenth of the row's limit; at 120 us two samples at tt did not.
+Vcm bgnd 0 pwl(0 -0.25 160u -0.25 161u 0.25)
 Vsp INP bl 0
 Vsn br INN 0
 Vdv DVDD 0 dc {dvdd}
@@ -22,7 +22,7 @@ XA AVDD DVDD 0 INP INN REF OUT bias_en chop_ck ready armodo
 .control
 set noaskquit
 save OUT REF
-tran 20n 240u 0 100n
+tran 20n 280u 0 100n
 let vd = v(OUT) - v(REF)
 set wr_singlescale
 set wr_vecnames

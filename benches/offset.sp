@@ -11,8 +11,8 @@ Vsp INP bl 0
 Vsn br INN 0
 Vdv DVDD 0 dc {dvdd}
 
-* The clock's high time sits at the edge of the pin's tolerance (2.5 us + 5 ns), so the phase widths differ by
-* ~10 ns and the raw offset's share of the residual is the largest the pin allows.
+* The clock's high time sits at one end of the pin's tolerance (2.5 us + 5 ns), so the phase widths differ by
+* ~10 ns. A sample whose raw offset has the other sign is worst at the other end, which make offset-ends runs.
 .param high_time = 2.505u
 .include benches/clock.inc
 

@@ -104,10 +104,10 @@ sense amplifier alone with ideal level shifters, outside the benches.
      - Every corner. READY rises ~138 us before OUT is within 0.1 %, so a first-period mean is ~1 V off
        (function) and a long mean carries ~4 % (gain).
      - medium
-     - Each level is measured over its last 10 whole periods and printed only if the 10 periods before
-       agree within a tenth of the row's limit at OUT (measure/periods.py, measure/figures.py). Levels are
-       held at least 250 us, except in the benches that start from the running operating point (R2): offset
-       (180 us), cmrr (250 and 150 us) and gain (200 us).
+     - Each level is measured over its last whole periods and printed only if as many periods before agree
+       within a tenth of the row's limit at OUT (measure/periods.py, measure/figures.py). Since R12 the
+       window is 4 periods and the runs are shorter (the attempts document, CI time, attempt 4): offset
+       110 us, cmrr 160 and 120 us, system levels of 260, 160 and 160 us, wake-up 350 us.
      - tests/test_measure.py (a settling tail, both signs, a window outside the record, garbled and missing
        records). Every output row.
      - Fixed. The tests pass (make unit).
@@ -363,7 +363,7 @@ sense amplifier alone with ideal level shifters, outside the benches.
        default trtol two tt samples stopped 20 ns after clock edges (failure 36).
      - offset row, all 60 runs (sign-off run). `make tight` on the floor and samples 1 and 2.
      - Fixed. All 60 runs complete in the sign-off run; worst 21.67 uV (slow_cold, sample 15), 20.74 uV
-       (tt), 17.28 uV (fast_hot). `make tight` agrees within 0.09 uV on the floor and samples 1 and 2.
+       (tt), 20.08 uV (fast_hot), sample 15 at each corner. `make tight` agrees within 0.09 uV on the floor and samples 1 and 2.
    * - R13. The offset set runs at one end of CLK's high-time tolerance only
      - tt, sample 15: -20.34 uV at a high time of 2.505 us and -15.14 uV at 2.495 us.
      - medium
@@ -376,24 +376,33 @@ sense amplifier alone with ideal level shifters, outside the benches.
      - tt, mismatch samples 1 and 2: 112.13 and 114.73 dB against 118.0 dB without mismatch.
      - medium
      - A make target for CMRR over 20 samples at tt and its worst sample at the other corners.
-     - Not built.
-     - Open.
+     - `make cmrr-mismatch` (benches/cmrr_mismatch.toml): 20 samples at every corner.
+     - Open in part. Worst 112.15 dB at tt (sample 2; sample 1 114.74 dB), 113.95 dB at slow_cold and
+       112.82 dB at fast_hot (sample 2 at both), against 117.9 dB without mismatch. Two samples at each of
+       slow_cold and fast_hot stop with 'timestep too small' just after a clock edge (failure 43,
+       signoff/pending). The target first showed that the bench's 120 us low level was too short for a
+       mismatch sample (failure 40).
    * - R15. A stopped clock leaves the output at 100 times the raw offset while READY stays high
      - Choppers held: OUT = REF + 100 Vos_raw, +128.5 mV at tt sample 15 and -71.4 mV at fast_hot sample
        1, with READY asserted. The README's held-clock recovery ran without mismatch only.
      - medium
      - The datasheet states what a lost clock does to OUT and READY; the recovery run is repeated with
        mismatch samples.
-     - Not built.
-     - Open.
+     - `make clock-stop` (benches/clockstop.toml): CLK held low for 52.5 us during a run at +10 mV, two
+       mismatch samples at every corner.
+     - Open in part. The datasheet states it. OUT moves by 18.6-62.1 mV at tt and 16.6-70.3 mV at fast_hot
+       and is back within 0.1 % 32.5-47.5 us and 27.5-42.5 us after the clock returns. Both slow_cold runs
+       stop with 'timestep too small' (failure 42, signoff/pending). No clock-loss flag is built.
    * - R16. The phase lines run beside the chopper's source nets, and CH2 sees unequal source impedances
      - FB couples 7.04, 3.78, 6.70 and 3.46 fF to p1, p1b, p2 and p2b. Moving FB's phase couplings to VSS
        moves the extracted floor from -8.92 to -6.42 uV against -3.46 uV on the schematic.
      - medium
      - Chopper exits ordered gate, bulk, source, drain (or a grounded track between), equal coupling to a
        phase and its complement, CH2's charge into FB and REF balanced; a supply-step bench.
-     - Not built.
-     - Open.
+     - `make floor` on the extracted core and the schematic; `make supply-step` (benches/supplystep.toml).
+     - Open for the drawing. The supply-step bench is built: 0.1 V on AVDD alone moves the input by -1.08
+       uV at tt (99.3 dB), -1.63 uV at slow_cold (95.7 dB) and -1.03 uV at fast_hot (99.7 dB), without
+       mismatch.
    * - R17. The core's gain spread under mismatch takes most of the gain limit
      - coregain over 20 samples: worst 0.385 % (tt), 0.409 % (slow_cold), 0.359 % (fast_hot), sigma
        0.19-0.21 %, so three sigma is about 0.6 %.

@@ -8,7 +8,7 @@ from measure.periods import MeasureError, load_record
 
 def arguments():
     parser = argparse.ArgumentParser(prog="python3 -m measure")
-    parser.add_argument("bench", choices=["offset", "cmrr", "system", "wakeup", "supply", "noise", "recovery"])
+    parser.add_argument("bench", choices=["offset", "cmrr", "system", "wakeup", "supply", "noise", "recovery", "supply_step"])
     parser.add_argument("--record")
     parser.add_argument("--end", type=float)
     parser.add_argument("--ends", type=float, nargs=2)
@@ -36,6 +36,8 @@ def main(argv=None):
             result = figures.offset(columns, need(args.end, "--end"))
         elif args.bench == "cmrr":
             result = figures.cmrr(columns, need(args.ends, "--ends"))
+        elif args.bench == "supply_step":
+            result = figures.supply_step(columns, need(args.ends, "--ends"))
         elif args.bench == "system":
             result = figures.system(columns, [tuple(level) for level in need(args.level, "--level")])
         elif args.bench == "recovery":

@@ -25,18 +25,31 @@ def offset(columns, end, limit_uv=50.0):
             "ripple_mvpp": ripple(time, vd, end - WINDOW * PERIOD, end) * 1e3}
 
 
-def cmrr(columns, ends, step_v=0.5, limit_db=100.0):
-    """cmrr_db = 20 log10(100 x step / abs(dOUT)) between the two common-mode levels ending at `ends`."""
+def step_change(columns, ends, step_v, rejection_db):
+    """OUT's change between the settled levels before and after a step, checked to a tenth of the change
+    that a rejection of `rejection_db` would leave."""
     time, vd = column(columns, "time"), column(columns, "vd")
     if len(ends) != 2:
-        raise MeasureError("cmrr takes two levels, low then high common mode")
-    tolerance = GAIN * step_v / 10 ** (limit_db / 20) / 10
-    low, _ = settled_mean(time, vd, ends[0], PERIOD, tolerance, WINDOW)
-    high, _ = settled_mean(time, vd, ends[1], PERIOD, tolerance, WINDOW)
-    change = abs(high - low)
-    if change == 0:
-        raise MeasureError("the output did not move at all between the common-mode levels: no CMRR can be read")
-    return {"cmrr_db": 20 * math.log10(GAIN * step_v / change), "dout_uv": (high - low) * 1e6}
+        raise MeasureError("a step takes two levels, before and after")
+    tolerance = GAIN * step_v / 10 ** (rejection_db / 20) / 10
+    before, _ = settled_mean(time, vd, ends[0], PERIOD, tolerance, WINDOW)
+    after, _ = settled_mean(time, vd, ends[1], PERIOD, tolerance, WINDOW)
+    if after == before:
+        raise MeasureError("the output did not move at all across the step: no rejection can be read")
+    return after - before
+
+
+def cmrr(columns, ends, step_v=0.5, limit_db=100.0):
+    """cmrr_db = 20 log10(100 x step / abs(dOUT)) between the two common-mode levels ending at `ends`."""
+    change = step_change(columns, ends, step_v, limit_db)
+    return {"cmrr_db": 20 * math.log10(GAIN * step_v / abs(change)), "dout_uv": change * 1e6}
+
+
+def supply_step(columns, ends, step_v=0.1):
+    """The input-referred change of OUT for a step of AVDD alone (dvin_uv), and as psrr_db, between the
+    levels ending at `ends`. The settledness check is held to a tenth of what 100 dB would leave."""
+    change = step_change(columns, ends, step_v, 100.0)
+    return {"dvin_uv": change / GAIN * 1e6, "psrr_db": 20 * math.log10(GAIN * step_v / abs(change))}
 
 
 def system(columns, levels):
@@ -112,19 +125,22 @@ def ref_peak(time, current, start, stop):
 
 def recovery(columns, events):
     """t_rec_NAME_us from each event to the end of the last 1-period mean outside 0.1 % of the output it
-    settles to, the settled mean of the last WINDOW periods before the event's end.
+    settles to, the settled mean of the last WINDOW periods before the event's end. dev_NAME_mv is the
+    largest 1-period mean's distance from that output after the event, in mV at OUT.
 
     `events` maps a name to its (start, end) in s, each end before the next event."""
     time, vd = column(columns, "time"), column(columns, "vd")
-    figures = {}
+    times, deviations = {}, {}
     for name, (start, end) in events.items():
         final, _ = settled_mean(time, vd, end, PERIOD, 0.001 * FULL_SCALE / 10, WINDOW)
         band = 0.001 * abs(final)
         if band <= 0:
             raise MeasureError(f"{name}: the final output is exactly REF: 0.1 % of it is no band")
-        figures[f"t_rec_{name}_us"] = settle_time(time, vd, start, PERIOD, final, band, stop=end) * 1e6
-    figures["t_rec_worst_us"] = max(figures.values())
-    return figures
+        times[f"t_rec_{name}_us"] = settle_time(time, vd, start, PERIOD, final, band, stop=end) * 1e6
+        count = int(math.floor((end - start) / PERIOD + 1e-9))
+        means = [window_mean(time, vd, start + k * PERIOD, start + (k + 1) * PERIOD) for k in range(count)]
+        deviations[f"dev_{name}_mv"] = max(abs(mean - final) for mean in means) * 1e3
+    return {**times, "t_rec_worst_us": max(times.values()), **deviations}
 
 
 def supply(columns, windows, peaks=None):

@@ -11,11 +11,11 @@ class NotSettled(MeasureError):
     """The last window's mean differs from the one before by the tolerance or more."""
 
 
-def load_record(path):
+def load_record(path, scale="time"):
     """Read a wrdata file written with wr_singlescale and wr_vecnames.
 
-    The file holds a header line of names, then rows of numbers, time first. Returns (names, columns) with
-    columns[name] a float array, time under 'time'."""
+    The file holds a header line of names, then rows of numbers, the scale (time, or frequency for .ac)
+    first. Returns (names, columns) with columns[name] a float array."""
     try:
         with open(path) as handle:
             lines = [line.split() for line in handle if line.strip()]
@@ -24,8 +24,8 @@ def load_record(path):
     if len(lines) < 3:
         raise MeasureError(f"{path}: the record has {len(lines)} lines, too few to measure")
     names = lines[0]
-    if names[0].lower() != "time":
-        raise MeasureError(f"{path}: the first line must name the columns, starting with time (got {names[0]!r})")
+    if names[0].lower() != scale:
+        raise MeasureError(f"{path}: the first line must name the columns, starting with {scale} (got {names[0]!r})")
     for number, line in enumerate(lines[1:], start=2):
         if len(line) != len(names):
             raise MeasureError(f"{path}: line {number} has {len(line)} columns, not the {len(names)} that the header names")
@@ -37,9 +37,8 @@ def load_record(path):
         raise MeasureError(f"{path}: rows do not have the {len(names)} columns that the header names")
     if not np.all(np.isfinite(rows)):
         raise MeasureError(f"{path}: the record holds a value that is not a finite number")
-    time = rows[:, 0]
-    if np.any(np.diff(time) < 0):
-        raise MeasureError(f"{path}: time goes backwards")
+    if np.any(np.diff(rows[:, 0]) < 0):
+        raise MeasureError(f"{path}: {scale} goes backwards")
     return names, {name.lower(): rows[:, index] for index, name in enumerate(names)}
 
 
@@ -63,9 +62,9 @@ def settled_mean(time, value, end, period, tolerance, count=10):
     """Mean over the last `count` whole periods before `end`, checked against the `count` periods before.
 
     The output of a chopped amplifier carries a triangle ripple at the chopper frequency, so every output
-    figure is a mean over whole periods. A level is held for at least 250 us and measured over its last 10
-    periods, and the tolerance is a tenth of the row's limit referred to OUT. A larger change means that the
-    output is still settling (the loop's wake-up tail, for example).
+    figure is a mean over whole periods (the benches use 4, measure.figures.WINDOW), and the tolerance is a
+    tenth of the row's limit referred to OUT. A larger change means that the output is still settling (the
+    loop's wake-up tail, for example).
 
     Returns (mean, previous mean). Raises NotSettled when they differ by `tolerance` or more."""
     if period <= 0 or tolerance <= 0 or count < 1:

@@ -97,7 +97,7 @@ def transfer(run, out, label=None):
     bottom.set_ylabel("error (% FS)")
     bottom.set_xlabel("V(INP) - V(INN) (mV)")
     bottom.grid(alpha=0.3)
-    stamp(figure, f"{label or run}, system bench")
+    stamp(figure, f"{label or run}, system bench, extracted core")
     save(figure, out)
 
 
@@ -119,7 +119,7 @@ def wakeup(run, out, label=None):
     bottom.set_ylabel("READY at tt (V)")
     bottom.set_xlabel("time from EN (us)")
     bottom.grid(alpha=0.3)
-    stamp(figure, f"{label or run}, wakeup bench at +/-10 mV")
+    stamp(figure, f"{label or run}, wakeup bench at +/-10 mV, extracted core")
     save(figure, out)
 
 
@@ -146,7 +146,7 @@ def offset(run, out, low_end=None, label=None):
     axes.set_ylabel("input offset (uV)")
     axes.legend(fontsize=8)
     axes.grid(alpha=0.3)
-    stamp(figure, f"{label or run}" + (" and the offset set at 2.495 us" if low_end else "") + ", offset bench, 20 samples a corner")
+    stamp(figure, f"{label or run}" + (" and the offset set at 2.495 us" if low_end else "") + ", offset bench, 20 samples a corner, extracted core")
     save(figure, out)
 
 
@@ -163,9 +163,9 @@ def noise(run, out, label=None):
                 parameters = json.load(handle)
         except (OSError, ValueError) as error:
             raise MeasureError(f"{path}: cannot read the model's parameters ({error})") from error
-        m = model(parameters)
-        density = np.sqrt(m["white_v"] ** 2 + m["flicker_v2"] / frequency)
-        band = equations.band_noise(m["white_v"], m["flicker_v2"], 0.1, 1e3)
+        predicted = model(parameters)
+        density = np.sqrt(predicted["white_v"] ** 2 + predicted["flicker_v2"] / frequency)
+        band = equations.band_noise(predicted["white_v"], predicted["flicker_v2"], 0.1, 1e3)
         estimate = figure_of(os.path.join(run, "spec", "noise", corner), "vn_chop_nv")
         axes.semilogx(frequency, density * 1e9, color=COLOURS[corner],
                       label=f"{corner}: model, {band * 1e9:.0f} nVrms 0.1 Hz-1 kHz; .noise at 200 kHz {estimate:.1f}")

@@ -6,11 +6,11 @@ import sys
 import numpy as np
 
 from measure.noise import load_noise, split
+from measure.figures import PERIOD, WINDOW
 from measure.periods import MeasureError, load_record, ripple, settled_mean, window_mean
 from model import equations as eq
-from model.spice import load_table, pick, printed, run, write_deck
+from model.spice import pick, printed, run, write_deck
 
-PERIOD = 5e-6  # chopper period, the bench clock's
 FCHOP = 1 / PERIOD
 VIN = 0.01  # full scale at the bridge
 HALVES = ("0.005", "-0.005")  # the loop deck's Vsp and Vsn at +10 and -10 mV
@@ -40,7 +40,7 @@ def held_loop(text, folder):
             "fold_a_v": pick(values, "p1_sa_v"), "fold_b_v": pick(values, "p1_sb_v")}
     halves = []
     for half in HALVES:
-        table = load_table(os.path.join(folder, f"loop_{half}.dat"), "frequency")
+        _, table = load_record(os.path.join(folder, f"loop_{half}.dat"), "frequency")
         t = table["t_re"] + 1j * table["t_im"]
         t0, first = eq.single_pole_fit(table["frequency"], t, 10.0)
         unity, margin = eq.crossover(table["frequency"], t)
@@ -125,8 +125,8 @@ def transistor_gain(folder):
         time, vd = columns["time"], columns["vd"]
         if abs(abs(vd[0]) - 1) > 0.05:
             raise MeasureError(f"gain_{name}: the operating point gives OUT - REF = {vd[0]:.4g} V, not +/-1 V")
-        means[name], _ = settled_mean(time, vd, GAIN_END, PERIOD, SETTLED, count=4)
-        ripples.append(ripple(time, vd, GAIN_END - 4 * PERIOD, GAIN_END))
+        means[name], _ = settled_mean(time, vd, GAIN_END, PERIOD, SETTLED, WINDOW)
+        ripples.append(ripple(time, vd, GAIN_END - WINDOW * PERIOD, GAIN_END))
     if not means["plus"] > 0 > means["minus"]:
         raise MeasureError(f"the outputs at +10 and -10 mV ({means['plus']:.4g}, {means['minus']:.4g} V) have the wrong signs")
     return {"gain_vv": eq.signed_gain(means["plus"], means["minus"], VIN),
@@ -135,57 +135,57 @@ def transistor_gain(folder):
 
 # MODEL
 
-def model(p):
+def model(parameters):
     """The model's figures from the parameters of one corner."""
-    halves = p["loop"]["halves"]
-    ideal = eq.ideal_gain(p["chopped"]["gm1_chop_s"], p["chopped"]["gm2_chop_s"], p["core"]["divider"])
+    halves = parameters["loop"]["halves"]
+    ideal = eq.ideal_gain(parameters["chopped"]["gm1_chop_s"], parameters["chopped"]["gm2_chop_s"], parameters["core"]["divider"])
     gain = eq.closed_loop_gain(ideal, [half["t0"] for half in halves])
-    held = eq.closed_loop_gain(eq.ideal_gain(p["core"]["gm1_s"], p["core"]["gm2_s"], p["core"]["divider"]),
+    held = eq.closed_loop_gain(eq.ideal_gain(parameters["core"]["gm1_s"], parameters["core"]["gm2_s"], parameters["core"]["divider"]),
                                [half["t0"] for half in halves])
-    r1 = p["core"]["r_divider_ohm"] / p["core"]["divider"]
-    r_fb = r1 * (p["core"]["divider"] - 1) / p["core"]["divider"]
+    r1 = parameters["core"]["r_divider_ohm"] / parameters["core"]["divider"]
+    r_fb = r1 * (parameters["core"]["divider"] - 1) / parameters["core"]["divider"]
     # FB has no ammeter: its pumped charge is read from its own mean, FB - REF = R_fb x 2 fchop q_fb
-    q_fb = p["chopped"]["vfb_pumped_v"] / (2 * FCHOP * r_fb)
-    raw = eq.raw_offset(p["loop"]["held_p1_v"], p["loop"]["held_p2_v"])
-    vos_ci = eq.injection_offset(p["chopped"]["q_inp_c"], p["chopped"]["q_inn_c"], q_fb, FCHOP, r_fb)
-    vos_pw = eq.width_offset(raw, p["chopped"]["width1_s"], p["chopped"]["width2_s"], PERIOD)
-    vos_post = eq.post_demodulator_offset(p["core"]["g_o_s"], p["core"]["gm1_s"], p["loop"]["na_nb_v"])
+    q_fb = parameters["chopped"]["vfb_pumped_v"] / (2 * FCHOP * r_fb)
+    raw = eq.raw_offset(parameters["loop"]["held_p1_v"], parameters["loop"]["held_p2_v"])
+    vos_ci = eq.injection_offset(parameters["chopped"]["q_inp_c"], parameters["chopped"]["q_inn_c"], q_fb, FCHOP, r_fb)
+    vos_pw = eq.width_offset(raw, parameters["chopped"]["width1_s"], parameters["chopped"]["width2_s"], PERIOD)
+    vos_post = eq.post_demodulator_offset(parameters["core"]["g_o_s"], parameters["core"]["gm1_s"], parameters["loop"]["na_nb_v"])
     unity = min(half["unity_hz"] for half in halves)
-    white = np.hypot(p["noise"]["front_v"], p["noise"]["back_white_v"])
-    flicker = p["noise"]["flicker_v2"]
+    white = np.hypot(parameters["noise"]["front_v"], parameters["noise"]["back_white_v"])
+    flicker = parameters["noise"]["flicker_v2"]
     return {"gain_vv": gain, "gain_held_vv": held, "gain_ideal_vv": ideal, "r_fb_ohm": r_fb, "q_fb_c": q_fb,
             "vos_raw_v": raw, "vos_ci_v": vos_ci, "vos_pw_v": vos_pw, "vos_post_v": vos_post,
             "vos_v": vos_ci + vos_pw + vos_post,
-            "vos_held_v": eq.held_common(p["loop"]["held_p1_v"], p["loop"]["held_p2_v"]),
+            "vos_held_v": eq.held_common(parameters["loop"]["held_p1_v"], parameters["loop"]["held_p2_v"]),
             "unity_hz": unity, "ripple_in_vpp": eq.ripple_input(raw, unity, FCHOP),
             "white_v": float(white), "flicker_v2": flicker, "corner_hz": eq.flicker_corner(white, flicker),
             "band_1k_v": eq.band_noise(white, flicker, 0.1, 1e3), "band_10_v": eq.band_noise(white, flicker, 0.1, 10.0)}
 
 
-def figures(p, m, t):
-    halves = p["loop"]["halves"]
+def figures(parameters, predicted, measured):
+    halves = parameters["loop"]["halves"]
     return {
-        "gain_agree_pp": abs(m["gain_vv"] - t["gain_vv"]),
-        "gain_model_vv": m["gain_vv"], "gain_transistor_vv": t["gain_vv"],
-        "gain_err_model_pct": (m["gain_vv"] / eq.NOMINAL_GAIN - 1) * 100,
-        "gain_err_transistor_pct": (t["gain_vv"] / eq.NOMINAL_GAIN - 1) * 100,
-        "gain_ideal_vv": m["gain_ideal_vv"], "gain_held_model_vv": m["gain_held_vv"],
-        "gm1_chop_us": p["chopped"]["gm1_chop_s"] * 1e6, "gm2_chop_us": -p["chopped"]["gm2_chop_s"] * 1e6,
-        "gm1_held_us": p["core"]["gm1_s"] * 1e6, "gm2_held_us": -p["core"]["gm2_s"] * 1e6,
-        "divider_vv": p["core"]["divider"], "g_o_us": p["core"]["g_o_s"] * 1e6,
+        "gain_agree_pp": abs(predicted["gain_vv"] - measured["gain_vv"]),
+        "gain_model_vv": predicted["gain_vv"], "gain_transistor_vv": measured["gain_vv"],
+        "gain_err_model_pct": (predicted["gain_vv"] / eq.NOMINAL_GAIN - 1) * 100,
+        "gain_err_transistor_pct": (measured["gain_vv"] / eq.NOMINAL_GAIN - 1) * 100,
+        "gain_ideal_vv": predicted["gain_ideal_vv"], "gain_held_model_vv": predicted["gain_held_vv"],
+        "gm1_chop_us": parameters["chopped"]["gm1_chop_s"] * 1e6, "gm2_chop_us": -parameters["chopped"]["gm2_chop_s"] * 1e6,
+        "gm1_held_us": parameters["core"]["gm1_s"] * 1e6, "gm2_held_us": -parameters["core"]["gm2_s"] * 1e6,
+        "divider_vv": parameters["core"]["divider"], "g_o_us": parameters["core"]["g_o_s"] * 1e6,
         "loop_gain_min_db": 20 * np.log10(min(half["t0"] for half in halves)),
-        "loop_pole1_hz": min(half["p1_hz"] for half in halves), "loop_unity_hz": m["unity_hz"],
+        "loop_pole1_hz": min(half["p1_hz"] for half in halves), "loop_unity_hz": predicted["unity_hz"],
         "loop_pole2_mhz": min(half["p2_hz"] for half in halves) / 1e6,
         "loop_pm_min_deg": min(half["pm_deg"] for half in halves),
-        "q_inp_fc": p["chopped"]["q_inp_c"] * 1e15, "q_inn_fc": p["chopped"]["q_inn_c"] * 1e15,
-        "q_fb_fc": m["q_fb_c"] * 1e15, "width_p1_minus_p2_ns": (p["chopped"]["width1_s"] - p["chopped"]["width2_s"]) * 1e9,
-        "vos_raw_uv": m["vos_raw_v"] * 1e6, "vos_ci_uv": m["vos_ci_v"] * 1e6, "vos_pw_uv": m["vos_pw_v"] * 1e6,
-        "vos_post_uv": m["vos_post_v"] * 1e6, "vos_model_uv": m["vos_v"] * 1e6,
-        "vos_held_common_uv": m["vos_held_v"] * 1e6, "vos_transistor_uv": t["vos_v"] * 1e6,
-        "vn_white_nv": m["white_v"] * 1e9, "vn_front_nv": p["noise"]["front_v"] * 1e9,
-        "vn_back_white_nv": p["noise"]["back_white_v"] * 1e9, "vn_corner_hz": m["corner_hz"],
-        "vn_0p1_1k_nvrms": m["band_1k_v"] * 1e9, "vn_0p1_10hz_nvrms": m["band_10_v"] * 1e9,
-        "ripple_model_mvpp": m["ripple_in_vpp"] * m["gain_vv"] * 1e3, "ripple_transistor_mvpp": t["ripple_vpp"] * 1e3,
+        "q_inp_fc": parameters["chopped"]["q_inp_c"] * 1e15, "q_inn_fc": parameters["chopped"]["q_inn_c"] * 1e15,
+        "q_fb_fc": predicted["q_fb_c"] * 1e15, "width_p1_minus_p2_ns": (parameters["chopped"]["width1_s"] - parameters["chopped"]["width2_s"]) * 1e9,
+        "vos_raw_uv": predicted["vos_raw_v"] * 1e6, "vos_ci_uv": predicted["vos_ci_v"] * 1e6, "vos_pw_uv": predicted["vos_pw_v"] * 1e6,
+        "vos_post_uv": predicted["vos_post_v"] * 1e6, "vos_model_uv": predicted["vos_v"] * 1e6,
+        "vos_held_common_uv": predicted["vos_held_v"] * 1e6, "vos_transistor_uv": measured["vos_v"] * 1e6,
+        "vn_white_nv": predicted["white_v"] * 1e9, "vn_front_nv": parameters["noise"]["front_v"] * 1e9,
+        "vn_back_white_nv": parameters["noise"]["back_white_v"] * 1e9, "vn_corner_hz": predicted["corner_hz"],
+        "vn_0p1_1k_nvrms": predicted["band_1k_v"] * 1e9, "vn_0p1_10hz_nvrms": predicted["band_10_v"] * 1e9,
+        "ripple_model_mvpp": predicted["ripple_in_vpp"] * predicted["gain_vv"] * 1e3, "ripple_transistor_mvpp": measured["ripple_vpp"] * 1e3,
     }
 
 
@@ -205,13 +205,13 @@ def main():
               file=sys.stderr)
         return text
 
-    p = {"corner": os.environ.get("SIGNOFF_CORNER", ""), "vdd": vdd}
-    p["loop"] = held_loop(simulate("loop", "loop"), folder)
-    p["noise"] = noise(folder)
-    fold = {"fold_a": p["loop"]["fold_a_v"], "fold_b": p["loop"]["fold_b_v"]}
-    p["core"] = core_dc(simulate("core_dc", "core_dc", fold))
+    parameters = {"corner": os.environ.get("SIGNOFF_CORNER", ""), "vdd": vdd}
+    parameters["loop"] = held_loop(simulate("loop", "loop"), folder)
+    parameters["noise"] = noise(folder)
+    fold = {"fold_a": parameters["loop"]["fold_a_v"], "fold_b": parameters["loop"]["fold_b_v"]}
+    parameters["core"] = core_dc(simulate("core_dc", "core_dc", fold))
     simulate("core_tran", "core_tran", fold)
-    p["chopped"] = core_chopped(folder, vdd, p["core"]["divider"])
+    parameters["chopped"] = core_chopped(folder, vdd, parameters["core"]["divider"])
     simulate("gain", "gain_plus", {"vhalf": VIN / 2})
     os.replace(os.path.join(folder, "gain.dat"), os.path.join(folder, "gain_plus.dat"))
     simulate("gain", "gain_minus", {"vhalf": -VIN / 2})
@@ -219,8 +219,8 @@ def main():
     measured = transistor_gain(folder)
 
     with open(os.path.join(folder, "parameters.json"), "w") as handle:
-        json.dump(p, handle, indent=1)
-    for name, value in figures(p, model(p), measured).items():
+        json.dump(parameters, handle, indent=1)
+    for name, value in figures(parameters, model(parameters), measured).items():
         print(f"{name} = {value:.6g}")
     usage = resource.getrusage(resource.RUSAGE_SELF).ru_utime + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     print(f"model: {usage:.1f} s of CPU in all", file=sys.stderr)

@@ -39,15 +39,15 @@ def band_rms(record, rate, low, high):
 
 def records(parameters, seed):
     """OUT - REF at each input level over one second, with the model's offset, noise and ripple."""
-    m = model(parameters)
+    predicted = model(parameters)
     count = int(round(LENGTH * RATE))
     time = np.arange(count) / RATE
-    ripple = eq.triangle(time, m["ripple_in_vpp"] * m["gain_vv"], FCHOP)
+    ripple = eq.triangle(time, predicted["ripple_in_vpp"] * predicted["gain_vv"], FCHOP)
     out = {}
     for index, vin in enumerate(LEVELS):
-        noise = noise_record(m["white_v"], m["flicker_v2"], m["unity_hz"], m["gain_vv"], count, RATE, seed + index)
-        out[vin] = m["gain_vv"] * (vin + m["vos_v"]) + noise + ripple
-    return m, time, out
+        noise = noise_record(predicted["white_v"], predicted["flicker_v2"], predicted["unity_hz"], predicted["gain_vv"], count, RATE, seed + index)
+        out[vin] = predicted["gain_vv"] * (vin + predicted["vos_v"]) + noise + ripple
+    return predicted, time, out
 
 
 def main(argv=None):
@@ -65,7 +65,7 @@ def main(argv=None):
             print(f"model.records: {path}: {error}", file=sys.stderr)
             return 1
         try:
-            m, time, out = records(parameters, args.seed)
+            predicted, time, out = records(parameters, args.seed)
         except (MeasureError, KeyError) as error:
             print(f"model.records: {path}: {error}", file=sys.stderr)
             return 1
@@ -74,15 +74,15 @@ def main(argv=None):
                             **{f"out_{name}": out[vin].astype(np.float32) for name, vin in zip(("zero", "plus", "minus"), LEVELS)})
         zero = out[0.0] - np.mean(out[0.0])
         print(f"{corner}: model, from {path}")
-        print(f"  vn_0p1_1k_nvrms = {m['band_1k_v'] * 1e9:.4g}")
-        print(f"  vn_0p1_10hz_nvrms = {m['band_10_v'] * 1e9:.4g}")
-        print(f"  vn_white_nv = {m['white_v'] * 1e9:.4g}")
-        print(f"  vn_corner_hz = {m['corner_hz']:.4g}")
-        print(f"  record_1_1k_nvrms = {band_rms(zero, RATE, 1.0, 1e3) / m['gain_vv'] * 1e9:.4g}")
-        print(f"  model_1_1k_nvrms = {eq.band_noise(m['white_v'], m['flicker_v2'], 1.0, 1e3) * 1e9:.4g}")
+        print(f"  vn_0p1_1k_nvrms = {predicted['band_1k_v'] * 1e9:.4g}")
+        print(f"  vn_0p1_10hz_nvrms = {predicted['band_10_v'] * 1e9:.4g}")
+        print(f"  vn_white_nv = {predicted['white_v'] * 1e9:.4g}")
+        print(f"  vn_corner_hz = {predicted['corner_hz']:.4g}")
+        print(f"  record_1_1k_nvrms = {band_rms(zero, RATE, 1.0, 1e3) / predicted['gain_vv'] * 1e9:.4g}")
+        print(f"  model_1_1k_nvrms = {eq.band_noise(predicted['white_v'], predicted['flicker_v2'], 1.0, 1e3) * 1e9:.4g}")
         for name, vin in zip(("zero", "plus", "minus"), LEVELS):
             print(f"  out_{name}_mean_v = {np.mean(out[vin]):.7g}")
-        print(f"  ripple_mvpp = {m['ripple_in_vpp'] * m['gain_vv'] * 1e3:.4g}")
+        print(f"  ripple_mvpp = {predicted['ripple_in_vpp'] * predicted['gain_vv'] * 1e3:.4g}")
     return 0
 
 

@@ -3,7 +3,6 @@ import os
 import re
 import subprocess
 
-import numpy as np
 
 from measure.periods import MeasureError
 
@@ -84,23 +83,3 @@ def pick(values, name, count=1):
         raise MeasureError(f"'{name}' was printed {len(found)} times, not {count}")
     return found[0] if count == 1 else found
 
-
-def load_table(path, first):
-    """A wrdata table with its header line of names, `first` naming the scale: {name: array}."""
-    try:
-        with open(path) as handle:
-            rows = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise MeasureError(f"{path}: cannot read the table ({error.strerror})") from error
-    if len(rows) < 3 or rows[0][0].lower() != first:
-        raise MeasureError(f"{path}: a table needs a header starting with {first} and two or more rows")
-    names = [name.lower() for name in rows[0]]
-    if any(len(row) != len(names) for row in rows[1:]):
-        raise MeasureError(f"{path}: a row does not have the {len(names)} columns of the header")
-    try:
-        data = np.array([[float(word) for word in row] for row in rows[1:]])
-    except ValueError as error:
-        raise MeasureError(f"{path}: a row is not all numbers ({error})") from error
-    if not np.all(np.isfinite(data)):
-        raise MeasureError(f"{path}: the table holds a value that is not a finite number")
-    return {name: data[:, index] for index, name in enumerate(names)}

@@ -96,6 +96,16 @@ def test_cmrr_known_value_either_sign():
         assert result["dout_uv"] == pytest.approx(50.0 * sign, abs=0.05)
 
 
+def test_supply_step_known_value_either_sign():
+    t = grid(240e-6)
+    for sign in (1, -1):
+        # 0.1 V on AVDD moves OUT by 100 uV: 1 uV at the input, 20 log10(100 x 0.1 / 100e-6) = 100 dB
+        vd = np.where(t < 121e-6, 2e-3, 2e-3 + sign * 100e-6) + triangle(t, 5e-3)
+        result = figures.supply_step({"time": t, "vd": vd}, (120e-6, 240e-6))
+        assert result["dvin_uv"] == pytest.approx(1.0 * sign, abs=0.01)
+        assert result["psrr_db"] == pytest.approx(100.0, abs=0.1)
+
+
 def system_record(levels, outs, currents):
     t = grid(levels[-1][1])
     vd = np.zeros_like(t)
@@ -221,6 +231,10 @@ def test_recovery_times_each_event_in_either_order(order):
     for index, tau in enumerate(taus):
         assert result[f"t_rec_e{index}_us"] == pytest.approx(tau * math.log(500) * 1e6, abs=P * 1e6 + 1)
     assert result["t_rec_worst_us"] == pytest.approx(40e-6 * math.log(500) * 1e6, abs=P * 1e6 + 1)
+    # the first period's mean of 0.5 exp(-t/tau) is 0.5 (tau/P)(1 - exp(-P/tau)): 442.4 mV and 470.0 mV
+    for index, tau in enumerate(taus):
+        first = 0.5 * tau / P * (1 - math.exp(-P / tau)) * 1e3
+        assert result[f"dev_e{index}_mv"] == pytest.approx(first, rel=0.01)
 
 
 def test_recovery_not_settled_fails():

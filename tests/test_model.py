@@ -1,5 +1,3 @@
-"""Tests of the model's equations and of its bench's readers against inputs with known answers."""
-
 import math
 import os
 import shutil
@@ -11,7 +9,8 @@ from measure.periods import MeasureError
 from model import equations as eq
 from model.bench import core_chopped, core_dc, held_loop, model, phase_widths, transistor_gain
 from model.records import band_rms, noise_record
-from model.spice import check_log, load_table, pick, printed
+from measure.periods import load_record
+from model.spice import check_log, pick, printed
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 
@@ -194,15 +193,15 @@ def test_a_failed_simulation_is_caught_in_its_log():
 def test_tables_missing_or_garbled_fail(tmp_path):
     good = tmp_path / "good.dat"
     good.write_text(" frequency t_re t_im\n 1 2 3\n 2 4 6\n")
-    assert list(load_table(good, "frequency")["t_im"]) == [3.0, 6.0]
+    assert list(load_record(good, "frequency")[1]["t_im"]) == [3.0, 6.0]
     with pytest.raises(MeasureError):
-        load_table(tmp_path / "none.dat", "frequency")
+        load_record(tmp_path / "none.dat", "frequency")
     with pytest.raises(MeasureError):
-        load_table(good, "time")
+        load_record(good, "time")
     garbled = tmp_path / "garbled.dat"
     garbled.write_text(" frequency t_re t_im\n 1 2 3\n 2 4\n")
     with pytest.raises(MeasureError):
-        load_table(garbled, "frequency")
+        load_record(garbled, "frequency")
 
 
 # BENCH READERS ON THE PROJECT'S CASES

@@ -92,8 +92,24 @@ other blocks' schematics. Later commits change only the README, doc/, signoff/pe
 The 2.495 us offset set is the second step of `make offset-ends` (benches/ends.toml), run once outside CI on
 the committed deck; the 2.505 us set is the sign-off run's, the target's first step. The planted faults are
 caught: a start-up kick on the wrong node fails startup, a clamp one clock short fails logic_bench, a
-dead-time resistor drawn a tenth as long fails chop_dead_time (4.94 ns at fast_hot) and moves the model's
-phase-width term, and one R2 unit drawn 3 um short fails core_gain_error.
+dead-time resistor drawn a tenth as long fails chop_dead_time (4.94 ns at fast_hot), and one R2 unit drawn 3
+um short fails core_gain_error. The dead-time fault moves the model's figures: the model bench at tt on a
+patched copy (`signoff sim signoff/armodo.toml model --corner tt`, run once outside CI) gives a phase-width
+difference of -26.3 ns against -10.2 ns, a chopped Gm1 of 352.3 against 351.2 uS and an injection offset of
+-0.76 against -1.21 uV.
+
+### Runs outside CI
+
+Each ran once in this form, on the committed decks, with the extracted core and the other blocks' schematics:
+
+| target | what | result |
+|---|---|---|
+| `make offset-ends` (second step) | offset, 20 samples a corner, CLK high time 2.495 us | all 60 complete; worst 24.09 uV (slow_cold, sample 18), 21.89 uV tt, 20.70 uV fast_hot |
+| `make cmrr-mismatch` | CMRR, 20 samples a corner | worst 112.15 dB (tt, sample 2), 113.95 dB slow_cold, 112.82 dB fast_hot; 4 of 60 runs stop with 'timestep too small' (signoff/pending) |
+| `make supply-step` | 0.1 V on AVDD alone, no mismatch | -1.08 uV at tt (99.3 dB), -1.63 uV at slow_cold (95.7 dB), -1.03 uV at fast_hot (99.7 dB), input-referred |
+| `make clock-stop` | CLK held low 52.5 us at +10 mV, 2 samples a corner | OUT moves up to 62.1 mV (tt) and 70.3 mV (fast_hot), back within 0.1 % 27.5-47.5 us after the clock returns; both slow_cold runs stop with 'timestep too small' (signoff/pending) |
+| `make floor`'s run at every corner | offset without mismatch | -8.94 uV tt, -10.30 uV slow_cold, -8.05 uV fast_hot |
+| `make tight` | floor and samples 1, 2 at chgtol 1e-16, tmax 20 ns | -8.910, -3.256, -14.951 uV, within 0.09 uV of the CI settings |
 
 ### Crossings
 
@@ -145,12 +161,13 @@ is on R1's bus.
 |---|---|
 | drc (the kit's KLayout deck), lvs, pex ("c") | clean, match, 1.83 pF of wiring capacitance |
 | area | 24,200 um2 (184.7 x 131.0 um) |
-| core_gain_error (coregain, extracted) | at most 0.0010 % over the corners (at most 0.5 %) |
-| planted fault (one R2 unit 31.8 um instead of 34.8 um) | LVS still matches; core_gain_error 0.77 % at every corner |
+| core_gain_error (coregain, extracted, 20 mismatch samples a corner) | worst 0.409 % (slow_cold, sample 8), rms 0.20 % (at most 0.5 %) |
+| planted fault (one R2 unit 31.8 um instead of 34.8 um) | LVS still matches; core_gain_error up to 1.076 % (slow_cold, sample 15), 51 of 60 samples over the limit |
 
 Every whole-circuit bench simulates this extraction. AVDD, the four phase lines and VSS have rows of their
 own in the channel, so no gate or output net runs beside a phase line: with the phases packed among the
-signals the offset floor at tt was -31.7 uV. With the present drawing it is -8.92 uV (`make floor`).
+signals the offset floor at tt was -31.7 uV. With the present drawing it is -8.94 uV (`make floor`'s run, `signoff sim signoff/armodo.toml offset
+--samples 0`).
 
 ## Documents
 

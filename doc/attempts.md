@@ -86,14 +86,14 @@ whose figure is the mean of the last 4 periods, checked against the 4 before (fa
 document). Figures are from `signoff sim signoff/armodo.toml offset` on the committed deck, which runs the
 sign-off's deck and seeds:
 
-- All 60 runs complete. Worst 20.74 uV at tt (sample 15), 21.67 uV at slow_cold (sample 15), 17.28 uV at
-  fast_hot.
+- All 60 runs complete. Worst 20.74 uV at tt, 21.67 uV at slow_cold and 20.08 uV at fast_hot, sample 15
+  at each corner (the clean-clone CI run of commit cc28781 gave the same figures).
 - The shorter run moves no figure by more than 0.4 uV. The floor at the three corners and samples 1 to 5
   at each corner ran to 180 us; their 4-period figures at 110 us differ from the 10-period figures at 180
   us by at most 0.40 uV (slow_cold sample 1), 0.14 uV at tt and 0.03 uV at fast_hot, and by 0.00 uV on
   the floors (-8.945, -10.301 and -8.046 uV).
 - `make tight` (chgtol 1e-16, tmax 20 ns) gives -8.910, -3.256 and -14.951 uV on the floor and samples 1
-  and 2 at tt, against -8.945, -3.345 and -14.967 uV at the CI settings: within 0.09 uV.
+  and 2 at tt, against -8.941, -3.345 and -14.967 uV at the CI settings: within 0.09 uV.
 
 ## CI time (make test at most 150 CPU-minutes)
 

@@ -50,10 +50,17 @@ CLK's high time sets the widths of the two chopper phases. An error of 5 ns leav
 offset in the output, about 8 uV at 4 mV of raw offset, so the offset is given below at both ends of the
 tolerance.
 
-If CLK stops while EN is high, the choppers rest in one phase and READY stays high, but OUT moves to REF plus 100
-times the raw offset of the transconductors. The design review found +128.5 mV at tt (mismatch sample 15) and
--71.4 mV at fast_hot (sample 1), 7 to 13 % of full scale, back within 1 mV 25 to 45 us after the clock returned
-(Review of the drawn core, R15). The system must keep CLK running while it reads OUT, or drop EN.
+If CLK stops while EN is high, the choppers rest in one phase and READY stays high, but OUT moves towards REF
+plus 100 times the raw offset of the transconductors: +128.5 mV at tt for mismatch sample 15 and -71.4 mV at
+fast_hot for sample 1 with the clock held for good, 7 to 13 % of full scale (Review of the drawn core, R15).
+With CLK held low for 52.5 us during a run at +10 mV (`make clock-stop`, two mismatch samples a corner), OUT
+moved by up to 62.1 mV at tt and 70.3 mV at fast_hot, and was back within 0.1 % 32.5 to 47.5 us (tt) and 27.5
+to 42.5 us (fast_hot) after the clock returned. At slow_cold both runs stopped with 'timestep too small' and
+gave no figure. The system must keep CLK running while it reads OUT, or drop EN.
+
+A step of 0.1 V on AVDD alone moves the input-referred output by -1.08 uV at tt (99.3 dB), -1.63 uV at
+slow_cold (95.7 dB) and -1.03 uV at fast_hot (99.7 dB), without mismatch (`make supply-step`). The step itself
+kicks OUT by about 40 mV for some tens of microseconds.
 
 During the clamp, while the bias starts, OUT dips below REF by 0.20 V (fast_hot) to 0.27 V (slow_cold). It is
 more than 10 mV below REF from about 7 to 39 us after EN, with its lowest point 13 to 24 us after EN (wakeup
@@ -72,11 +79,13 @@ estimates from .noise with the choppers held, or from the model, as marked.
 | Gain error from 40 dB | <= 0.5 % | 0.047 % (signed gain 99.953 V/V); 0.034 % tt, 0.036 % fast_hot | slow_cold | extracted core, system bench |
 | Gain error set by the core, 20 mismatch samples | <= 0.5 % | 0.409 % (sample 8) | slow_cold | extracted core alone, coregain bench (core configuration) |
 | Output error, +10, 0 and -10 mV | <= 1 % FS | 0.140 % FS; 0.115 % FS at tt | slow_cold | extracted core, system bench |
-| Input offset, 20 mismatch samples, CLK high time 2.505 us | <= 50 uV | 21.7 uV (sample 15); 20.7 uV tt, 17.3 uV fast_hot | slow_cold | extracted core, offset bench |
+| Input offset, 20 mismatch samples, CLK high time 2.505 us | <= 50 uV | 21.7 uV (sample 15); 20.7 uV tt, 20.1 uV fast_hot | slow_cold | extracted core, offset bench |
 | Input offset, 20 mismatch samples, CLK high time 2.495 us | <= 50 uV | 24.1 uV (sample 18); 21.9 uV tt, 20.7 uV fast_hot | slow_cold | extracted core, `make offset-ends` |
-| Input offset without mismatch | | -8.9 uV tt, -10.3 uV slow_cold, -8.0 uV fast_hot | | extracted core, offset deck without mismatch, run to 180 us |
+| Input offset without mismatch | | -8.9 uV tt, -10.3 uV slow_cold, -8.0 uV fast_hot | | extracted core, offset bench without mismatch (`signoff sim signoff/armodo.toml offset --samples 0`) |
 | Input offset, stretch | <= 10 uV | 24.1 uV, missed | slow_cold | as above |
 | CMRR at DC, 0.5 V common-mode step | >= 100 dB | 117.9 dB; 121.2 dB slow_cold, 118.6 dB fast_hot | tt | extracted core, cmrr bench, no mismatch |
+| CMRR with mismatch, 20 samples | | 112.15 dB (sample 2); 113.95 dB slow_cold, 112.82 dB fast_hot (18 of 20 runs each) | tt | extracted core, `make cmrr-mismatch` |
+| Input change for 0.1 V on AVDD alone | | -1.63 uV (95.7 dB); -1.08 uV tt, -1.03 uV fast_hot | slow_cold | extracted core, `make supply-step`, no mismatch |
 | Input noise at 200 kHz, bridge included | <= 30 nV/rtHz | 20.2; 18.4 tt, 16.7 slow_cold | fast_hot | extracted core, noise bench, estimate |
 | Input noise at 200 kHz, stretch | <= 20 nV/rtHz | 20.2, missed by 0.21 | fast_hot | as above |
 | Input noise, 0.1 to 10 Hz | | 53-66 nVrms | fast_hot | noise bench, estimate; model 53-66 nVrms |
@@ -84,7 +93,7 @@ estimates from .noise with the choppers held, or from the model, as marked.
 | Wake-up, EN to within 0.1 % of the final output, +/-10 mV | <= 300 us | 185 us (-10 mV); 155-180 us elsewhere; READY 87.5 us after EN | slow_cold | extracted core, wakeup bench |
 | AVDD current, running | <= 650 uA at tt | 608.7 uA; 510.6 uA slow_cold, 751.5 uA fast_hot (not bounded) | tt | extracted core, system bench |
 | AVDD current, powered down at 105 C | <= 1 uA | 0.012 uA, worst of four off phases | fast_hot | extracted core, supply bench |
-| Phase margin, OUT = REF +/- 1 V | >= 45 deg | 89.3 deg; crossover 10.4-15.2 kHz, loop gain at 1 Hz >= 73.3 dB | slow_cold | extracted core, loop bench |
+| Phase margin, OUT = REF +/- 1 V | >= 45 deg | 89.3 deg; crossover 10.4-16.1 kHz over both output extremes, loop gain at 1 Hz >= 73.3 dB | slow_cold | extracted core, loop bench |
 | Cascode VDS - VDSAT, X's room to its window | | >= 0.165 V; >= 0.44 V | fast_hot | extracted core, loop bench |
 | Bias start-up to 99 % | <= 40 us | 12.75 us | fast_hot | bias schematic, startup bench |
 | Model's gain error against the transistors | <= 0.1 pp | 0.033 pp; 0.027 tt, 0.023 fast_hot | slow_cold | model bench |
@@ -97,8 +106,9 @@ estimates from .noise with the choppers held, or from the model, as marked.
 | Core area | | 24,200 um2 (184.7 x 131.0 um), DRC clean, LVS match | | core configuration |
 
 The worst offset over both ends of CLK's tolerance is 24.1 uV, so the offset holds for a high time of 2.5 us +/-
-5 ns. CMRR with mismatch has not been run here; the design review measured 112.1 and 114.7 dB on tt samples 1
-and 2 (Review of the drawn core, R14).
+5 ns. With mismatch (`make cmrr-mismatch`, 20 samples a corner) CMRR is at least 112.15 dB at tt (sample 2),
+113.95 dB at slow_cold and 112.82 dB at fast_hot; two runs at each of slow_cold and fast_hot stopped with
+'timestep too small' and gave no figure.
 
 ## Main curves
 
@@ -144,9 +154,14 @@ simulations that the model bench runs at each corner, beside a short chopped tra
 | slow_cold | 99.987 | 99.955 | 0.033 | 16.7 | 527 |
 | fast_hot | 99.987 | 99.964 | 0.023 | 20.2 | 639 |
 
-The gains are from the sign-off run's model bench; the 0.1 Hz to 1 kHz noise from `python3 -m model.records` on
-that run's parameters (the second step of `make model-records`), whose one-second records at 0 and +/-10 mV
-give the same band within 1.1 %. Two terms are missing, so the model is not yet a substitute for the
-transistors on offset: the chopped loop loses about 0.025 % more gain than the held loop's 1/T, and the
-demodulator's own injection (CH3, CH4) is left out, so the model's residual offset without mismatch is -1.3 uV
-against the transistors' -7.3 to -9.3 uV.
+The gains are from the sign-off run's model bench, and the 0.1 Hz to 1 kHz noise from `python3 -m model.records`
+on that run's parameters (the second step of `make model-records`). The one-second record at 0 mV gives the
+model's 1 Hz to 1 kHz band within 1.1 %. Three terms are missing, so the model is not yet a substitute for the
+transistors on offset and ripple:
+
+- The chopped loop loses about 0.025 % more gain than the held loop's 1/T.
+- The demodulator's own injection (CH3, CH4) is left out, so the model's residual offset without mismatch is
+  -1.3 uV against the transistors' -7.3 to -9.3 uV.
+- The model's ripple comes from the raw offset alone, which is nil without mismatch, while the transistors show
+  2.3-2.4 mVpp at OUT at +/-10 mV (edge spikes that grow with the signal). The one-second records carry no
+  ripple for that reason.

@@ -228,3 +228,26 @@ bench on its extraction); entries 30 to 33 from whole-circuit runs with the extr
     CH1/CH2 injection, the phase widths and the post-demodulator term, against -7.3 to -9.3 uV from the
     transistors. The injection of CH3 and CH4 into sa, sb and the cascode sources is not modelled. Not
     mended; no row judges the model's offset, and the datasheet quotes the transistors' figures.
+39. **The model's ripple misses the signal-dependent part.** Model bench, every corner, no mismatch:
+    ripple_model_mvpp is about 3e-7 mVpp against 2.32-2.45 mVpp from the transistors at +/-10 mV. The model's
+    only ripple term is the raw offset integrated on Cc, which is at the numerical floor without mismatch;
+    the transistors' ripple at full scale is made of spikes at the chopper edges. Not mended: no row
+    judges the ripple, and the datasheet names the gap.
+40. **The cmrr bench's low level was too short for a mismatch sample.** `make cmrr-mismatch` with levels of
+    120 us: tt samples 7 and 15 gave no figure, their last two 4-period means differing by 59.9 uV at OUT
+    against the 50 uV that a tenth of the limit allows. The level lengths had been set on a run without
+    mismatch, where the raw offset that the loop settles from after the held operating point is small. Fix:
+    the low level lasts 160 us (the high level stays 120 us, because the step itself moves OUT by tens of
+    uV only).
+41. **A supply step settles slower than the common-mode step.** `make supply-step` with 120 us after the
+    0.1 V step: at tt and slow_cold the last two 4-period means differed by 36 and 93 uV at OUT against 10
+    uV. A step of AVDD alone kicks OUT by about 40 mV, which undershoots and settles in about 80 us. Fix: the
+    run lasts 180 us after the step.
+42. **The clock-stop runs at slow_cold stop at a clock edge.** `make clock-stop`, slow_cold, mismatch samples 1
+    and 2: 'timestep too small' at 217.52 and 172.52 us, 24 ns after rising edges of CLK once the clock has
+    returned, at node bl, as in failures 34 and 36. The runs at tt and fast_hot complete. Not mended: the
+    bench is outside CI, and its slow_cold case stays listed in signoff/pending.
+43. **Four CMRR mismatch runs stop at clock edges.** `make cmrr-mismatch` with the 160 us low level: slow_cold
+    samples 4 and 19 and fast_hot samples 9 and 15 stop with 'timestep too small' at node bl, 0 to 24 ns
+    after a clock edge (2.5012, 117.5, 172.52 and 272.50 us). The other 56 runs complete. Not mended, as in
+    failures 34, 36 and 42; the target is outside CI and its four runs stay listed in signoff/pending.
