@@ -106,9 +106,8 @@ estimates from .noise with the choppers held, or from the model, as marked.
 | Core area | | 24,200 um2 (184.7 x 131.0 um), DRC clean, LVS match | | core configuration |
 
 The worst offset over both ends of CLK's tolerance is 24.1 uV, so the offset holds for a high time of 2.5 us +/-
-5 ns. With mismatch (`make cmrr-mismatch`, 20 samples a corner) CMRR is at least 112.15 dB at tt (sample 2),
-113.95 dB at slow_cold and 112.82 dB at fast_hot; two runs at each of slow_cold and fast_hot stopped with
-'timestep too small' and gave no figure.
+5 ns. Two CMRR mismatch runs at each of slow_cold and fast_hot stopped with 'timestep too small' and gave no
+figure.
 
 ## Main curves
 
