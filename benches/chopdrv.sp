@@ -45,7 +45,9 @@ XM2 m2 q2b fp avddc sg13_hv_pmos w=20u l=0.45u ng=2 as=6.8p ad=3.8p ps=41.4u pd=
 
 .control
 save v(avddc) v(ck) v(p1) v(p1b) v(p2) v(p2b) v(q1) v(q1b) v(q2) v(q2b) i(vavc) i(vt1) i(vt2) i(vn1) i(vn2) i(vm1) i(vm2)
-tran 0.1n 16.5u
+* tmax 1 ns: without it ngspice steps the whole run at 0.1 ns; the edges still take the steps they need
+* (figures within 0.06 ns of the 0.1 ns run)
+tran 0.1n 16.5u 0 1n
 let av = v(avddc)[0]
 let mid = av/2
 let v10 = 0.1*av
