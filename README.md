@@ -210,7 +210,13 @@ that everything that failed stands in signoff/pending.
 
 The whole of `make test` took 143.3 CPU-minutes (8,545 s user and 52 s system) and 21.4 minutes on 8 cores,
 from `/usr/bin/time` of `.ci/run` on a clean clone of commit cc28781 with an empty HOME, the sign-off run
-above. Wall time of each run in the 8-core run's folders, with up
+above. The same commit on 2 cores (`taskset -c 0,1`, clean clone, nothing else on those cores) took 147.1
+CPU-minutes and 76.4 minutes. Commit 186ddbb (cmrr's low level lengthened to 160 us, comments, outside-CI
+targets) took 150.9 CPU-minutes and 22.3 minutes on 8 cores, over the budget, with every bench a few percent
+slower than in the cc28781 run. Commit 4f70592 then set tmax in the chopper-driver and level-shifter
+benches, which had stepped every point at 0.1 and 1 ns: their six runs took 56 s of CPU in all against about
+12 CPU-minutes (chopdrv, its fault's three reruns and lvlshift), with figures within 0.06 ns and 0.01 mV.
+The CPU time of make test on commit 4f70592 itself was not measured to its end here. Wall time of each run in the 8-core run's folders, with up
 to eight runs at once:
 
 | bench | runs | each | all |
