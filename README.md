@@ -216,7 +216,7 @@ targets) took 150.9 CPU-minutes and 22.3 minutes on 8 cores, over the budget, wi
 slower than in the cc28781 run. Commit 4f70592 then set tmax in the chopper-driver and level-shifter
 benches, which had stepped every point at 0.1 and 1 ns: their six runs took 56 s of CPU in all against about
 12 CPU-minutes (chopdrv, its fault's three reruns and lvlshift), with figures within 0.06 ns and 0.01 mV.
-The CPU time of make test on commit 4f70592 itself was not measured to its end here. Wall time of each run in the 8-core run's folders, with up
+On commit 4f70592, `.ci/run` on a clean clone (8 cores, empty HOME) ended SIGNOFF PASS for both configurations, and make test took 139.3 CPU-minutes (8,306 s user and 55 s system) and 18.7 minutes; its 2-core time was not measured. Wall time of each run in the 8-core run's folders, with up
 to eight runs at once:
 
 | bench | runs | each | all |
