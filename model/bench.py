@@ -104,7 +104,7 @@ def core_chopped(folder, vdd, divider):
         time = columns["time"]
         start, stop = CORE_WINDOW
         current = eq.demodulated(time, columns["isab"], columns["v(q1)"], columns["v(q2)"], vdd / 2)
-        runs[name] = {key: window_mean(time, columns[key], start, stop) for key in ("vfb", "vref", "i(vsp)", "i(vsn)")}
+        runs[name] = {key: window_mean(time, columns[key], start, stop) for key in ("vfb", "vref", "vbal", "i(vsp)", "i(vsn)")}
         runs[name]["idemod"] = window_mean(time, current, start, stop)
         if name == "zero":
             widths = (phase_widths(time, columns["v(p1)"], vdd / 2), phase_widths(time, columns["v(p2)"], vdd / 2))
@@ -114,7 +114,7 @@ def core_chopped(folder, vdd, divider):
     gm2 = (fb["idemod"] - zero["idemod"]) / ((1.0 - (fb["vref"] - zero["vref"])) / divider)
     return {"gm1_chop_s": gm1, "gm2_chop_s": gm2, "width1_s": widths[0], "width2_s": widths[1],
             "q_inp_c": zero["i(vsp)"] / (2 * FCHOP), "q_inn_c": -zero["i(vsn)"] / (2 * FCHOP),
-            "vfb_pumped_v": zero["vfb"]}
+            "vfb_pumped_v": zero["vfb"], "vbal_pumped_v": zero["vbal"]}
 
 
 def transistor_gain(folder):
@@ -146,14 +146,17 @@ def model(parameters):
     r_fb = r1 * (parameters["core"]["divider"] - 1) / parameters["core"]["divider"]
     # FB has no ammeter: its pumped charge is read from its own mean, FB - REF = R_fb x 2 fchop q_fb
     q_fb = parameters["chopped"]["vfb_pumped_v"] / (2 * FCHOP * r_fb)
+    # CH2's REF side sits behind the balancing resistor, drawn equal to R1 || R2
+    r_ref = r_fb
+    q_ref = parameters["chopped"]["vbal_pumped_v"] / (2 * FCHOP * r_ref)
     raw = eq.raw_offset(parameters["loop"]["held_p1_v"], parameters["loop"]["held_p2_v"])
-    vos_ci = eq.injection_offset(parameters["chopped"]["q_inp_c"], parameters["chopped"]["q_inn_c"], q_fb, FCHOP, r_fb)
+    vos_ci = eq.injection_offset(parameters["chopped"]["q_inp_c"], parameters["chopped"]["q_inn_c"], q_fb, q_ref, FCHOP, r_fb, r_ref)
     vos_pw = eq.width_offset(raw, parameters["chopped"]["width1_s"], parameters["chopped"]["width2_s"], PERIOD)
     vos_post = eq.post_demodulator_offset(parameters["core"]["g_o_s"], parameters["core"]["gm1_s"], parameters["loop"]["na_nb_v"])
     unity = min(half["unity_hz"] for half in halves)
     white = np.hypot(parameters["noise"]["front_v"], parameters["noise"]["back_white_v"])
     flicker = parameters["noise"]["flicker_v2"]
-    return {"gain_vv": gain, "gain_held_vv": held, "gain_ideal_vv": ideal, "r_fb_ohm": r_fb, "q_fb_c": q_fb,
+    return {"gain_vv": gain, "gain_held_vv": held, "gain_ideal_vv": ideal, "r_fb_ohm": r_fb, "q_fb_c": q_fb, "q_ref_c": q_ref,
             "vos_raw_v": raw, "vos_ci_v": vos_ci, "vos_pw_v": vos_pw, "vos_post_v": vos_post,
             "vos_v": vos_ci + vos_pw + vos_post,
             "vos_held_v": eq.held_common(parameters["loop"]["held_p1_v"], parameters["loop"]["held_p2_v"]),
@@ -178,7 +181,7 @@ def figures(parameters, predicted, measured):
         "loop_pole2_mhz": min(half["p2_hz"] for half in halves) / 1e6,
         "loop_pm_min_deg": min(half["pm_deg"] for half in halves),
         "q_inp_fc": parameters["chopped"]["q_inp_c"] * 1e15, "q_inn_fc": parameters["chopped"]["q_inn_c"] * 1e15,
-        "q_fb_fc": predicted["q_fb_c"] * 1e15, "width_p1_minus_p2_ns": (parameters["chopped"]["width1_s"] - parameters["chopped"]["width2_s"]) * 1e9,
+        "q_fb_fc": predicted["q_fb_c"] * 1e15, "q_ref_fc": predicted["q_ref_c"] * 1e15, "width_p1_minus_p2_ns": (parameters["chopped"]["width1_s"] - parameters["chopped"]["width2_s"]) * 1e9,
         "vos_raw_uv": predicted["vos_raw_v"] * 1e6, "vos_ci_uv": predicted["vos_ci_v"] * 1e6, "vos_pw_uv": predicted["vos_pw_v"] * 1e6,
         "vos_post_uv": predicted["vos_post_v"] * 1e6, "vos_model_uv": predicted["vos_v"] * 1e6,
         "vos_held_common_uv": predicted["vos_held_v"] * 1e6, "vos_transistor_uv": measured["vos_v"] * 1e6,

@@ -5,7 +5,6 @@ import numpy as np
 from measure.periods import MeasureError
 
 BRIDGE_SIDE = 500.0  # Ohm, each bridge output
-REF_SOURCE = 10.0  # Ohm, REF's source
 NOMINAL_GAIN = 100.0
 
 
@@ -89,13 +88,14 @@ def second_pole(unity, margin, first):
 
 # OFFSET
 
-def injection_offset(q_inp, q_inn, q_fb, fchop, r_fb):
+def injection_offset(q_inp, q_inn, q_fb, q_ref, fchop, r_fb, r_ref):
     """Residual offset from the charge that CH1 and CH2 pump into their sources, in V.
 
     Each q is the mean charge per clock edge that flows out of the node into its source impedance, so each
-    node carries 2 fchop q. INP and INN see the bridge's 500 Ohm a side, FB the divider (R1 || R2), and the
-    loop refers FB's error to the input with the opposite sign."""
-    return 2 * fchop * (BRIDGE_SIDE * (q_inp - q_inn) - r_fb * q_fb)
+    node carries 2 fchop q. INP and INN see the bridge's 500 Ohm a side, FB the divider (R1 || R2) and CH2's
+    REF side the balancing resistor. The loop refers FB's error to the input with the opposite sign and the
+    REF side's with the same sign, so equal charges into equal resistances cancel."""
+    return 2 * fchop * (BRIDGE_SIDE * (q_inp - q_inn) - r_fb * q_fb + r_ref * q_ref)
 
 
 def raw_offset(held_phase1, held_phase2, gain=NOMINAL_GAIN):

@@ -77,10 +77,13 @@ def test_a_loop_that_never_crosses_fails():
 
 def test_injection_offset_from_known_charges_and_signs():
     # 10 fC a edge out of INP alone: 2 x 200 kHz x 10 fC = 4 nA through 500 Ohm, 2 uV
-    assert eq.injection_offset(10e-15, 0.0, 0.0, 200e3, 990.0) == pytest.approx(2e-6)
-    assert eq.injection_offset(0.0, 10e-15, 0.0, 200e3, 990.0) == pytest.approx(-2e-6)
-    assert eq.injection_offset(0.0, 0.0, 10e-15, 200e3, 990.0) == pytest.approx(-3.96e-6)
-    assert eq.injection_offset(10e-15, 10e-15, 0.0, 200e3, 990.0) == 0
+    assert eq.injection_offset(10e-15, 0.0, 0.0, 0.0, 200e3, 990.0, 990.0) == pytest.approx(2e-6)
+    assert eq.injection_offset(0.0, 10e-15, 0.0, 0.0, 200e3, 990.0, 990.0) == pytest.approx(-2e-6)
+    assert eq.injection_offset(0.0, 0.0, 10e-15, 0.0, 200e3, 990.0, 990.0) == pytest.approx(-3.96e-6)
+    assert eq.injection_offset(0.0, 0.0, 0.0, 10e-15, 200e3, 990.0, 990.0) == pytest.approx(3.96e-6)
+    assert eq.injection_offset(10e-15, 10e-15, 0.0, 0.0, 200e3, 990.0, 990.0) == 0
+    # CH2's charge balanced: equal charges into FB and the REF side behind equal resistances
+    assert eq.injection_offset(0.0, 0.0, 10e-15, 10e-15, 200e3, 990.0, 990.0) == 0
 
 
 def test_raw_offset_turns_with_the_phases_and_the_common_part_does_not():
@@ -277,7 +280,7 @@ def test_core_chopped_reads_a_known_gm_ratio(tmp_path):
     q2 = 3.3 - q1
     p1, p2 = q1.copy(), q2.copy()
     sign = np.where(q1 > 1.65, 1.0, -1.0)
-    zero = {"vin": 0 * time, "vfb": 1e-6 + 0 * time, "vref": 0 * time, "v(p1)": p1, "v(p2)": p2, "v(q1)": q1,
+    zero = {"vin": 0 * time, "vfb": 1e-6 + 0 * time, "vref": 0 * time, "vbal": 2e-6 + 0 * time, "v(p1)": p1, "v(p2)": p2, "v(q1)": q1,
             "v(q2)": q2, "isab": 0 * time, "i(vsp)": 4e-9 + 0 * time, "i(vsn)": 0 * time}
     write_record(tmp_path / "core_zero.dat", time, zero)
     write_record(tmp_path / "core_input.dat", time, dict(zero, isab=351e-6 * 0.01 * sign))
@@ -286,6 +289,7 @@ def test_core_chopped_reads_a_known_gm_ratio(tmp_path):
     assert chopped["gm1_chop_s"] == pytest.approx(351e-6, rel=1e-6)
     assert chopped["gm2_chop_s"] == pytest.approx(-350e-6, rel=1e-6)
     assert chopped["q_inp_c"] == pytest.approx(10e-15)
+    assert chopped["vbal_pumped_v"] == pytest.approx(2e-6)
     assert eq.ideal_gain(chopped["gm1_chop_s"], chopped["gm2_chop_s"], 100.0) == pytest.approx(100.0 * 351 / 350, rel=1e-6)
 
 
@@ -295,7 +299,7 @@ def test_model_of_a_known_corner():
                  "halves": [{"t0": 1e4, "p1_hz": 1.0, "unity_hz": 1e4, "pm_deg": 89.0, "p2_hz": 1e6}] * 2},
         "core": {"gm1_s": 350e-6, "gm2_s": -350e-6, "divider": 100.0, "r_divider_ohm": 100e3, "g_o_s": 0.0},
         "chopped": {"gm1_chop_s": 350e-6, "gm2_chop_s": -350e-6, "width1_s": 2.5e-6, "width2_s": 2.5e-6,
-                    "q_inp_c": 0.0, "q_inn_c": 0.0, "vfb_pumped_v": 0.0},
+                    "q_inp_c": 0.0, "q_inn_c": 0.0, "vfb_pumped_v": 0.0, "vbal_pumped_v": 0.0},
         "noise": {"front_v": 12e-9, "back_white_v": 16e-9, "flicker_v2": 20 * (20e-9) ** 2}}
     m = model(parameters)
     assert m["gain_vv"] == pytest.approx(100 * 1e4 / (1 + 1e4))

@@ -51,15 +51,16 @@ set noaskquit
 set wr_singlescale
 set wr_vecnames
 option chgtol=1e-14
-save INP INN REF OUT cm x1.fb p1 p2 q1 q2 vsp#branch vsn#branch vrf#branch vout#branch vsa#branch vsb#branch
+save INP INN REF OUT cm x1.fb x1.ref_ch2 p1 p2 q1 q2 vsp#branch vsn#branch vrf#branch vout#branch vsa#branch vsb#branch
 
 * ZERO INPUT
 tran 5n 17.5u 0 50n
 let vin = v(INP) - v(INN)
 let vfb = v(x1.fb) - v(REF)
 let vref = v(REF) - v(cm)
+let vbal = v(x1.ref_ch2) - v(REF)
 let isab = i(vsa) - i(vsb)
-wrdata core_zero.dat vin vfb vref v(p1) v(p2) v(q1) v(q2) isab i(vsp) i(vsn) i(vrf) i(vout)
+wrdata core_zero.dat vin vfb vref vbal v(p1) v(p2) v(q1) v(q2) isab i(vsp) i(vsn) i(vrf) i(vout)
 
 * INPUT AT FULL SCALE
 * +10 mV at the bridge, OUT at REF
@@ -69,8 +70,9 @@ tran 5n 17.5u 0 50n
 let vin = v(INP) - v(INN)
 let vfb = v(x1.fb) - v(REF)
 let vref = v(REF) - v(cm)
+let vbal = v(x1.ref_ch2) - v(REF)
 let isab = i(vsa) - i(vsb)
-wrdata core_input.dat vin vfb vref v(p1) v(p2) v(q1) v(q2) isab i(vsp) i(vsn) i(vrf) i(vout)
+wrdata core_input.dat vin vfb vref vbal v(p1) v(p2) v(q1) v(q2) isab i(vsp) i(vsn) i(vrf) i(vout)
 
 * FEEDBACK AT FULL SCALE
 * zero input, OUT at REF + 1 V
@@ -81,7 +83,8 @@ tran 5n 17.5u 0 50n
 let vin = v(INP) - v(INN)
 let vfb = v(x1.fb) - v(REF)
 let vref = v(REF) - v(cm)
+let vbal = v(x1.ref_ch2) - v(REF)
 let isab = i(vsa) - i(vsb)
-wrdata core_feedback.dat vin vfb vref v(p1) v(p2) v(q1) v(q2) isab i(vsp) i(vsn) i(vrf) i(vout)
+wrdata core_feedback.dat vin vfb vref vbal v(p1) v(p2) v(q1) v(q2) isab i(vsp) i(vsn) i(vrf) i(vout)
 .endc
 .end
