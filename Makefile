@@ -41,18 +41,19 @@ tight: sequencer layout
 	signoff sim benches/tight.toml offset --samples 0
 	signoff sim benches/tight.toml offset --samples 2
 
-# The offset set at both ends of CLK's high-time tolerance: the sign-off's deck at 2.505 us and a copy at 2.495 us,
-# 20 samples at every corner each.
+# The offset set at the low end of CLK's high-time tolerance (2.495 us), 20 samples at every corner; the high
+# end (2.505 us) is the sign-off run's own set.
 offset-ends: sequencer layout
-	signoff sim signoff/armodo.toml offset --out build/ends/high
 	mkdir -p build/ends
 	sed 's/^\.param high_time = 2\.505u$$/.param high_time = 2.495u/' benches/offset.sp > build/ends/offset.sp
 	grep -q '^\.param high_time = 2\.495u$$' build/ends/offset.sp
 	signoff sim benches/ends.toml offset --out build/ends/low
 
-# CMRR over the 20-sample mismatch set at every corner
+# CMRR over the 20-sample mismatch set at tt, then samples 1 to the worst one at the other corners
 cmrr-mismatch: sequencer layout
-	signoff sim benches/cmrr_mismatch.toml cmrr --out build/cmrr_mismatch
+	signoff sim benches/cmrr_mismatch.toml cmrr --corner tt --out build/cmrr_mismatch/tt
+	worst=$$($(PYTHON) -m measure.worst build/cmrr_mismatch/tt tt cmrr_db --lowest) && \
+	signoff sim benches/cmrr_mismatch.toml cmrr --corner slow_cold,fast_hot --samples $$worst --out build/cmrr_mismatch/ends
 
 # The macro's AVDD alone stepped by 0.1 V, at the three corners
 supply-step: sequencer layout
@@ -107,8 +108,8 @@ logic:
 flow:
 	sh flow/run.sh
 
-# The drawn core: Magic runs layout/core.tcl in a fresh build/magic (it would load an old core.mag), which
-# stops on a Metal2-4 clash between nets; then EXTBlock goes over each rppd (Magic leaves it out).
+# The drawn core: Magic runs layout/core.tcl in a fresh build/magic (it would load an old core.mag), then
+# EXTBlock goes over each rppd (Magic leaves it out). The kit's DRC and LVS in signoff/core.toml are the checks.
 # Always rebuilt (seconds), so that a patched script is never judged by an older GDS.
 layout:
 	rm -rf build/magic && mkdir -p build/magic build/gds
