@@ -22,7 +22,7 @@ XA AVDD DVDD 0 INP INN REF OUT bias_en chop_ck ready armodo
 .control
 set noaskquit
 save OUT REF
-tran 20n 110u 0 100n
+tran 20n 120u 0 100n
 let vd = v(OUT) - v(REF)
 set wr_singlescale
 set wr_vecnames

@@ -397,28 +397,37 @@ sense amplifier alone with ideal level shifters, outside the benches.
      - FB couples 7.04, 3.78, 6.70 and 3.46 fF to p1, p1b, p2 and p2b. Moving FB's phase couplings to VSS
        moves the extracted floor from -8.92 to -6.42 uV against -3.46 uV on the schematic.
      - medium
-     - Chopper exits ordered gate, bulk, source, drain (or a grounded track between), equal coupling to a
-       phase and its complement, CH2's charge into FB and REF balanced; a supply-step bench.
-     - `make floor` on the extracted core and the schematic; `make supply-step` (benches/supplystep.toml).
-     - Open for the drawing. The supply-step bench is built: 0.1 V on AVDD alone moves the input by -1.08
-       uV at tt (99.3 dB), -1.63 uV at slow_cold (95.7 dB) and -1.03 uV at fast_hot (99.7 dB), without
-       mismatch.
+     - Chopper exits ordered gate (outside the ring), bulk, source, drain. The phase tracks sit at the top
+       of the channel behind a VSS track, so every other net's line crosses each phase track once. CH2's
+       REF side goes through a 991 Ohm rppd (R1 || R2), which balances the source resistances that CH2's
+       edge charge meets (failure 45). A supply-step bench.
+     - `make floor` on the extracted core and the schematic, at every corner; `make supply-step`
+       (benches/supplystep.toml).
+     - Fixed. FB now couples 0.74, 1.24, 0.85 and 1.34 fF to p1, p1b, p2 and p2b, and INP, INN and REF
+       alike, so the charge into FB and the REF side is equal. Extracted floor against the schematic's:
+       +0.88 against +0.11 uV (tt), +3.05 against +2.14 uV (slow_cold), -2.03 against -2.58 uV (fast_hot).
+       The supply step is in the README's runs outside CI.
    * - R17. The core's gain spread under mismatch takes most of the gain limit
      - coregain over 20 samples: worst 0.385 % (tt), 0.409 % (slow_cold), 0.359 % (fast_hot), sigma
        0.19-0.21 %, so three sigma is about 0.6 %.
      - high
-     - More and wider degeneration units in one common-centroid row across both transconductors, R2/R1
-       units of twice the width.
-     - core_gain_error with 20 samples at every corner (signoff/core.toml, now locked).
-     - Open. The sampled row holds on the present drawing (every sample under 0.5 %); the spread is not
-       reduced yet.
+     - Degeneration as four 6 kOhm units a leg (w 2 l 46.2), sixteen in one row A B C D D C B A twice;
+       R2/R1 units 2 um wide (w 2 l 69.6); tails of 50u/4u units (2000 um2 each), because with the
+       resistors alone the spread stayed at 0.109 % (failure 44). Area 35,960 um2.
+     - core_gain_error with 20 samples at every corner (signoff/core.toml); `make gain-mismatch` at the
+       three corners.
+     - Fixed. Sigma of the core's gain on the extraction (20 samples): 0.093 % (tt), 0.096 % (slow_cold),
+       0.089 % (fast_hot), before the balancing resistor of R16 moved the draws; the sign-off run's figures are
+       in the README.
    * - R18. The layout script holds a track allocator and a spacing checker
      - layout/core.tcl (425 lines) assigns channel tracks and checks spacing pair by pair; dead settings;
        the tails' centroid 0.5 um off the input array's axis.
      - low
-     - Tracks at fixed positions from a short table, no spacing checker, whole-word names, tails on axis.
-     - The core's DRC and LVS in signoff.
-     - Open.
+     - Rewritten: a table of 21 track rows, no spacing checker, whole-word names, section labels in
+       capitals, the lower row mirrored about the input array's axis.
+     - The core's DRC and LVS in signoff; the planted R2 fault.
+     - Fixed. DRC clean and LVS matched on the first drawing of the script; the R2 fault (one unit 63.6 um
+       instead of 69.6 um) still passes LVS and fails core_gain_error.
    * - R19. Style
      - rtl/sequencer.sv opens with a long header; cells/bias.spice, cells/core.spice, benches/blocks.toml
        and benches/supply.sp carry header-like notes, textbook lines or strung facts.

@@ -3,7 +3,9 @@
 .include benches/control_run.inc
 .include benches/fixture.inc
 .param ramped = 0
-.option chgtol=1e-13 trtol=3
+* trtol 4, because with 3 the runs at slow_cold and then fast_hot stopped just after a clock edge
+* (timestep too small at bl); at slow_cold it agrees with chgtol 1e-14 and trtol 3 within 3 uV at OUT
+.option chgtol=1e-13 trtol=4
 .include benches/opguess.inc
 
 Vcm bgnd 0 0

@@ -80,13 +80,15 @@ end
 * PHASE 2 AT ZERO INPUT
 alter vsp dc = 0
 alter vsn dc = 0
-alter vck dc = $dvdd_level
-op
-let idd_ua = 1e6*i(vidd)
-let run_v = v(xa.xm.run)
-let p2_out_ref_v = v(OUT) - v(REF)
-let p2_na_nb_v = v(xa.xm.xs.na) - v(xa.xm.xs.nb)
-let p2_p2_v = v(xa.p2)
+* The clock input is swept up from the phase-1 hold, each point starting from the last: a fresh operating
+* point with phase 1's nodesets failed at slow_cold, and the transient fallback found the macro off.
+dc vck 0 $dvdd_level 0.01
+let last = length(v(OUT)) - 1
+let idd_ua = 1e6*i(vidd)[last]
+let run_v = v(xa.xm.run)[last]
+let p2_out_ref_v = v(OUT)[last] - v(REF)[last]
+let p2_na_nb_v = v(xa.xm.xs.na)[last] - v(xa.xm.xs.nb)[last]
+let p2_p2_v = v(xa.p2)[last]
 print idd_ua run_v p2_out_ref_v p2_na_nb_v p2_p2_v
 .endc
 .end

@@ -251,3 +251,40 @@ bench on its extraction); entries 30 to 33 from whole-circuit runs with the extr
     samples 4 and 19 and fast_hot samples 9 and 15 stop with 'timestep too small' at node bl, 0 to 24 ns
     after a clock edge (2.5012, 117.5, 172.52 and 272.50 us). The other 56 runs complete. Not mended, as in
     failures 34, 36 and 42; the target is outside CI and its four runs stay listed in signoff/pending.
+44. **The core's gain spread was set by the tails as much as by the resistors.** coregain on the schematic,
+    200 mismatch samples at tt: sigma of the gain 0.224 % with the first drawing, 0.195 % with R2/R1 units 2
+    um wide, 0.151 % with four 6 kOhm degeneration units a leg, 0.109 % with both. With every resistor made
+    huge (16 times the area) it was still 0.091 %, and 0.060 % once the tails had four times their gate area
+    as well. Cause: the tail current ratio of the two transconductors enters the Gm ratio through gm (weight
+    ~0.23), and each tail's 500 um2 gave ~0.08 % of gain sigma. Fix: tails of ten 50u/4u units (the bias
+    unit's W/L, 2000 um2 each) besides the resistors: 0.089 % at every corner over 200 samples on the
+    schematic, and 0.093, 0.096 and 0.089 % (tt, slow_cold, fast_hot) over the locked 20 on the extracted core.
+45. **With the phase lines moved, the extracted floor still stood 3.7 uV from the schematic's.** `make floor`
+    on the redrawn core before the balancing resistor: -5.51 uV extracted, -1.81 uV on the schematic (tt).
+    Moving every phase coupling of the extraction to VSS moved it by less than 0.4 uV, and dropping every
+    wiring capacitance gave -5.54 uV. The schematic with the extraction's chopper devices gave -5.75 uV, and
+    the schematic with only `pre_layout=0` on its chopper devices -5.74 uV. Cause: Magic's extraction marks
+    its devices `pre_layout=0`, for which the kit drops the switches' fringe capacitance and 10 nm of overlap,
+    so their edge charge changes; CH2 put that charge into FB (990 Ohm) and REF (10 Ohm), and the unequal
+    source resistances turned it into offset. Fix: CH2's REF side through a 991 Ohm rppd (R1 || R2). On the
+    schematic the floor is then +0.11 uV, and +0.29 uV with `pre_layout=0` on the switches. The extracted
+    floor is within 1 uV of the schematic's at every corner: +0.88 against +0.11 uV (tt), +3.05 against +2.14
+    uV (slow_cold), -2.03 against -2.58 uV (fast_hot). Failure 6 tried the same resistor on the first cut,
+    whose floor of -12.5 uV came from terms after the demodulator.
+46. **Two offset runs at slow_cold were not settled at 110 us with the redrawn core.** CI run of commit 5ac06c1:
+    slow_cold samples 9 and 15 gave no figure, their last two 4-period means differing by 0.59 and 0.52 mV at
+    OUT against 0.5 mV. The redrawn core's extra instances change every later mismatch draw, and these two
+    samples start the chopped loop 163 and 141 mV from their end value (the held raw offset), so at slow_cold's
+    14 us time constant the last 20 us still moved. Fix: the offset runs last 120 us (about 6 CPU-minutes more
+    in CI); the same two runs then settle (see the README's CI time).
+47. **The model's phase-2 hold found the macro off at slow_cold.** CI run of commit 5ac06c1, model bench,
+    slow_cold: the phase-2 operating point failed Newton, gmin and source stepping, and the transient fallback
+    gave an idle macro (0.02 uA, p2 at 0.33 V), which the model rejected. A fresh operating point there starts
+    from phase 1's nodesets, and the redrawn core tipped it over. Fix: the deck sweeps the clock input up from the
+    phase-1 hold (`dc vck`), so every point starts from the one before.
+48. **The model's chopped gain runs stopped at clock edges on the redrawn core.** Model bench, gain deck at
+    +5 mV: slow_cold stopped with 'timestep too small' at bl 30 ns after the edge at 45 us (chgtol 1e-13,
+    trtol 3); with chgtol 1e-14 slow_cold completed and fast_hot stopped 12 ns after the edge at 22.5 us, and
+    tmax 50 ns stopped at 5 us. Not root-caused, as in failures 34, 36, 42 and 43. Fix: trtol 4 in the model's
+    gain deck. All six runs (three corners, +/-5 mV) complete, and at slow_cold OUT agrees with the chgtol
+    1e-14 run within 3 uV. An rshunt of 1e10 also completed but moved OUT by 0.7 mV, and was not taken.
