@@ -66,8 +66,9 @@ clock-stop: sequencer layout
 # The datasheet's plots in doc/plots, from a sign-off run's folder and the offset set at 2.495 us (make
 # offset-ends). Generated files, committed with this generator.
 RUN ?= build/signoff/armodo
+LABEL ?= $(RUN)
 datasheet-plots:
-	$(PYTHON) -m measure.plots datasheet $(RUN) doc/plots --low-end build/ends/low
+	$(PYTHON) -m measure.plots datasheet $(RUN) doc/plots --low-end build/ends/low --label "$(LABEL)"
 
 crossings: sequencer layout
 	for bench in loop noise startup chopdrv lvlshift offset; do signoff sim benches/crossings.toml $$bench --samples 0 || exit 1; done

@@ -376,12 +376,12 @@ sense amplifier alone with ideal level shifters, outside the benches.
      - tt, mismatch samples 1 and 2: 112.13 and 114.73 dB against 118.0 dB without mismatch.
      - medium
      - A make target for CMRR over 20 samples at tt and its worst sample at the other corners.
-     - `make cmrr-mismatch` (benches/cmrr_mismatch.toml): 20 samples at every corner.
-     - Open in part. Worst 112.15 dB at tt (sample 2; sample 1 114.74 dB), 113.95 dB at slow_cold and
-       112.82 dB at fast_hot (sample 2 at both), against 117.9 dB without mismatch. Two samples at each of
-       slow_cold and fast_hot stop with 'timestep too small' just after a clock edge (failure 43,
-       signoff/pending). The target first showed that the bench's 120 us low level was too short for a
-       mismatch sample (failure 40).
+     - `make cmrr-mismatch` (benches/cmrr_mismatch.toml): 20 samples at tt, then samples 1 to tt's worst at
+       slow_cold and fast_hot.
+     - Fixed, one run open. On the redrawn core (commit 5ac06c1) the worst of the 20 at tt is 119.70 dB
+       (sample 9); samples 1 to 9 give at least 120.52 dB at slow_cold and 119.94 dB at fast_hot. slow_cold
+       sample 4 stops with 'timestep too small' just after a clock edge (signoff/pending). The target first
+       showed that the bench's 120 us low level was too short for a mismatch sample (failure 40).
    * - R15. A stopped clock leaves the output at 100 times the raw offset while READY stays high
      - Choppers held: OUT = REF + 100 Vos_raw, +128.5 mV at tt sample 15 and -71.4 mV at fast_hot sample
        1, with READY asserted. The README's held-clock recovery ran without mismatch only.
@@ -390,9 +390,10 @@ sense amplifier alone with ideal level shifters, outside the benches.
        mismatch samples.
      - `make clock-stop` (benches/clockstop.toml): CLK held low for 52.5 us during a run at +10 mV, two
        mismatch samples at every corner.
-     - Open in part. The datasheet states it. OUT moves by 18.6-62.1 mV at tt and 16.6-70.3 mV at fast_hot
-       and is back within 0.1 % 32.5-47.5 us and 27.5-42.5 us after the clock returns. Both slow_cold runs
-       stop with 'timestep too small' (failure 42, signoff/pending). No clock-loss flag is built.
+     - Fixed but for the flag. The datasheet states it. On the redrawn core (commit 5ac06c1) all six runs
+       complete: OUT moves by up to 66.3 mV (tt), 56.9 mV (slow_cold) and 77.8 mV (fast_hot) and is back
+       within 0.1 % at most 47.5, 52.5 and 42.5 us after the clock returns. No clock-loss flag is built
+       (signoff/pending).
    * - R16. The phase lines run beside the chopper's source nets, and CH2 sees unequal source impedances
      - FB couples 7.04, 3.78, 6.70 and 3.46 fF to p1, p1b, p2 and p2b. Moving FB's phase couplings to VSS
        moves the extracted floor from -8.92 to -6.42 uV against -3.46 uV on the schematic.

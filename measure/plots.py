@@ -124,10 +124,21 @@ def wakeup(run, out, label=None):
 
 
 def offset_samples(folder, corner):
-    paths = glob.glob(os.path.join(folder, "spec", "offset", f"{corner}_sample_*"))
+    """The samples' offsets, and the samples whose run ngspice stopped ('timestep too small'), which have none.
+    Any other run without a figure fails."""
+    paths = sorted(glob.glob(os.path.join(folder, "spec", "offset", f"{corner}_sample_*")))
     if not paths:
         raise MeasureError(f"{folder}: no offset samples at {corner}")
-    return [figure_of(path, "vos_uv") for path in paths]
+    values, stopped = [], []
+    for path in paths:
+        try:
+            values.append(figure_of(path, "vos_uv"))
+        except MeasureError:
+            log = os.path.join(path, "run.log")
+            if not (os.path.exists(log) and "Timestep too small" in open(log).read()):
+                raise
+            stopped.append(os.path.basename(path))
+    return values, stopped
 
 
 def offset(run, out, low_end=None, label=None):
@@ -135,9 +146,11 @@ def offset(run, out, low_end=None, label=None):
     ends = [(run, "high time 2.505 us", -0.12, "o")]
     if low_end:
         ends.append((low_end, "high time 2.495 us", 0.12, "s"))
+    missing = []
     for index, corner in enumerate(CORNERS):
         for folder, legend, shift, marker in ends:
-            values = offset_samples(folder, corner)
+            values, stopped = offset_samples(folder, corner)
+            missing += [f"{name} ({legend})" for name in stopped]
             axes.plot(np.full(len(values), index + shift), values, marker, ms=4, mfc="none",
                       color=COLOURS[corner], label=legend if index == 0 else None)
     for bound in (LIMIT_UV, -LIMIT_UV):
@@ -146,7 +159,11 @@ def offset(run, out, low_end=None, label=None):
     axes.set_ylabel("input offset (uV)")
     axes.legend(fontsize=8)
     axes.grid(alpha=0.3)
-    stamp(figure, f"{label or run}" + (" and the offset set at 2.495 us" if low_end else "") + ", offset bench, 20 samples a corner, extracted core")
+    if missing:
+        axes.text(0.01, 0.02, "no figure (ngspice stopped): " + ", ".join(missing), transform=axes.transAxes, fontsize=7)
+    stamp(figure, f"{label or run}" + (" and the 2.495 us set" if low_end else "") + ", offset bench, extracted core")
+    for name in missing:
+        print(f"plots: no figure for {name}: ngspice stopped with 'timestep too small'")
     save(figure, out)
 
 

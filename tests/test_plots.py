@@ -25,3 +25,17 @@ def test_a_folder_without_a_measure_command_fails(tmp_path):
     (tmp_path / "post.log.cmd").write_text("cd /work && true\n")
     with pytest.raises(MeasureError, match="no 'python3 -m measure' command"):
         plots.post_arguments(str(tmp_path))
+
+
+def test_a_stopped_offset_run_is_named_and_any_other_gap_fails(tmp_path):
+    runs = tmp_path / "spec" / "offset"
+    for sample, post, log in ((1, "vos_uv = 2.0\n", ""), (2, None, "Timestep too small; time = 5e-06\n")):
+        folder = runs / f"tt_sample_{sample}"
+        folder.mkdir(parents=True)
+        if post:
+            (folder / "post.log").write_text(post)
+        (folder / "run.log").write_text(log)
+    assert plots.offset_samples(str(tmp_path), "tt") == ([2.0], ["tt_sample_2"])
+    (runs / "tt_sample_2" / "run.log").write_text("no convergence\n")
+    with pytest.raises(MeasureError, match="cannot read"):
+        plots.offset_samples(str(tmp_path), "tt")
