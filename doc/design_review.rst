@@ -407,7 +407,8 @@ sense amplifier alone with ideal level shifters, outside the benches.
      - Fixed. FB now couples 0.74, 1.24, 0.85 and 1.34 fF to p1, p1b, p2 and p2b, and INP, INN and REF
        alike, so the charge into FB and the REF side is equal. Extracted floor against the schematic's:
        +0.88 against +0.11 uV (tt), +3.05 against +2.14 uV (slow_cold), -2.03 against -2.58 uV (fast_hot).
-       The supply step is in the README's runs outside CI.
+       0.1 V on AVDD alone now moves the input by -0.098, -0.171 and -0.029 uV (120.2, 115.3 and 130.8 dB),
+       against -1.08, -1.63 and -1.03 uV before.
    * - R17. The core's gain spread under mismatch takes most of the gain limit
      - coregain over 20 samples: worst 0.385 % (tt), 0.409 % (slow_cold), 0.359 % (fast_hot), sigma
        0.19-0.21 %, so three sigma is about 0.6 %.
@@ -417,9 +418,9 @@ sense amplifier alone with ideal level shifters, outside the benches.
        resistors alone the spread stayed at 0.109 % (failure 44). Area 35,960 um2.
      - core_gain_error with 20 samples at every corner (signoff/core.toml); `make gain-mismatch` at the
        three corners.
-     - Fixed. Sigma of the core's gain on the extraction (20 samples): 0.093 % (tt), 0.096 % (slow_cold),
-       0.089 % (fast_hot), before the balancing resistor of R16 moved the draws; the sign-off run's figures are
-       in the README.
+     - Fixed. Sign-off run of commit e25cfd2: worst 0.170 % (slow_cold, sample 9), sigma 0.087 % (tt), 0.090 %
+       (slow_cold) and 0.084 % (fast_hot) over the 20 samples. `make gain-mismatch` (whole circuit, 58 of 60
+       runs): worst 0.127 %, standard deviation of the gain 0.061-0.063 %; two runs stop (signoff/pending).
    * - R18. The layout script holds a track allocator and a spacing checker
      - layout/core.tcl (425 lines) assigns channel tracks and checks spacing pair by pair; dead settings;
        the tails' centroid 0.5 um off the input array's axis.
@@ -428,7 +429,8 @@ sense amplifier alone with ideal level shifters, outside the benches.
        capitals, the lower row mirrored about the input array's axis.
      - The core's DRC and LVS in signoff; the planted R2 fault.
      - Fixed. DRC clean and LVS matched on the first drawing of the script; the R2 fault (one unit 63.6 um
-       instead of 69.6 um) still passes LVS and fails core_gain_error.
+       instead of 69.6 um) still passes LVS and fails core_gain_error (0.941 %, 60 of 60 samples). Area
+       35,960 um2, about 4,500 um2 of it empty above the R2/R1 row.
    * - R19. Style
      - rtl/sequencer.sv opens with a long header; cells/bias.spice, cells/core.spice, benches/blocks.toml
        and benches/supply.sp carry header-like notes, textbook lines or strung facts.

@@ -64,58 +64,59 @@ range; the sequencer starts from unknown flops otherwise.
 ## Results
 
 The electrical table with every figure, its limit, corner and source is in the datasheet (doc/datasheet.md,
-Electrical characteristics). The sign-off run is `.ci/run` on a clean clone of commit cc28781 (8 cores, empty
+Electrical characteristics). The sign-off run is `.ci/run` on a clean clone of commit e25cfd2 (8 cores, empty
 HOME, a copy of the shared lock beside it), which calls `make test`. `signoff run signoff/armodo.toml` ended
 **SIGNOFF PASS** (29 of 29 spec items, 3 of 3 faults, lock passed), and `signoff run signoff/core.toml`
 **SIGNOFF PASS**. Every whole-circuit bench simulates the drawn core's extraction (capacitance only) with the
-other blocks' schematics. Later commits change only the README, doc/, signoff/pending and the plot generator's notes
-(measure/plots.py, whose tests ran).
+other blocks' schematics. Later commits change only the README, doc/, signoff/pending and the plot generator
+(measure/plots.py and its test, which ran).
 
 | row | limit | figure (worst corner) | state |
 |---|---|---|---|
-| gain_error | <= 0.5 % | 0.047 % (slow_cold) | met |
-| offset | <= 50 uV, 20 samples | 21.7 uV (slow_cold, sample 15) at a CLK high time of 2.505 us; 24.1 uV (slow_cold, sample 18) at 2.495 us | met, all 60 runs |
-| cmrr | >= 100 dB | 117.9 dB (tt), no mismatch | met |
-| noise | <= 30 nV/rtHz | 20.2 (fast_hot), estimate | met |
-| wakeup | <= 300 us | 185 us (slow_cold, -10 mV) | met |
+| gain_error | <= 0.5 % | 0.032 % (slow_cold) | met |
+| offset | <= 50 uV, 20 samples | 24.4 uV (fast_hot, sample 9) at a CLK high time of 2.505 us; 15.9 uV (slow_cold, sample 20) at 2.495 us | met |
+| cmrr | >= 100 dB | 140.1 dB (tt), no mismatch; 119.7 dB (tt, sample 9) with mismatch | met |
+| noise | <= 30 nV/rtHz | 21.0 (fast_hot), estimate | met |
+| wakeup | <= 300 us | 190 us (slow_cold, -10 mV) | met |
 | idd_active | <= 650 uA at tt | 608.7 uA | met |
-| idd_off | <= 1 uA at 105 C | 0.012 uA (fast_hot) | met |
-| function_tt, function | <= 1 % FS | 0.115 % (tt), 0.140 % (slow_cold) | met |
+| idd_off | <= 1 uA at 105 C | 0.013 uA (fast_hot) | met |
+| function_tt, function | <= 1 % FS | 0.035 % (tt), 0.075 % (slow_cold) | met |
 | stability | >= 45 deg | 89.3 deg (slow_cold) | met |
 | startup | <= 40 us | 12.75 us (fast_hot) | met |
-| model_agreement | <= 0.1 pp | 0.033 pp (slow_cold) | met |
+| model_agreement | <= 0.1 pp | 0.045 pp (slow_cold) | met |
 | logic_bench | 0 | 0 | met |
 | flow_drc, slack_slow, slack_fast | 0, >= 0 ns | 0 violations, +0.291 ns, +0.123 ns | met |
-| core_gain_error | <= 0.5 %, 20 samples | 0.409 % (slow_cold, sample 8) | met |
-| offset_stretch, noise_stretch | 10 uV, 20 nV/rtHz | 24.1 uV, 20.2 nV/rtHz | stretch, missed |
+| core_gain_error | <= 0.5 %, 20 samples | 0.170 % (slow_cold, sample 9) | met |
+| offset_stretch, noise_stretch | 10 uV, 20 nV/rtHz | 24.4 uV, 21.0 nV/rtHz | stretch, missed |
 
-The 2.495 us offset set is the second step of `make offset-ends` (benches/ends.toml), run once outside CI on
-the committed deck; the 2.505 us set is the sign-off run's, the target's first step. The planted faults are
-caught: a start-up kick on the wrong node fails startup, a clamp one clock short fails logic_bench, a
-dead-time resistor drawn a tenth as long fails chop_dead_time (4.94 ns at fast_hot), and one R2 unit drawn 3
-um short fails core_gain_error. The dead-time fault moves the model's figures: the model bench at tt on a
-patched copy (`signoff sim signoff/armodo.toml model --corner tt`, run once outside CI) gives a phase-width
-difference of -26.3 ns against -10.2 ns, a chopped Gm1 of 352.3 against 351.2 uS and an injection offset of
--0.76 against -1.21 uV.
+The 2.495 us offset set is `make offset-ends` (benches/ends.toml), run once outside CI on the committed deck;
+the 2.505 us set is the sign-off run's. The planted faults are caught: a start-up kick on the wrong node fails
+startup (150 us), a clamp one clock short fails logic_bench, a dead-time resistor drawn a tenth as long fails
+chop_dead_time (4.98 ns at fast_hot), and one R2 unit drawn 6 um short fails core_gain_error (0.94 %). The
+dead-time fault's effect on the model (a phase-width difference of -26.3 ns against -10.2 ns at tt) was run once
+outside CI on the first form of the core and was not repeated on the redrawn one.
 
 ### Runs outside CI
 
-Each ran once in this form, on the committed decks, with the extracted core and the other blocks' schematics:
+Each ran once in this form with the extracted core and the other blocks' schematics. `make cmrr-mismatch`,
+`make clock-stop`, `make supply-step` and `make gain-mismatch` ran on the working tree of commit 5ac06c1, whose
+circuit and decks for these targets are those of e25cfd2; `make offset-ends` ran on e25cfd2's deck.
 
 | target | what | result |
 |---|---|---|
-| `make offset-ends` (second step) | offset, 20 samples a corner, CLK high time 2.495 us | all 60 complete; worst 24.09 uV (slow_cold, sample 18), 21.89 uV tt, 20.70 uV fast_hot |
-| `make cmrr-mismatch` | CMRR, 20 samples a corner | worst 112.15 dB (tt, sample 2), 113.95 dB slow_cold, 112.82 dB fast_hot; 4 of 60 runs stop with 'timestep too small' (signoff/pending) |
-| `make supply-step` | 0.1 V on AVDD alone, no mismatch | -1.08 uV at tt (99.3 dB), -1.63 uV at slow_cold (95.7 dB), -1.03 uV at fast_hot (99.7 dB), input-referred |
-| `make clock-stop` | CLK held low 52.5 us at +10 mV, 2 samples a corner | OUT moves up to 62.1 mV (tt) and 70.3 mV (fast_hot), back within 0.1 % 27.5-47.5 us after the clock returns; both slow_cold runs stop with 'timestep too small' (signoff/pending) |
-| `make floor`'s run at every corner | offset without mismatch | -8.94 uV tt, -10.30 uV slow_cold, -8.05 uV fast_hot |
-| `make tight` | floor and samples 1, 2 at chgtol 1e-16, tmax 20 ns | -8.910, -3.256, -14.951 uV, within 0.09 uV of the CI settings |
+| `make offset-ends` | offset, 20 samples a corner, CLK high time 2.495 us | worst 15.95 uV (slow_cold, sample 20), 12.58 uV tt, 15.49 uV fast_hot; slow_cold sample 4 stops with 'timestep too small' (signoff/pending) |
+| `make cmrr-mismatch` | CMRR, 20 samples at tt, samples 1 to tt's worst (9) at the other corners | worst 119.70 dB (tt, sample 9), 120.52 dB slow_cold, 119.94 dB fast_hot; slow_cold sample 4 stops with 'timestep too small' (signoff/pending) |
+| `make supply-step` | 0.1 V on AVDD alone, no mismatch | -0.098 uV at tt (120.2 dB), -0.171 uV at slow_cold (115.3 dB), -0.029 uV at fast_hot (130.8 dB), input-referred |
+| `make clock-stop` | CLK held low 52.5 us at +10 mV, 2 samples a corner | OUT moves up to 66.3 mV (tt), 56.9 mV (slow_cold) and 77.8 mV (fast_hot), back within 0.1 % at most 47.5, 52.5 and 42.5 us after the clock returns |
+| `make gain-mismatch` | gain at +/-10 mV, 20 samples a corner | worst gain error 0.127 % (tt, sample 17), 0.114 % slow_cold, 0.122 % fast_hot; standard deviation of the gain 0.061-0.063 %; tt sample 12 and slow_cold sample 4 stop with 'timestep too small' (signoff/pending) |
+| `make floor`'s run at every corner | offset without mismatch, extracted and schematic (110 us runs, commit ef9ec69) | +0.88 against +0.11 uV (tt), +3.05 against +2.14 uV (slow_cold), -2.03 against -2.58 uV (fast_hot) |
+| `make tight` | floor and samples 1, 2 at chgtol 1e-16, tmax 20 ns | -8.910, -3.256, -14.951 uV, within 0.09 uV of the CI settings, on the first form of the core; not repeated on the redrawn one |
 
 ### Crossings
 
-`make crossings` ran the short benches once, outside CI, at the crossings of the ranges (the redrawn core's
+`make crossings` ran the short benches once, outside CI, at the crossings of the ranges (the core's
 extraction, other blocks' schematics), on commit af7cfab with its 5 ns bench clock and 10-period windows; it
-was not re-run after the bench clock and the windows changed. Every figure that was made holds its row:
+was not re-run after the bench clock, the windows and the core changed. Every figure that was made holds its row:
 
 | crossing | pm (deg) | loop gain at 1 Hz (dB) | cascode margin (V) | noise (nV/rtHz) | startup (us) | offset floor (uV) | dead time, overlap (ns) |
 |---|---|---|---|---|---|---|---|
@@ -138,14 +139,6 @@ listed, not a row.
 165 us, and with the clock held low for 30 us it never leaves the 0.1 % band, all inside the 300 us wake-up
 limit. Not run: these cases under mismatch or at the other corners, a supply dip and a negative overdrive.
 
-`make gain-mismatch` ran once outside CI (20 mismatch samples at tt, the redrawn core's extraction, levels
-of +10 and -10 mV held 200 us each, commit af7cfab): 19 samples give a signed gain of 99.59 to 100.40 V/V (mean 99.96,
-standard deviation 0.23 V/V), so the worst gain error is 0.41 % (sample 9), inside the 0.5 % of the gain
-row, which the specification judges without mismatch. Sample 15 stopped with 'timestep too small' at 92.5
-us (failure 34 in the failures document). The spread is larger than the architecture's estimate for the
-R2/R1 ratio alone (sigma <= 0.05 %), which points at the Gm1/Gm2 ratio (tails and input pairs); the
-split between them was not measured. It is recorded, not a row.
-
 ## Core layout
 
 ![core layout](doc/core_layout.png)
@@ -153,21 +146,31 @@ split between them was not measured. It is recorded, not a row.
 The core (cells/core.spice) is drawn by layout/core.tcl and signed off by signoff/core.toml (kind analog).
 Both choppers sit at the ends of the top rows, and the four input PMOS (400/1 um, two segments of 10 fingers
 of 20 um each, every segment in its own n-well tied to its source) form one common-centroid array
-(A B C D over D C B A) between dummies. Below one routing channel are the split tails (T1 T2 | degeneration | T2 T1) and
-the row of 20 R2/R1 units, R1's nine units placed so that their centroid and spread equal R2's. REF's pin
-is on R1's bus.
+(A B C D over D C B A) between dummies. Below one routing channel of fixed tracks is the lower row, mirrored
+about the input array's axis: the tails (ten 50u/4u units each, split T1 T2 | degeneration | T2 T1) and the
+sixteen degeneration units (four 6 kOhm units a leg, A B C D D C B A twice, so that both transconductors and
+all four legs share one centre). The R2/R1 row of 20 units 2 um wide stands to the right, R1's nine units
+placed so that their centroid and spread equal R2's, with REF's pin on R1's bus and CH2's REF side reached
+through the 991 Ohm balancing resistor beside it.
 
 | check | result |
 |---|---|
-| drc (the kit's KLayout deck), lvs, pex ("c") | clean, match, 1.83 pF of wiring capacitance |
-| area | 24,200 um2 (184.7 x 131.0 um) |
-| core_gain_error (coregain, extracted, 20 mismatch samples a corner) | worst 0.409 % (slow_cold, sample 8), rms 0.20 % (at most 0.5 %) |
-| planted fault (one R2 unit 31.8 um instead of 34.8 um) | LVS still matches; core_gain_error up to 1.076 % (slow_cold, sample 15), 51 of 60 samples over the limit |
+| drc (the kit's KLayout deck), lvs, pex ("c") | clean, 77 devices and 13 ports match, 2.84 pF of wiring capacitance |
+| area | 35,960 um2 (250.6 x 143.5 um) |
+| core_gain_error (coregain, extracted, 20 mismatch samples a corner) | worst 0.170 % (slow_cold, sample 9); sigma 0.087 % tt, 0.090 % slow_cold, 0.084 % fast_hot (at most 0.5 %) |
+| planted fault (one R2 unit 63.6 um instead of 69.6 um) | LVS still matches; core_gain_error up to 0.941 % (slow_cold, sample 9), 60 of 60 samples over the limit |
 
-Every whole-circuit bench simulates this extraction. AVDD, the four phase lines and VSS have rows of their
-own in the channel, so no gate or output net runs beside a phase line: with the phases packed among the
-signals the offset floor at tt was -31.7 uV. With the present drawing it is -8.94 uV (`make floor`'s run, `signoff sim signoff/armodo.toml offset
---samples 0`).
+The area grew from 24,200 um2 for the gain spread. With two degeneration units of 2 x 11.4 um a transconductor,
+R2/R1 units 1 um wide and tails of 500 um2, the core's gain had a sigma of about 0.2 %; the resistors alone,
+four times their area, brought it to 0.11 %, and the rest came from the tails' current ratio, which needed
+four times their gate area too (failure 44). About 4,500 um2 above the R2/R1 row is empty, because the
+row is taller than the channel and the lower row together.
+
+The phase tracks lie at the top of the channel behind a VSS track, and each chopper's gate line leaves outside
+its device's ring with the bulk line between it and the source line, so every other net's line crosses each
+phase track once: FB couples 0.74, 1.24, 0.85 and 1.34 fF to p1, p1b, p2 and p2b, and INP, INN and REF alike
+(the first drawing had 7.04, 3.78, 6.70 and 3.46 fF on FB). The offset floor of the extraction is within 1 uV
+of the schematic's at every corner (Runs outside CI).
 
 ## Documents
 
@@ -190,12 +193,13 @@ Outside CI:
 |---|---|
 | `make floor` | the offset bench once without mismatch at tt |
 | `make tight` | the floor and samples 1 and 2 at chgtol 1e-16 and tmax 20 ns, against which the benches' settings were checked |
-| `make offset-ends` | the 20-sample offset set at every corner at both ends of CLK's high-time tolerance (2.505 and 2.495 us) |
+| `make offset-ends` | the 20-sample offset set at every corner at the low end of CLK's high-time tolerance (2.495 us) |
+| `make cmrr-mismatch`, `make supply-step`, `make clock-stop` | CMRR over the mismatch set, a 0.1 V step on AVDD alone, CLK held low during a run |
 | `make model-records` | the model bench, then one-second records of OUT at 0 and +/-10 mV and the 0.1 Hz to 1 kHz noise |
-| `make datasheet-plots RUN=...` | doc/plots/*.png from a sign-off run's folder (default build/signoff/armodo) and the 2.495 us offset set |
+| `make datasheet-plots RUN=... LABEL=...` | doc/plots/*.png from a sign-off run's folder (default build/signoff/armodo) and the 2.495 us offset set, the label naming the run |
 | `make flow` | the sequencer through the stock OpenROAD flow, into build/flow |
 | `make opguess` | the nodesets from the offset bench's operating points at the three corners |
-| `make crossings`, `make recovery`, `make gain-mismatch` | the short benches at the crossings of the ranges, the recovery bench, the gain over the 20-sample mismatch set |
+| `make crossings`, `make recovery`, `make gain-mismatch` | the short benches at the crossings of the ranges, the recovery bench, the gain over the 20-sample mismatch set at the three corners |
 | `make logic` | the sequencer's Icarus benches |
 | `make layout`, `make layout-png` | build/gds/core.gds from layout/core.tcl (Magic, then EXTBlock), and doc/core_layout.png |
 
@@ -208,32 +212,11 @@ that everything that failed stands in signoff/pending.
 
 ## CI time
 
-The whole of `make test` took 143.3 CPU-minutes (8,545 s user and 52 s system) and 21.4 minutes on 8 cores,
-from `/usr/bin/time` of `.ci/run` on a clean clone of commit cc28781 with an empty HOME, the sign-off run
-above. The same commit on 2 cores (`taskset -c 0,1`, clean clone, nothing else on those cores) took 147.1
-CPU-minutes and 76.4 minutes. Commit 186ddbb (cmrr's low level lengthened to 160 us, comments, outside-CI
-targets) took 150.9 CPU-minutes and 22.3 minutes on 8 cores, over the budget, with every bench a few percent
-slower than in the cc28781 run. Commit 4f70592 then set tmax in the chopper-driver and level-shifter
-benches, which had stepped every point at 0.1 and 1 ns: their six runs took 56 s of CPU in all against about
-12 CPU-minutes (chopdrv, its fault's three reruns and lvlshift), with figures within 0.06 ns and 0.01 mV.
-On commit 4f70592, `.ci/run` on a clean clone (8 cores, empty HOME) ended SIGNOFF PASS for both configurations, and make test took 139.3 CPU-minutes (8,306 s user and 55 s system) and 18.7 minutes; its 2-core time was not measured. Wall time of each run in the 8-core run's folders, with up
-to eight runs at once:
-
-| bench | runs | each | all |
-|---|---|---|---|
-| offset | 60 | 66 s | 65.5 min |
-| wakeup | 6 | 195 s | 19.4 min |
-| system | 3 | 379 s | 19.0 min |
-| supply | 3 | 184 s | 9.2 min |
-| model | 3 | 152 s | 7.6 min |
-| cmrr | 3 | 139 s | 7.0 min |
-| chopdrv, lvlshift, noise, startup, loop | 3 each | 2-91 s | 9.2 min |
-| flow | 1 | 50 s | 0.8 min |
-| faults (dead-time resistor: three chopdrv runs; start-up, sequencer) | | | about 5 min |
-| logic, pytest, layout, core.toml (drc, lvs, pex, 60 coregain samples, its fault) | | | about 2 min |
-
-The runs are shorter than on commit af7cfab (203 CPU-minutes): every figure is now the mean of the last 4
-chopper periods, checked against the 4 before with the same tolerance, so the offset runs end at 110 us (was
-180 us), cmrr at 240 us (400), the system bench at 580 us (850) and the wake-up bench at 350 us (450). The
-offset set is 66 s of CPU a sample against the architecture's 70 s. The attempts document (CI time) has the
-figures that checked the shorter runs.
+The whole of `make test` took 148.9 CPU-minutes (8,880 s user and 53 s system) and 20.0 minutes on 8 cores,
+from `/usr/bin/time` of `.ci/run` on a clean clone of commit e25cfd2 with an empty HOME, the sign-off run above.
+`make gain-mismatch` and `make offset-ends` ran beside it at nice 19 for most of that time, so the figure may be
+a little high. The 2-core time of this commit was not measured; commit cc28781, at 147.1 CPU-minutes, took
+76.4 minutes on 2 cores (`taskset -c 0,1`). The offset runs now last 120 us (110 us before the redrawn core, failure 46),
+which costs about 6 CPU-minutes. Per-bench times were not taken from this run, because the runs outside CI
+shared its cores; on commit 4f70592 the offset set took 66 s a sample, and the model bench now reports 164-167 s
+of CPU a corner. The attempts document (CI time) keeps the history of the budget.

@@ -128,3 +128,10 @@ uV at OUT of the 10-period means at the levels' ends, against a change of 43 uV 
 dead-time fault (about 5) came in at the same time. make test took 143.3 CPU-minutes on 8 cores in the
 clean-clone CI run of commit cc28781 (the README's CI time).
 
+
+**After attempt 4** (the redrawn core, commit e25cfd2). The offset runs were lengthened to 120 us because two
+slow_cold samples of the new draws were not settled at 110 us (failure 46), and the model's gain deck runs at
+trtol 4 (failure 48). make test took 148.9 CPU-minutes (8,880 s user and 53 s system) and 20.0 minutes in the
+clean-clone CI run on 8 cores, with `make gain-mismatch` and `make offset-ends` running beside it at nice 19
+for most of that time, so the figure may be a little high. It is within the budget with 1.1 CPU-minutes to
+spare; the 2-core time of this commit was not measured.

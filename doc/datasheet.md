@@ -52,15 +52,15 @@ tolerance.
 
 If CLK stops while EN is high, the choppers rest in one phase and READY stays high, but OUT moves towards REF
 plus 100 times the raw offset of the transconductors: +128.5 mV at tt for mismatch sample 15 and -71.4 mV at
-fast_hot for sample 1 with the clock held for good, 7 to 13 % of full scale (Review of the drawn core, R15).
+fast_hot for sample 1 with the clock held for good on the first drawing of the core, 7 to 13 % of full scale.
 With CLK held low for 52.5 us during a run at +10 mV (`make clock-stop`, two mismatch samples a corner), OUT
-moved by up to 62.1 mV at tt and 70.3 mV at fast_hot, and was back within 0.1 % 32.5 to 47.5 us (tt) and 27.5
-to 42.5 us (fast_hot) after the clock returned. At slow_cold both runs stopped with 'timestep too small' and
-gave no figure. The system must keep CLK running while it reads OUT, or drop EN.
+moved by up to 66.3 mV at tt, 56.9 mV at slow_cold and 77.8 mV at fast_hot, and was back within 0.1 % at most
+47.5, 52.5 and 42.5 us after the clock returned. No flag reports a lost clock, so the system must keep CLK
+running while it reads OUT, or drop EN.
 
-A step of 0.1 V on AVDD alone moves the input-referred output by -1.08 uV at tt (99.3 dB), -1.63 uV at
-slow_cold (95.7 dB) and -1.03 uV at fast_hot (99.7 dB), without mismatch (`make supply-step`). The step itself
-kicks OUT by about 40 mV for some tens of microseconds.
+A step of 0.1 V on AVDD alone moves the input-referred output by -0.098 uV at tt (120.2 dB), -0.171 uV at
+slow_cold (115.3 dB) and -0.029 uV at fast_hot (130.8 dB), without mismatch (`make supply-step`). The step
+itself kicks OUT for some tens of microseconds.
 
 During the clamp, while the bias starts, OUT dips below REF by 0.20 V (fast_hot) to 0.27 V (slow_cold). It is
 more than 10 mV below REF from about 7 to 39 us after EN, with its lowest point 13 to 24 us after EN (wakeup
@@ -68,7 +68,7 @@ bench, sign-off run), and back at REF well before the clamp ends at 87.5 us.
 
 ## Electrical characteristics
 
-Figures are from the sign-off run: `.ci/run` on a clean clone of commit cc28781 (8 cores), which calls `make
+Figures are from the sign-off run: `.ci/run` on a clean clone of commit e25cfd2 (8 cores), which calls `make
 test`. Every whole-circuit bench simulates the drawn core's extraction (capacitance only) with the other blocks'
 schematics, at tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, passives wcs) and fast_hot (ff, 3.6 V, 105 C,
 passives bcs). A figure is the worst over the three corners unless a corner is named. Noise figures are
@@ -76,38 +76,40 @@ estimates from .noise with the choppers held, or from the model, as marked.
 
 | parameter | limit | figure | worst corner | source |
 |---|---|---|---|---|
-| Gain error from 40 dB | <= 0.5 % | 0.047 % (signed gain 99.953 V/V); 0.034 % tt, 0.036 % fast_hot | slow_cold | extracted core, system bench |
-| Gain error set by the core, 20 mismatch samples | <= 0.5 % | 0.409 % (sample 8) | slow_cold | extracted core alone, coregain bench (core configuration) |
-| Output error, +10, 0 and -10 mV | <= 1 % FS | 0.140 % FS; 0.115 % FS at tt | slow_cold | extracted core, system bench |
-| Input offset, 20 mismatch samples, CLK high time 2.505 us | <= 50 uV | 21.7 uV (sample 15); 20.7 uV tt, 20.1 uV fast_hot | slow_cold | extracted core, offset bench |
-| Input offset, 20 mismatch samples, CLK high time 2.495 us | <= 50 uV | 24.1 uV (sample 18); 21.9 uV tt, 20.7 uV fast_hot | slow_cold | extracted core, `make offset-ends` |
-| Input offset without mismatch | | -8.9 uV tt, -10.3 uV slow_cold, -8.0 uV fast_hot | | extracted core, offset bench without mismatch (`signoff sim signoff/armodo.toml offset --samples 0`) |
-| Input offset, stretch | <= 10 uV | 24.1 uV, missed | slow_cold | as above |
-| CMRR at DC, 0.5 V common-mode step | >= 100 dB | 117.9 dB; 121.2 dB slow_cold, 118.6 dB fast_hot | tt | extracted core, cmrr bench, no mismatch |
-| CMRR with mismatch, 20 samples | | 112.15 dB (sample 2); 113.95 dB slow_cold, 112.82 dB fast_hot (18 of 20 runs each) | tt | extracted core, `make cmrr-mismatch` |
-| Input change for 0.1 V on AVDD alone | | -1.63 uV (95.7 dB); -1.08 uV tt, -1.03 uV fast_hot | slow_cold | extracted core, `make supply-step`, no mismatch |
-| Input noise at 200 kHz, bridge included | <= 30 nV/rtHz | 20.2; 18.4 tt, 16.7 slow_cold | fast_hot | extracted core, noise bench, estimate |
-| Input noise at 200 kHz, stretch | <= 20 nV/rtHz | 20.2, missed by 0.21 | fast_hot | as above |
-| Input noise, 0.1 to 10 Hz | | 53-66 nVrms | fast_hot | noise bench, estimate; model 53-66 nVrms |
-| Input noise, 0.1 Hz to 1 kHz | | 527-639 nVrms, 1/f corner 0.07-0.16 Hz | fast_hot | model, from the model bench's parameters |
-| Wake-up, EN to within 0.1 % of the final output, +/-10 mV | <= 300 us | 185 us (-10 mV); 155-180 us elsewhere; READY 87.5 us after EN | slow_cold | extracted core, wakeup bench |
-| AVDD current, running | <= 650 uA at tt | 608.7 uA; 510.6 uA slow_cold, 751.5 uA fast_hot (not bounded) | tt | extracted core, system bench |
-| AVDD current, powered down at 105 C | <= 1 uA | 0.012 uA, worst of four off phases | fast_hot | extracted core, supply bench |
-| Phase margin, OUT = REF +/- 1 V | >= 45 deg | 89.3 deg; crossover 10.4-16.1 kHz over both output extremes, loop gain at 1 Hz >= 73.3 dB | slow_cold | extracted core, loop bench |
-| Cascode VDS - VDSAT, X's room to its window | | >= 0.165 V; >= 0.44 V | fast_hot | extracted core, loop bench |
+| Gain error from 40 dB | <= 0.5 % | 0.032 % (signed gain 99.968 V/V); 0.017 % tt, 0.024 % fast_hot | slow_cold | extracted core, system bench |
+| Gain error set by the core, 20 mismatch samples | <= 0.5 % | 0.170 % (sample 9); sigma 0.087 % tt, 0.090 % slow_cold, 0.084 % fast_hot | slow_cold | extracted core alone, coregain bench (core configuration) |
+| Output error, +10, 0 and -10 mV | <= 1 % FS | 0.075 % FS; 0.035 % FS at tt | slow_cold | extracted core, system bench |
+| Input offset, 20 mismatch samples, CLK high time 2.505 us | <= 50 uV | 24.4 uV (sample 9); 19.7 uV tt, 16.0 uV slow_cold | fast_hot | extracted core, offset bench |
+| Input offset, 20 mismatch samples, CLK high time 2.495 us | <= 50 uV | 15.9 uV (sample 20, 19 of 20 runs); 12.6 uV tt, 15.5 uV fast_hot | slow_cold | extracted core, `make offset-ends` |
+| Input offset without mismatch | | +0.9 uV tt, +3.1 uV slow_cold, -2.0 uV fast_hot; on the schematic +0.1, +2.1 and -2.6 uV | | extracted core, offset bench without mismatch at 110 us (commit ef9ec69) |
+| Input offset, stretch | <= 10 uV | 24.4 uV, missed | fast_hot | as above |
+| CMRR at DC, 0.5 V common-mode step | >= 100 dB | 140.1 dB; 148.0 dB slow_cold, 145.4 dB fast_hot | tt | extracted core, cmrr bench, no mismatch |
+| CMRR with mismatch, 20 samples at tt, samples 1-9 elsewhere | | 119.70 dB (sample 9); 120.52 dB slow_cold (8 of 9 runs), 119.94 dB fast_hot | tt | extracted core, `make cmrr-mismatch` |
+| Input change for 0.1 V on AVDD alone | | -0.171 uV (115.3 dB); -0.098 uV tt (120.2 dB), -0.029 uV fast_hot (130.8 dB) | slow_cold | extracted core, `make supply-step`, no mismatch |
+| Input noise at 200 kHz, bridge included | <= 30 nV/rtHz | 21.0; 19.3 tt, 17.5 slow_cold | fast_hot | extracted core, noise bench, estimate |
+| Input noise at 200 kHz, stretch | <= 20 nV/rtHz | 21.0, missed by 1.0 | fast_hot | as above |
+| Input noise, 0.1 to 10 Hz | | 58-77 nVrms | fast_hot | noise bench, estimate; model 57-74 nVrms |
+| Input noise, 0.1 Hz to 1 kHz | | 553-666 nVrms, 1/f corner 0.16-0.52 Hz | fast_hot | model, from the model bench's parameters |
+| Wake-up, EN to within 0.1 % of the final output, +/-10 mV | <= 300 us | 190 us (-10 mV); 155-180 us elsewhere; READY 87.5 us after EN | slow_cold | extracted core, wakeup bench |
+| AVDD current, running | <= 650 uA at tt | 608.7 uA; 510.7 uA slow_cold, 751.5 uA fast_hot (not bounded) | tt | extracted core, system bench |
+| AVDD current, powered down at 105 C | <= 1 uA | 0.013 uA, worst of four off phases | fast_hot | extracted core, supply bench |
+| Phase margin, OUT = REF +/- 1 V | >= 45 deg | 89.3 deg; crossover 10.2-15.8 kHz over both output extremes, loop gain at 1 Hz >= 68.9 dB (fast_hot) | slow_cold | extracted core, loop bench |
+| Cascode VDS - VDSAT, X's room to its window | | >= 0.150 V; >= 0.467 V | fast_hot | extracted core, loop bench |
 | Bias start-up to 99 % | <= 40 us | 12.75 us | fast_hot | bias schematic, startup bench |
-| Model's gain error against the transistors | <= 0.1 pp | 0.033 pp; 0.027 tt, 0.023 fast_hot | slow_cold | model bench |
-| Output ripple at OUT | | 2.32-2.44 mVpp at +/-10 mV; up to 43 mVpp at 0 mV with mismatch (sample 18) | fast_hot | system and offset benches |
-| REF pin current, 100 ns mean | <= 110 uA | 75.0 uA through the clamp's release; 46.8 uA when EN falls at +10 mV; 46.7 uA when DVDD is lost | tt; fast_hot at 105 C | wakeup and supply benches |
-| Chopper dead time and overlap | 10-30 ns | dead time 18.7-25.7 ns, overlap 17.9-23.8 ns, widths within 0.56 ns | | chopdrv bench, schematic |
-| Level shifter | skew <= 2 ns, static <= 0.1 uA, fail-safe and power-up <= 0.1 V | 0.41 ns, 0.035 uA, 0.35 uV, 17.1 mV | | lvlshift bench, schematic |
+| Model's gain error against the transistors | <= 0.1 pp | 0.045 pp; 0.028 tt, 0.021 fast_hot | slow_cold | model bench |
+| Output ripple at OUT | | 2.20-2.36 mVpp at +/-10 mV; up to 72.0 mVpp at 0 mV with mismatch (sample 9) | fast_hot | system and offset benches |
+| REF pin current, 100 ns mean | <= 110 uA | 62.0 uA through the clamp's release; 46.4 uA when EN falls at +10 mV; 46.4 uA when DVDD is lost | tt; fast_hot at 105 C | wakeup and supply benches |
+| Chopper dead time and overlap | 10-30 ns | dead time 18.7-25.7 ns, overlap 17.9-23.7 ns, widths within 0.54 ns | | chopdrv bench, schematic |
+| Level shifter | skew <= 2 ns, static <= 0.1 uA, fail-safe and power-up <= 0.1 V | 0.40 ns, 0.035 uA, 0.35 uV, 17.1 mV | | lvlshift bench, schematic |
 | Sequencer bench and reset test | 0 failures | 0 | | Icarus |
 | Sequencer, routed with the stock flow | 0 violations, slack >= 0 | 0 violations; slack +0.291 ns slow, +0.123 ns fast (both hold), 5 % derate | | flow bench |
-| Core area | | 24,200 um2 (184.7 x 131.0 um), DRC clean, LVS match | | core configuration |
+| Core area | | 35,960 um2 (250.6 x 143.5 um), DRC clean, LVS match | | core configuration |
 
-The worst offset over both ends of CLK's tolerance is 24.1 uV, so the offset holds for a high time of 2.5 us +/-
-5 ns. Two CMRR mismatch runs at each of slow_cold and fast_hot stopped with 'timestep too small' and gave no
-figure.
+The worst offset over both ends of CLK's tolerance is 24.4 uV, so the offset holds for a high time of 2.5 us +/-
+5 ns. Some runs outside CI stopped with 'timestep too small' just after a clock edge and gave no figure: one
+offset run at 2.495 us and one CMRR run, both slow_cold sample 4 (signoff/pending). The loop gain at 1 Hz is
+68.9 dB at fast_hot, under the 70 dB that the loop's plan aims at; its 1/T is 0.036 % of gain, inside the
+gain error above.
 
 ## Main curves
 
@@ -149,18 +151,19 @@ simulations that the model bench runs at each corner, beside a short chopped tra
 
 | corner | model gain (V/V) | transistor gain (V/V) | agreement (pp) | white noise (nV/rtHz) | 0.1 Hz-1 kHz (nVrms) |
 |---|---|---|---|---|---|
-| tt | 99.994 | 99.967 | 0.027 | 18.4 | 583 |
-| slow_cold | 99.987 | 99.955 | 0.033 | 16.7 | 527 |
-| fast_hot | 99.987 | 99.964 | 0.023 | 20.2 | 639 |
+| tt | 100.011 | 99.983 | 0.028 | 19.3 | 610 |
+| slow_cold | 100.015 | 99.971 | 0.045 | 17.5 | 553 |
+| fast_hot | 99.997 | 99.977 | 0.021 | 21.0 | 666 |
 
 The gains are from the sign-off run's model bench, and the 0.1 Hz to 1 kHz noise from `python3 -m model.records`
 on that run's parameters (the second step of `make model-records`). The one-second record at 0 mV gives the
-model's 1 Hz to 1 kHz band within 1.1 %. Three terms are missing, so the model is not yet a substitute for the
-transistors on offset and ripple:
+model's 1 Hz to 1 kHz band within 1.1 %. The residual offset now carries CH2's REF side behind its balancing
+resistor. Three gaps remain, so the model is not yet a substitute for the transistors on offset and ripple:
 
-- The chopped loop loses about 0.025 % more gain than the held loop's 1/T.
-- The demodulator's own injection (CH3, CH4) is left out, so the model's residual offset without mismatch is
-  -1.3 uV against the transistors' -7.3 to -9.3 uV.
+- The chopped model's gain sits 0.02 to 0.045 % above the transistors', while the held loop's gain (99.982 V/V
+  at tt) is within 0.012 % of them at every corner.
+- The demodulator's own injection (CH3, CH4) is left out. Without mismatch the model's residual offset is +1.17,
+  +1.47 and +0.71 uV (tt, slow_cold, fast_hot) against the transistors' +1.66, +4.08 and -1.00 uV.
 - The model's ripple comes from the raw offset alone, which is nil without mismatch, while the transistors show
-  2.3-2.4 mVpp at OUT at +/-10 mV (edge spikes that grow with the signal). The one-second records carry no
+  2.2-2.4 mVpp at OUT at +/-10 mV (edge spikes that grow with the signal). The one-second records carry no
   ripple for that reason.
