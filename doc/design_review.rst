@@ -404,8 +404,9 @@ sense amplifier alone with ideal level shifters, outside the benches.
        edge charge meets (failure 45). A supply-step bench.
      - `make floor` on the extracted core and the schematic, at every corner; `make supply-step`
        (benches/supplystep.toml).
-     - Fixed. FB now couples 0.74, 1.24, 0.85 and 1.34 fF to p1, p1b, p2 and p2b, and INP, INN and REF
-       alike, so the charge into FB and the REF side is equal. Extracted floor against the schematic's:
+     - Fixed but for the complements. FB now couples 0.74, 1.24, 0.85 and 1.34 fF to p1, p1b, p2 and p2b,
+       and INP, INN and REF alike, so the four source nets take the same charge; each still couples about
+       0.5 fF more to a complement than to its phase (signoff/pending). Extracted floor against the schematic's:
        +0.88 against +0.11 uV (tt), +3.05 against +2.14 uV (slow_cold), -2.03 against -2.58 uV (fast_hot).
        0.1 V on AVDD alone now moves the input by -0.098, -0.171 and -0.029 uV (120.2, 115.3 and 130.8 dB),
        against -1.08, -1.63 and -1.03 uV before.

@@ -9,10 +9,11 @@ and the match of two identical, degenerated transconductors. The macro is powere
 and wakes up through a sequencer that clamps the output to REF for 16 clocks, then starts chopping and
 raises READY.
 
-The core (both transconductors, their choppers, degeneration and tails, and the R2/R1 array) is drawn, and
-every whole-circuit bench simulates its extraction (capacitance only) with the other blocks as hand-written
-SPICE subcircuits. A Python model of errors and noise takes its parameters from block simulations at each
-corner, and the sequencer goes through the kit's stock OpenROAD flow. The datasheet is doc/datasheet.md.
+The core (both transconductors, their choppers, degeneration and tails, the R2/R1 array and the balancing
+resistor of CH2's REF side) is drawn, and every whole-circuit bench simulates its extraction (capacitance
+only) with the other blocks as hand-written SPICE subcircuits. A Python model of errors and noise takes its
+parameters from block simulations at each corner, and the sequencer goes through the kit's stock OpenROAD
+flow. The datasheet is doc/datasheet.md.
 
 ## Block diagram
 
@@ -69,7 +70,7 @@ HOME, a copy of the shared lock beside it), which calls `make test`. `signoff ru
 **SIGNOFF PASS** (29 of 29 spec items, 3 of 3 faults, lock passed), and `signoff run signoff/core.toml`
 **SIGNOFF PASS**. Every whole-circuit bench simulates the drawn core's extraction (capacitance only) with the
 other blocks' schematics. Later commits change only the README, doc/, signoff/pending and the plot generator
-(measure/plots.py and its test, which ran).
+(measure/plots.py and its test); the clean-clone run of b2c688a (CI time) reproduced every figure.
 
 | row | limit | figure (worst corner) | state |
 |---|---|---|---|
@@ -212,11 +213,16 @@ that everything that failed stands in signoff/pending.
 
 ## CI time
 
-The whole of `make test` took 148.9 CPU-minutes (8,880 s user and 53 s system) and 20.0 minutes on 8 cores,
-from `/usr/bin/time` of `.ci/run` on a clean clone of commit e25cfd2 with an empty HOME, the sign-off run above.
-`make gain-mismatch` and `make offset-ends` ran beside it at nice 19 for most of that time, so the figure may be
-a little high. The 2-core time of this commit was not measured; commit cc28781, at 147.1 CPU-minutes, took
-76.4 minutes on 2 cores (`taskset -c 0,1`). The offset runs now last 120 us (110 us before the redrawn core, failure 46),
-which costs about 6 CPU-minutes. Per-bench times were not taken from this run, because the runs outside CI
-shared its cores; on commit 4f70592 the offset set took 66 s a sample, and the model bench now reports 164-167 s
-of CPU a corner. The attempts document (CI time) keeps the history of the budget.
+The CI time is over its budget in the last measurement. `.ci/run` on a clean clone of commit b2c688a, with an empty HOME
+and nothing else running on the 8 cores, took 177.4 CPU-minutes (10,579 s user and 67 s system) and 24.1 minutes,
+against the budget of 150 CPU-minutes for `make test`. It ended SIGNOFF PASS for both configurations with every
+figure equal to the sign-off run of e25cfd2, whose circuit and benches it shares. That run, one hour earlier on the
+same machine with `make gain-mismatch` and `make offset-ends` beside it at nice 19, took 148.9 CPU-minutes
+(8,880 s user and 53 s system) and 20.0 minutes. The machine's speed moved between the two runs: the model bench
+counts its own CPU time, and the same decks took 164-167 s a corner in the first run and 185-188 s in the second.
+The 2-core time of these commits was not measured; at 177 CPU-minutes it would be about 90 minutes of wall time,
+inside CI's 120 minutes, as commit cc28781's 147.1 CPU-minutes took 76.4 minutes on 2 cores (`taskset -c 0,1`).
+
+The redrawn core costs CPU mainly through the offset runs, now 120 us long (110 us before, failure 46), about 6
+CPU-minutes. On commit 4f70592 make test took 139.3 CPU-minutes, and the offset set took 66 s a sample. The CI
+time is listed in signoff/pending, and the attempts document (CI time) keeps its history.

@@ -135,3 +135,10 @@ trtol 4 (failure 48). make test took 148.9 CPU-minutes (8,880 s user and 53 s sy
 clean-clone CI run on 8 cores, with `make gain-mismatch` and `make offset-ends` running beside it at nice 19
 for most of that time, so the figure may be a little high. It is within the budget with 1.1 CPU-minutes to
 spare; the 2-core time of this commit was not measured.
+
+**Attempt 5** (not met). The clean-clone CI run of commit b2c688a (the circuit and benches of e25cfd2, nothing
+else running) took 177.4 CPU-minutes (10,579 s user and 67 s system) and 24.1 minutes on 8 cores. The model
+bench's own CPU count for the same decks was 12 % higher than in the e25cfd2 run an hour before (185-188 s
+against 164-167 s a corner), so the machine's speed moved between the two runs. Either way, the margin that
+attempt 4 left is gone with the 120 us offset runs and the redrawn core. Not yet tried: a cheaper start for the
+offset runs, whose first ~100 us are the loop settling from the held raw offset.
