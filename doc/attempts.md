@@ -140,7 +140,7 @@ spare; the 2-core time of this commit was not measured.
 else running) took 177.4 CPU-minutes (10,579 s user and 67 s system) and 24.1 minutes on 8 cores. The model
 bench's own CPU count for the same decks was 12 % higher than in the e25cfd2 run an hour before (185-188 s
 against 164-167 s a corner), so the machine's speed moved between the two runs. Either way, the margin that
-attempt 4 left is gone with the 120 us offset runs and the redrawn core. A tmax of 200 or 250 ns in place of 100 ns saved only 5 % of one offset run (slow_cold sample 15: 77.9 s of
-CPU against 74.0 and 74.9 s, offset within 0.002 uV), because the steps sit at the clock edges; it was not
-taken. Not yet tried: a cheaper start for the offset runs, whose first ~100 us are the loop settling from
-the held raw offset.
+attempt 4 left is gone with the 120 us offset runs and the redrawn core. A tmax of 200 or 250 ns in place of
+100 ns saved only 5 % of one offset run (slow_cold sample 15: 77.9 s of CPU against 74.0 and 74.9 s, offset
+within 0.002 uV), because the steps sit at the clock edges; it was not taken. Not yet tried: a cheaper start
+for the offset runs, whose first ~100 us are the loop settling from the held raw offset.
