@@ -13,6 +13,7 @@ Vcm bgnd 0 pwl(0 -0.25 160u -0.25 161u 0.25)
 Vsp INP bl 0
 Vsn br INN 0
 Vdv DVDD 0 dc {dvdd}
+.param first_rise = 2.5u
 .param high_time = 2.5u
 .include benches/clock.inc
 

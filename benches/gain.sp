@@ -10,6 +10,7 @@ Vcm bgnd 0 0
 Vsp INP bl pwl(0 5m 200u 5m 201u -5m)
 Vsn br INN pwl(0 5m 200u 5m 201u -5m)
 Vdv DVDD 0 dc {dvdd}
+.param first_rise = 2.5u
 .param high_time = 2.5u
 .include benches/clock.inc
 

@@ -7,6 +7,7 @@
 Vcm bgnd 0 0
 Vsp INP bl 5m
 Vsn br INN 5m
+.param first_rise = 2.5u
 .param high_time = 2.5u
 .include benches/clock.inc
 

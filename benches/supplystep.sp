@@ -10,6 +10,7 @@ Vcm bgnd 0 0
 Vsp INP bl 0
 Vsn br INN 0
 Vdv DVDD 0 dc {dvdd}
+.param first_rise = 2.5u
 .param high_time = 2.5u
 .include benches/clock.inc
 

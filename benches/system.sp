@@ -9,6 +9,7 @@ Vcm bgnd 0 0
 Vsp INP bl pwl(0 5m 260u 5m 261u 0 420u 0 421u -5m)
 Vsn br INN pwl(0 5m 260u 5m 261u 0 420u 0 421u -5m)
 Vdv DVDD 0 dc {dvdd}
+.param first_rise = 2.5u
 .param high_time = 2.5u
 .include benches/clock.inc
 

@@ -9,6 +9,7 @@ Vcm bgnd 0 0
 Vsp INP bl {vin_mv/2000}
 Vsn br INN {vin_mv/2000}
 Vdv DVDD 0 dc {dvdd}
+.param first_rise = 2.5u
 .param high_time = 2.5u
 .include benches/clock.inc
 Ven ens 0 pwl(0 0 10u 0 10.005u {dvdd})
@@ -23,7 +24,7 @@ XA AVDD DVDD 0 INP INN REFpin OUT bias_en chop_ck ready armodo
 .control
 set noaskquit
 save OUT REF ready viref#branch
-tran 20n 350u 0 100n
+tran 20n 300u 0 100n
 let vd = v(OUT) - v(REF)
 let iref = i(viref)
 let ready = v(ready)

@@ -31,11 +31,11 @@ XRbalance ref_ch2 REF VSS rppd w=2u l=7.4u b=0
 * n-well at each device's own source, so that the degeneration's noise does not move the bulk
 * 400u/1u at 50 uA: gm ~0.77 mS, Cgg ~0.99 pF, gds ~0.77 uS (tt, first drawing's operating point). l = 1u
 * keeps g_o at sa/sb and the raw offset low, and Cgg under the 1.2 pF that holds CH2's load on FB
-* (2 f Cg R1) below 0.05 % of gain.
+* (2 f Cg R1) below 0.05 % of gain; the same charge through XRbalance adds ~+0.02 % (schematic, tt).
 XM1a sb ga1 s1a s1a sg13_hv_pmos w=400u l=1u ng=20 as=76p ad=88p ps=407.6u pd=488.8u
 XM1b sa gb1 s1b s1b sg13_hv_pmos w=400u l=1u ng=20 as=76p ad=88p ps=407.6u pd=488.8u
 * Rdeg/2 = 1.5 kOhm per leg, k = gm Rdeg ~2.3 and Gm_d = gm/(1 + k/2) ~0.36 mS. Each leg is four 6 kOhm
-* units in parallel (365 um2 a leg), interleaved with Gm2's in one row, so that the Gm ratio sigma from the
+* units in parallel (370 um2 a leg), interleaved with Gm2's in one row, so that the Gm ratio sigma from the
 * resistors is ~0.05 %; two 2 x 11.4 um units a transconductor gave 0.16 %.
 XR1a_0 s1a t1 VSS rppd w=2u l=46.2u b=0
 XR1a_1 s1a t1 VSS rppd w=2u l=46.2u b=0

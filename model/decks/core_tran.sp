@@ -6,6 +6,7 @@ Vsup AVDD 0 dc {vdd}
 Vdv DVDD 0 dc {dvdd}
 XB AVDD 0 AVDD vbp vbpc vbn vbnc bias
 .include benches/control_run.inc
+.param first_rise = 2.5u
 .param high_time = 2.505u
 .include benches/clock.inc
 Rck clks CLK 50

@@ -14,7 +14,9 @@ Vsn br INN {vhalf}
 Vdv DVDD 0 dc {dvdd}
 
 * CLOCK
-* These two lines are the offset bench's, as they stand there: keep the two alike.
+* The offset bench's high time. Without mismatch the held start is the chopped mean, so the first rise
+* stays at 2.5 us.
+.param first_rise = 2.5u
 .param high_time = 2.505u
 .include benches/clock.inc
 
