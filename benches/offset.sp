@@ -13,7 +13,8 @@ Vcm bgnd 0 0
 * puts minus the raw offset in series with INP for the run's own operating point: OUT starts at REF with the
 * Miller capacitor at the chopped mean's charge, and the source ramps to 0 in 5 ns. The first rise comes a
 * quarter period in, so that the ripple's triangle starts at its middle. What is left to settle is the
-* residual offset itself: at 60 us every sample is within 0.46 uV of its 100 us figure (failure 49).
+* residual offset itself: at 60 us every sample was within 0.45 uV of its 100 us figure (the attempts
+* document, CI time, attempt 6). A 10 ns ramp stopped a run at the first clock edge (failure 49).
 Vsp INP bl 0 pwl(0 0 5n 0)
 Vsn br INN 0
 Vdv DVDD 0 dc {dvdd}

@@ -106,8 +106,9 @@ sense amplifier alone with ideal level shifters, outside the benches.
      - medium
      - Each level is measured over its last whole periods and printed only if as many periods before agree
        within a tenth of the row's limit at OUT (measure/periods.py, measure/figures.py). Since R12 the
-       window is 4 periods and the runs are shorter (the attempts document, CI time, attempt 4): offset
-       110 us, cmrr 160 and 120 us, system levels of 260, 160 and 160 us, wake-up 350 us.
+       window is 4 periods and the runs are shorter (the attempts document, CI time, attempts 4 and 6):
+       offset 60 us from the chopped mean, cmrr 160 and 120 us, system levels of 260, 160 and 160 us,
+       wake-up 300 us.
      - tests/test_measure.py (a settling tail, both signs, a window outside the record, garbled and missing
        records). Every output row.
      - Fixed. The tests pass (make unit).
@@ -129,10 +130,12 @@ sense amplifier alone with ideal level shifters, outside the benches.
        and idd_on share one whole-circuit run per corner. A run without mismatch shows the numerical floor
        (below 2 uV). The offset bench's present settings are in R2.
      - CI time in the README. Floor run (make floor).
-     - Open. Floor -8.92 uV at tt with the redrawn core (make floor), -12.6 uV in the first cut. make
-       test took 54 and 59 min on 8 cores (first-cut CI run, schematic) and 446 CPU-minutes with the first
-       drawing of the core; now 203 CPU-minutes (clean-clone CI run) against 150 (signoff/pending,
-       ci-time; attempts document).
+     - Fixed. make test took 54 and 59 min on 8 cores (first-cut CI run, schematic), 446 CPU-minutes with
+       the first drawing of the core and 177.4 with the redrawn core and 120 us offset runs. With the offset
+       runs started at the chopped mean and 60 us long, and 300 us wake-up runs, make test on the tree of
+       commit 6a27d3b took 121.6 CPU-minutes and 16.3 minutes on 8 cores, against 150 (the attempts
+       document, CI time, attempt 6). The floor without mismatch is +0.9, +3.1 and -2.0 uV (tt, slow_cold,
+       fast_hot; make floor's run at every corner, commit ef9ec69).
 
 .. list-table:: Second review of the plan
    :header-rows: 1
@@ -406,7 +409,10 @@ sense amplifier alone with ideal level shifters, outside the benches.
        (benches/supplystep.toml).
      - Fixed but for the complements. FB now couples 0.74, 1.24, 0.85 and 1.34 fF to p1, p1b, p2 and p2b,
        and INP, INN and REF alike, so the four source nets take the same charge; each still couples about
-       0.5 fF more to a complement than to its phase (signoff/pending). Extracted floor against the schematic's:
+       0.5 fF more to a complement than to its phase (signoff/pending). A lone PMOS and NMOS from the kit's
+       generator (w 18u, two fingers and one), extracted by Magic, couple source to gate by 0.997 and
+       0.499 fF inside the cells, so that 0.5 fF lies in the device cells and follows the widths, and the
+       routing adds none; no balancing capacitor was drawn. Extracted floor against the schematic's:
        +0.88 against +0.11 uV (tt), +3.05 against +2.14 uV (slow_cold), -2.03 against -2.58 uV (fast_hot).
        0.1 V on AVDD alone now moves the input by -0.098, -0.171 and -0.029 uV (120.2, 115.3 and 130.8 dB),
        against -1.08, -1.63 and -1.03 uV before.

@@ -65,17 +65,16 @@ range; the sequencer starts from unknown flops otherwise.
 ## Results
 
 The electrical table with every figure, its limit, corner and source is in the datasheet (doc/datasheet.md,
-Electrical characteristics). The sign-off run is `.ci/run` on a clean clone of commit e25cfd2 (8 cores, empty
-HOME, a copy of the shared lock beside it), which calls `make test`. `signoff run signoff/armodo.toml` ended
-**SIGNOFF PASS** (29 of 29 spec items, 3 of 3 faults, lock passed), and `signoff run signoff/core.toml`
-**SIGNOFF PASS**. Every whole-circuit bench simulates the drawn core's extraction (capacitance only) with the
-other blocks' schematics. Later commits change only the README, doc/, signoff/pending and the plot generator
-(measure/plots.py and its test); the clean-clone run of b2c688a (CI time) reproduced every figure.
+Electrical characteristics). The sign-off run is `make test` on the tree of commit 6a27d3b (8 cores, a copy of
+the shared lock beside it). `signoff run signoff/armodo.toml` ended **SIGNOFF PASS** (29 of 29 spec items, 3 of
+3 faults, lock passed), and `signoff run signoff/core.toml` **SIGNOFF PASS**. Every whole-circuit bench
+simulates the drawn core's extraction (capacitance only) with the other blocks' schematics. Later commits
+change only comments, the README, doc/ and signoff/pending.
 
 | row | limit | figure (worst corner) | state |
 |---|---|---|---|
 | gain_error | <= 0.5 % | 0.032 % (slow_cold) | met |
-| offset | <= 50 uV, 20 samples | 24.4 uV (fast_hot, sample 9) at a CLK high time of 2.505 us; 15.9 uV (slow_cold, sample 20) at 2.495 us | met |
+| offset | <= 50 uV, 20 samples | 24.4 uV (fast_hot, sample 9) at a CLK high time of 2.505 us; 15.5 uV (slow_cold, sample 20) at 2.495 us | met |
 | cmrr | >= 100 dB | 140.1 dB (tt), no mismatch; 119.7 dB (tt, sample 9) with mismatch | met |
 | noise | <= 30 nV/rtHz | 21.0 (fast_hot), estimate | met |
 | wakeup | <= 300 us | 190 us (slow_cold, -10 mV) | met |
@@ -101,11 +100,12 @@ outside CI on the first form of the core and was not repeated on the redrawn one
 
 Each ran once in this form with the extracted core and the other blocks' schematics. `make cmrr-mismatch`,
 `make clock-stop`, `make supply-step` and `make gain-mismatch` ran on the working tree of commit 5ac06c1, whose
-circuit and decks for these targets are those of e25cfd2; `make offset-ends` ran on e25cfd2's deck.
+circuit is this one's and whose decks for these targets differ from this commit's only by the line that sets
+CLK's first rise, at the same 2.5 us; `make offset-ends` ran on 6a27d3b's deck.
 
 | target | what | result |
 |---|---|---|
-| `make offset-ends` | offset, 20 samples a corner, CLK high time 2.495 us | worst 15.95 uV (slow_cold, sample 20), 12.58 uV tt, 15.49 uV fast_hot; slow_cold sample 4 stops with 'timestep too small' (signoff/pending) |
+| `make offset-ends` | offset, 20 samples a corner, CLK high time 2.495 us | worst 15.48 uV (slow_cold, sample 20), 12.30 uV tt, 15.35 uV fast_hot; all 60 runs complete |
 | `make cmrr-mismatch` | CMRR, 20 samples at tt, samples 1 to tt's worst (9) at the other corners | worst 119.70 dB (tt, sample 9), 120.52 dB slow_cold, 119.94 dB fast_hot; slow_cold sample 4 stops with 'timestep too small' (signoff/pending) |
 | `make supply-step` | 0.1 V on AVDD alone, no mismatch | -0.098 uV at tt (120.2 dB), -0.171 uV at slow_cold (115.3 dB), -0.029 uV at fast_hot (130.8 dB), input-referred |
 | `make clock-stop` | CLK held low 52.5 us at +10 mV, 2 samples a corner | OUT moves up to 66.3 mV (tt), 56.9 mV (slow_cold) and 77.8 mV (fast_hot), back within 0.1 % at most 47.5, 52.5 and 42.5 us after the clock returns |
@@ -213,16 +213,12 @@ that everything that failed stands in signoff/pending.
 
 ## CI time
 
-The CI time is over its budget in the last measurement. `.ci/run` on a clean clone of commit b2c688a, with an empty HOME
-and nothing else running on the 8 cores, took 177.4 CPU-minutes (10,579 s user and 67 s system) and 24.1 minutes,
-against the budget of 150 CPU-minutes for `make test`. It ended SIGNOFF PASS for both configurations with every
-figure equal to the sign-off run of e25cfd2, whose circuit and benches it shares. That run, one hour earlier on the
-same machine with `make gain-mismatch` and `make offset-ends` beside it at nice 19, took 148.9 CPU-minutes
-(8,880 s user and 53 s system) and 20.0 minutes. The machine's speed moved between the two runs: the model bench
-counts its own CPU time, and the same decks took 164-167 s a corner in the first run and 185-188 s in the second.
-The 2-core time of these commits was not measured; at 177 CPU-minutes it would be about 90 minutes of wall time,
-inside CI's 120 minutes, as commit cc28781's 147.1 CPU-minutes took 76.4 minutes on 2 cores (`taskset -c 0,1`).
-
-The redrawn core costs CPU mainly through the offset runs, now 120 us long (110 us before, failure 46), about 6
-CPU-minutes. On commit 4f70592 make test took 139.3 CPU-minutes, and the offset set took 66 s a sample. The CI
-time is listed in signoff/pending, and the attempts document (CI time) keeps its history.
+`make test` on the tree of commit 6a27d3b, with nothing else running on this machine's 8 cores, took 121.6
+CPU-minutes (7,245 s user and 53 s system) and 16.3 minutes, against the budget of 150 CPU-minutes: the offset
+set 45.1, system 22.7, wake-up 17.5, supply 11.1, cmrr 9.3 and the model 8.9 CPU-minutes, counted by the runs'
+folders. It ended SIGNOFF PASS for both configurations. The offset runs now start with the loop's integrator at
+its chopped mean and last 60 us (120 us before), and the wake-up runs last 300 us (350 us before); the
+attempts document (CI time, attempt 6) keeps the history and the accuracy of the shorter runs. This
+machine's speed moves within a day: the same benches that did not change ran 15 to 30 % slower an hour before,
+so on a slow day make test could come near 150 CPU-minutes. The 2-core time of this commit was not measured
+when this was written; commit cc28781's 147.1 CPU-minutes took 76.4 minutes on 2 cores (`taskset -c 0,1`).

@@ -144,3 +144,21 @@ attempt 4 left is gone with the 120 us offset runs and the redrawn core. A tmax 
 100 ns saved only 5 % of one offset run (slow_cold sample 15: 77.9 s of CPU against 74.0 and 74.9 s, offset
 within 0.002 uV), because the steps sit at the clock edges; it was not taken. Not yet tried: a cheaper start
 for the offset runs, whose first ~100 us are the loop settling from the held raw offset.
+
+**Attempt 6** (met, commit 6a27d3b). A cheaper start for the offset runs and a shorter wake-up run. The offset
+deck solves the held operating point once, then puts minus the raw offset that it shows in series with INP
+for the run's own operating point, so OUT starts at REF and the Miller capacitor at the chopped mean's charge;
+the source ramps to 0 in 5 ns, and CLK's first rise comes a quarter period in, so that the ripple's triangle
+starts at its middle. Only the residual offset is left to settle. In 100 us runs of the first form of the
+start (59 samples; failure 49), the 4-period means ending at 60, 70, 80 and 90 us lie within 0.45, 0.21, 0.09
+and 0.03 uV of those ending at 100 us, lower in magnitude (slow_cold sample 20 the farthest), and every run
+passes the settledness check at 60 us; the committed form gives the same 60 us figures within 0.02 uV. The runs
+end at 60 us. With the held start the same runs needed 120 us (slow_cold sample 1 was still 0.23 uV from its
+end value there). The wake-up bench ends at 300 us: at 280, 300 and 350 us its six runs give the same
+settling times and final outputs within 8 uV. The first form of the start (a B source, 10 ns ramp) stopped two
+samples at clock edges (failure 49). `make test` on the tree of this commit took 121.6 CPU-minutes (7,245 s
+user and 53 s system) and 16.3 minutes on 8 cores with nothing else running: offset set 45.1, system 22.7,
+wake-up 17.5, supply 11.1, cmrr 9.3 and model 8.9 CPU-minutes by the runs' folders. The same machine's speed
+moved within the day: the armodo configuration alone took 177.8 CPU-minutes an hour earlier with 80 us
+offset runs and 350 us wake-up runs; the cuts account for about 23 of the 59 CPU-minutes between the two, and
+the benches that did not change ran 15 to 30 % faster in the second run.

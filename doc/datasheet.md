@@ -68,8 +68,7 @@ bench, sign-off run), and back at REF well before the clamp ends at 87.5 us.
 
 ## Electrical characteristics
 
-Figures are from the sign-off run: `.ci/run` on a clean clone of commit e25cfd2 (8 cores), which calls `make
-test`. Every whole-circuit bench simulates the drawn core's extraction (capacitance only) with the other blocks'
+Figures are from the sign-off run: `make test` on the tree of commit 6a27d3b (8 cores). Every whole-circuit bench simulates the drawn core's extraction (capacitance only) with the other blocks'
 schematics, at tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, passives wcs) and fast_hot (ff, 3.6 V, 105 C,
 passives bcs). A figure is the worst over the three corners unless a corner is named. Noise figures are
 estimates from .noise with the choppers held, or from the model, as marked.
@@ -79,8 +78,8 @@ estimates from .noise with the choppers held, or from the model, as marked.
 | Gain error from 40 dB | <= 0.5 % | 0.032 % (signed gain 99.968 V/V); 0.017 % tt, 0.024 % fast_hot | slow_cold | extracted core, system bench |
 | Gain error set by the core, 20 mismatch samples | <= 0.5 % | 0.170 % (sample 9); sigma 0.087 % tt, 0.090 % slow_cold, 0.084 % fast_hot | slow_cold | extracted core alone, coregain bench (core configuration) |
 | Output error, +10, 0 and -10 mV | <= 1 % FS | 0.075 % FS; 0.035 % FS at tt | slow_cold | extracted core, system bench |
-| Input offset, 20 mismatch samples, CLK high time 2.505 us | <= 50 uV | 24.4 uV (sample 9); 19.7 uV tt, 16.0 uV slow_cold | fast_hot | extracted core, offset bench |
-| Input offset, 20 mismatch samples, CLK high time 2.495 us | <= 50 uV | 15.9 uV (sample 20, 19 of 20 runs); 12.6 uV tt, 15.5 uV fast_hot | slow_cold | extracted core, `make offset-ends` |
+| Input offset, 20 mismatch samples, CLK high time 2.505 us | <= 50 uV | 24.4 uV (sample 9); 19.8 uV tt, 16.6 uV slow_cold | fast_hot | extracted core, offset bench |
+| Input offset, 20 mismatch samples, CLK high time 2.495 us | <= 50 uV | 15.5 uV (sample 20); 12.3 uV tt, 15.4 uV fast_hot | slow_cold | extracted core, `make offset-ends` |
 | Input offset without mismatch | | +0.9 uV tt, +3.1 uV slow_cold, -2.0 uV fast_hot; on the schematic +0.1, +2.1 and -2.6 uV | | extracted core, offset bench without mismatch at 110 us (commit ef9ec69) |
 | Input offset, stretch | <= 10 uV | 24.4 uV, missed | fast_hot | as above |
 | CMRR at DC, 0.5 V common-mode step | >= 100 dB | 140.1 dB; 148.0 dB slow_cold, 145.4 dB fast_hot | tt | extracted core, cmrr bench, no mismatch |
@@ -107,7 +106,7 @@ estimates from .noise with the choppers held, or from the model, as marked.
 
 The worst offset over both ends of CLK's tolerance is 24.4 uV, so the offset holds for a high time of 2.5 us +/-
 5 ns. Some runs outside CI stopped with 'timestep too small' just after a clock edge and gave no figure: one
-offset run at 2.495 us and one CMRR run, both slow_cold sample 4 (signoff/pending). The loop gain at 1 Hz is
+CMRR run (slow_cold sample 4) and two gain runs (signoff/pending). The loop gain at 1 Hz is
 68.9 dB at fast_hot, under the 70 dB that the loop's plan aims at; its 1/T is 0.036 % of gain, inside the
 gain error above.
 
