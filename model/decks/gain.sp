@@ -14,8 +14,8 @@ Vsn br INN {vhalf}
 Vdv DVDD 0 dc {dvdd}
 
 * CLOCK
-* The offset bench's high time. Without mismatch the held start is the chopped mean, so the first rise
-* stays at 2.5 us.
+* The offset bench's high time. The first rise stays at 2.5 us: the ripple's half step that this start leaves
+* (~1 mV) has decayed to ~1 % by the last windows of the 82.5 us run.
 .param first_rise = 2.5u
 .param high_time = 2.505u
 .include benches/clock.inc

@@ -155,8 +155,8 @@ and 0.03 uV of those ending at 100 us, lower in magnitude (slow_cold sample 20 t
 passes the settledness check at 60 us; the committed form gives the same 60 us figures within 0.02 uV. The runs
 end at 60 us. With the held start the same runs needed 120 us (slow_cold sample 1 was still 0.23 uV from its
 end value there). The wake-up bench ends at 300 us: at 280, 300 and 350 us its six runs give the same
-settling times and final outputs within 8 uV. The first form of the start (a B source, 10 ns ramp) stopped two
-samples at clock edges (failure 49). `make test` on the tree of this commit took 121.6 CPU-minutes (7,245 s
+settling times and final outputs within 8 uV. The first forms of the start (a B source, then a pwl source, each
+with a 10 ns ramp) stopped one and two samples at clock edges (failure 49). `make test` on the tree of this commit took 121.6 CPU-minutes (7,245 s
 user and 53 s system) and 16.3 minutes on 8 cores with nothing else running: offset set 45.1, system 22.7,
 wake-up 17.5, supply 11.1, cmrr 9.3 and model 8.9 CPU-minutes by the runs' folders. The same machine's speed
 moved within the day: the armodo configuration alone took 177.8 CPU-minutes an hour earlier with 80 us

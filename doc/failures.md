@@ -294,13 +294,14 @@ bench on its extraction); entries 30 to 33 from whole-circuit runs with the extr
     stopped with 'timestep too small' at node bl at 1.2512 us, 1.2 ns into the first rise of CLK; with a
     pwl source in its place, slow_cold sample 4 stopped as well, at 63.7571 us, 2.1 ns into a fall. In both,
     the kit buffer that drives chop_ck (benches/control_run.inc) is switching, with its input at 0.40 and
-    0.51 V. Both stops are reproduced by runs cut at 1.4 and 6 us. They go away with a CLK ramp of 3.99 or
-    4.01 ns in place of 4 ns, tmax 50 ns, trtol 2, chgtol 1e-12, reltol 1e-3, trap or maxord 1, and stay
-    with itl4 from 4 to 40, bypass off, no rshunt, gmin 1e-15 and a 20 to 100 ns ramp of the start source.
-    With the bench's elements moved after the macro, ngspice names the READY buffer's inner node in place
-    of bl, so the node it names is only the first free node that has not converged. slow_cold sample 4
-    also stops in make offset-ends, cmrr-mismatch and gain-mismatch (failures 43 and the pending list).
-    Not root-caused. Newton fails at every smaller step from the last accepted point; ngspice's OSDI code
-    (read, not tested) hands the kit's devices the last iterate and state rather than a prediction, which
-    would fit. Fix: the start source ramps to 0 in 5 ns. All 60 runs of 60 us then complete; slow_cold
-    sample 4's stop lay after 60 us.
+    0.51 V. Both stops are reproduced by runs cut at 1.4 and 6 us. Both go away with a CLK ramp a little off
+    4 ns (3.99 or 4.01 ns for fast_hot 7, 3.9 or 4.1 ns for slow_cold 4) and with tmax 50 ns, and both stay
+    with itl4 of 4 or 6. fast_hot 7 also goes away with trtol 2, chgtol 1e-12, reltol 1e-3, trap or maxord
+    1, and stays with itl4 40, bypass off, no rshunt, gmin 1e-15 and a 20 to 100 ns ramp of the start
+    source. With the bench's elements moved after the macro, ngspice names the READY buffer's inner node in
+    place of bl, so the node it names is only the first free node that has not converged. slow_cold sample
+    4 also stopped in earlier runs of make offset-ends, cmrr-mismatch and gain-mismatch (failure 43 and the
+    pending list). Not root-caused. Newton fails at every smaller step from the last accepted point; the
+    OSDI code of ngspice's public source (read, not tested, and not necessarily this machine's version)
+    hands the kit's devices the last iterate and state rather than a prediction, which would fit. Fix: the start source ramps to 0 in 5 ns. All 60 runs of 60 us then complete; slow_cold
+    sample 4's stop lay after 60 us, and all 60 runs of make offset-ends complete too.
