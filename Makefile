@@ -1,11 +1,10 @@
 IVERILOG ?= iverilog
 PYTHON ?= python3
 PYTHON_EXE ?= python3
-PDK_ROOT ?= /opt/pdk
-MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test setup unit signoff pending sim floor tight offset-ends cmrr-mismatch supply-step clock-stop datasheet-plots model-records crossings recovery gain-mismatch opguess sequencer logic flow layout layout-png
+.PHONY: test setup unit kit signoff pending sim floor tight offset-ends cmrr-mismatch supply-step clock-stop clock-loss datasheet-plots model-records crossings recovery gain-mismatch opguess sequencer logic flow layout layout-png
 
 test: setup unit signoff pending
 
@@ -63,6 +62,10 @@ supply-step: sequencer layout
 clock-stop: sequencer layout
 	signoff sim benches/clockstop.toml clockstop --out build/clock_stop
 
+# The wake-up bench's clock loss at +10 mV, two mismatch samples at every corner
+clock-loss: sequencer layout
+	signoff sim benches/clockloss.toml wakeup --out build/clock_loss
+
 # The datasheet's plots in doc/plots, from a sign-off run's folder and the offset set at 2.495 us (make
 # offset-ends). Generated files, committed with this generator.
 RUN ?= build/signoff/armodo
@@ -71,13 +74,19 @@ datasheet-plots:
 	$(PYTHON) -m measure.plots datasheet $(RUN) doc/plots --low-end build/ends/low --label "$(LABEL)"
 
 crossings: sequencer layout
-	for bench in loop noise startup chopdrv lvlshift offset; do signoff sim benches/crossings.toml $$bench --samples 0 || exit 1; done
+	for bench in loop noise startup chopdrv lvlshift clkmon offset; do signoff sim benches/crossings.toml $$bench --samples 0 || exit 1; done
 
 # Nodesets of the running macro for the benches that start from its operating point, from the offset bench's
-# operating points at the three corners. Rerun after a change that moves an operating point.
-OPLOGS = $(addsuffix /run.log,$(addprefix build/signoff/armodo.sim.offset/spec/offset/,tt slow_cold fast_hot))
+# operating points at the three corners and at ff, 3.0 V, 105 C, which with fast_hot gives each node's supply
+# slope. Rerun after a change that moves an operating point. The tables are the operating point at the start
+# of each run, so a run that stops later still serves; opguess itself fails on a missing log or a failed
+# operating point, and the old logs are removed first so that none is read twice.
+OPLOGS = $(addsuffix /run.log,$(addprefix build/signoff/armodo.sim.offset/spec/offset/,tt slow_cold fast_hot)) \
+	build/signoff/crossings.sim.offset/spec/offset/ff_3v0_105/run.log
 opguess: sequencer layout
-	signoff sim signoff/armodo.toml offset --samples 0
+	rm -f $(OPLOGS)
+	-signoff sim signoff/armodo.toml offset --samples 0
+	-signoff sim benches/crossings.toml offset --corner ff_3v0_105 --samples 0
 	$(PYTHON) -m measure.opguess $(OPLOGS) > build/opguess.inc
 	$(PYTHON) -m measure.opguess --path xa $(OPLOGS) > build/opguess_body.inc
 	mv build/opguess.inc build/opguess_body.inc benches/
@@ -106,13 +115,18 @@ logic:
 	sh tb/run_logic.sh
 
 # The sequencer through the kit's stock OpenROAD flow, into build/flow: route violations and each corner's slack.
-flow:
+flow: kit
 	sh flow/run.sh
+
+# The kit comes from the environment: PDK_ROOT must name the folder that holds ihp-sg13g2.
+kit:
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set: export it as the folder that holds the ihp-sg13g2 kit" >&2; exit 1; }
+	@test -d "$(PDK_ROOT)/ihp-sg13g2" || { echo "PDK_ROOT ($(PDK_ROOT)) holds no ihp-sg13g2 kit" >&2; exit 1; }
 
 # The drawn core: Magic runs layout/core.tcl in a fresh build/magic (it would load an old core.mag), then
 # EXTBlock goes over each rppd (Magic leaves it out). The kit's DRC and LVS in signoff/core.toml are the checks.
 # Always rebuilt (seconds), so that a patched script is never judged by an older GDS.
-layout:
+layout: kit
 	rm -rf build/magic && mkdir -p build/magic build/gds
 	cd build/magic && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/core.tcl > magic.log 2>&1 < /dev/null
 	@grep -q "LAYOUT DONE" build/magic/magic.log || { tail -20 build/magic/magic.log; exit 1; }

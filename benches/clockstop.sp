@@ -16,8 +16,8 @@ Vckp ckp 0 pulse(0 {dvdd} 2.5u 4n 4n 2.496u 5u)
 Vckg ckg 0 pwl(0 1 60u 1 60.01u 0 112.5u 0 112.51u 1)
 Bck clks 0 V = v(ckp) * v(ckg)
 
-XCR DVDD 0 CLK bias_en chop_ck ready control_run
-XA AVDD DVDD 0 INP INN REF OUT bias_en chop_ck ready armodo
+XCR DVDD 0 CLK bias_en chop_ck run control_run
+XA AVDD DVDD 0 INP INN REF OUT bias_en chop_ck run clk_ok armodo
 
 .control
 set noaskquit

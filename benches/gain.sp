@@ -14,16 +14,17 @@ Vdv DVDD 0 dc {dvdd}
 .param high_time = 2.5u
 .include benches/clock.inc
 
-XCR DVDD 0 CLK bias_en chop_ck ready control_run
-XA AVDD DVDD 0 INP INN REF OUT bias_en chop_ck ready armodo
+XCR DVDD 0 CLK bias_en chop_ck run control_run
+XA AVDD DVDD 0 INP INN REF OUT bias_en chop_ck run clk_ok armodo
 
 .control
 set noaskquit
-save OUT REF ready vidd#branch
+save OUT REF run vidd#branch
 tran 20n 400u 0 100n
 let vd = v(OUT) - v(REF)
 let idd = i(vidd)
-let ready = v(ready)
+* the held control's run line stands for READY in the system measure
+let ready = v(run)
 set wr_singlescale
 set wr_vecnames
 wrdata system.dat vd idd ready

@@ -12,8 +12,8 @@ Vdv DVDD 0 dc {dvdd}
 * Choppers held in phase 1: chop_ck stays low.
 Vck clks 0 0
 
-XCR DVDD 0 CLK bias_en chop_ck ready control_run
-XA AVDD DVDD 0 INP INN REF OUTS OUT bias_en chop_ck ready armodo_body
+XCR DVDD 0 CLK bias_en chop_ck run control_run
+XA AVDD DVDD 0 INP INN REF OUTS OUT bias_en chop_ck run clk_ok armodo_body
 
 * Tian's probe in the one wire from the output stage (OUTS) to the divider and pin (OUT)
 Vpr OUT OUTS dc 0 ac 1
@@ -36,7 +36,7 @@ foreach half 0.005 -0.005
 
   * a failed operating point falls back to a meaningless one
   let idd_ua = 1e6*i(vidd)
-  let run_v = v(xa.xm.run)
+  let run_v = v(xa.xm.run_a)
   let out_ref = v(OUT) - v(REF)
   if idd_ua < 200 or idd_ua > 2000 or run_v < v(AVDD)/2 or abs(abs(out_ref) - 1) > 0.05
     echo "loop: the operating point is not the running amplifier's"

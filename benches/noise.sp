@@ -12,8 +12,8 @@ Vdv DVDD 0 dc {dvdd}
 * Choppers held in phase 1 by the real driver: chop_ck stays low.
 Vck clks 0 0
 
-XCR DVDD 0 CLK bias_en chop_ck ready control_run
-XA AVDD DVDD 0 INP INN REF OUT bias_en chop_ck ready armodo
+XCR DVDD 0 CLK bias_en chop_ck run control_run
+XA AVDD DVDD 0 INP INN REF OUT bias_en chop_ck run clk_ok armodo
 
 .control
 set noaskquit
@@ -22,7 +22,7 @@ op
 
 * A failed operating point falls back to a meaningless one: write no record then, so no figure is printed.
 let idd_ua = 1e6*i(vidd)
-let run_v = v(xa.xa.xm.run)
+let run_v = v(xa.xa.xm.run_a)
 let out_mv = 1e3*(v(OUT) - v(REF))
 print idd_ua run_v out_mv
 if idd_ua > 200 and idd_ua < 2000 and run_v > v(AVDD)/2 and abs(out_mv) < 100

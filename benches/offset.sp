@@ -25,8 +25,8 @@ Vdv DVDD 0 dc {dvdd}
 .param high_time = 2.505u
 .include benches/clock.inc
 
-XCR DVDD 0 CLK bias_en chop_ck ready control_run
-XA AVDD DVDD 0 INP INN REF OUT bias_en chop_ck ready armodo
+XCR DVDD 0 CLK bias_en chop_ck run control_run
+XA AVDD DVDD 0 INP INN REF OUT bias_en chop_ck run clk_ok armodo
 
 .control
 set noaskquit

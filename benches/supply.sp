@@ -23,8 +23,8 @@ Ven ens 0 pwl(0 0 50u 0 50.005u {dvdd} 200u {dvdd} 200.005u 0 420u 0 420.005u {d
 Ren ens EN 50
 Viref REF REFpin 0
 
-Xseq DVDD 0 CLK EN bias_en chop_ck ready sequencer_x
-XA AVDD DVDD 0 INP INN REFpin OUT bias_en chop_ck ready armodo
+Xseq DVDD 0 CLK EN clk_ok bias_en chop_ck run ready sequencer_x
+XA AVDD DVDD 0 INP INN REFpin OUT bias_en chop_ck run clk_ok armodo
 
 .control
 set noaskquit

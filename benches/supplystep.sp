@@ -18,8 +18,8 @@ Vdv DVDD 0 dc {dvdd}
 * sources. The run starts from the operating point with the choppers held (chopping from 2.5 us).
 Vstep AVDD avdd_m pwl(0 0 120u 0 121u -0.1)
 
-XCR DVDD 0 CLK bias_en chop_ck ready control_run
-XA avdd_m DVDD 0 INP INN REF OUT bias_en chop_ck ready armodo
+XCR DVDD 0 CLK bias_en chop_ck run control_run
+XA avdd_m DVDD 0 INP INN REF OUT bias_en chop_ck run clk_ok armodo
 
 .control
 set noaskquit

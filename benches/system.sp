@@ -17,8 +17,8 @@ Vdv DVDD 0 dc {dvdd}
 Ven ens 0 pwl(0 0 10u 0 10.005u {dvdd})
 Ren ens EN 50
 
-Xseq DVDD 0 CLK EN bias_en chop_ck ready sequencer_x
-XA AVDD DVDD 0 INP INN REF OUT bias_en chop_ck ready armodo
+Xseq DVDD 0 CLK EN clk_ok bias_en chop_ck run ready sequencer_x
+XA AVDD DVDD 0 INP INN REF OUT bias_en chop_ck run clk_ok armodo
 
 .control
 set noaskquit

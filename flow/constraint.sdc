@@ -15,16 +15,18 @@ set_timing_derate -late 1.05
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.01 [all_outputs]
 
-# en is asynchronous (the macro's reset): its fall clears every flop at once and its rise reaches the counter
-# through the two-flop synchroniser. It keeps a bound, a fifth of the period after CLK, for recovery and for its
-# paths to the outputs, and has no hold or removal check.
-set_input_delay -max [expr {0.2 * $clk_period}] -clock CLK [get_ports en]
-set_input_delay -min 0 -clock CLK [get_ports en]
-set_false_path -hold -from [get_ports en]
+# en and clk_ok are asynchronous. en is the macro's reset: its fall clears every flop at once and its rise
+# reaches the counter through the two-flop synchroniser. clk_ok falls only while CLK is stopped and rises within
+# CLK's high time, and clears and releases the recount the same way. Both keep a bound, a fifth of the period
+# after CLK, for recovery and for their paths to the outputs, and have no hold or removal check.
+set_input_delay -max [expr {0.2 * $clk_period}] -clock CLK [get_ports {en clk_ok}]
+set_input_delay -min 0 -clock CLK [get_ports {en clk_ok}]
+set_false_path -hold -from [get_ports {en clk_ok}]
 
-# bias_en and ready are levels for the level shifters, taken a fifth of the period before the next edge of CLK
-set_output_delay -max [expr {0.2 * $clk_period}] -clock CLK [get_ports {bias_en ready}]
-set_output_delay -min 0 -clock CLK [get_ports {bias_en ready}]
+# bias_en, run and ready are levels for the level shifters and the system, taken a fifth of the period before
+# the next edge of CLK
+set_output_delay -max [expr {0.2 * $clk_period}] -clock CLK [get_ports {bias_en run ready}]
+set_output_delay -min 0 -clock CLK [get_ports {bias_en run ready}]
 
 # CLOCK GATE
 # The flop gate changes on CLK's fall, so chop_ck carries whole pulses only if gate reaches the clock gate after

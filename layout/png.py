@@ -7,9 +7,12 @@ import klayout.lay as lay
 def main(src, dst, width=1000):
     view = lay.LayoutView()
     view.load_layout(src, True)
-    lyp = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
-    if os.path.exists(lyp):
-        view.load_layer_props(lyp)
+    if not os.environ.get("PDK_ROOT"):
+        sys.exit("png: PDK_ROOT is not set: export it as the folder that holds the ihp-sg13g2 kit")
+    lyp = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
+    if not os.path.exists(lyp):
+        sys.exit(f"png: the kit's layer properties are not at {lyp}")
+    view.load_layer_props(lyp)
     view.max_hier()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")

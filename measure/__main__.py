@@ -17,6 +17,7 @@ def arguments():
     parser.add_argument("--window", nargs=3, action="append", metavar=("NAME", "START", "STOP"))
     parser.add_argument("--peak", nargs=3, action="append", metavar=("NAME", "START", "STOP"))
     parser.add_argument("--event", nargs=3, action="append", metavar=("NAME", "START", "END"))
+    parser.add_argument("--loss", type=float, nargs=2, metavar=("START", "END"))
     return parser
 
 
@@ -44,7 +45,7 @@ def main(argv=None):
             events = {name: (float(start), float(end)) for name, start, end in need(args.event, "--event")}
             result = figures.recovery(columns, events)
         elif args.bench == "wakeup":
-            result = figures.wakeup(columns, need(args.enable, "--enable"), need(args.end, "--end"))
+            result = figures.wakeup(columns, need(args.enable, "--enable"), need(args.end, "--end"), args.loss)
         else:
             windows = {name: (float(start), float(stop)) for name, start, stop in need(args.window, "--window")}
             peaks = {name: (float(start), float(stop)) for name, start, stop in args.peak or []}

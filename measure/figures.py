@@ -1,4 +1,6 @@
 import math
+import sys
+
 import numpy as np
 
 from measure.periods import MeasureError, ripple, settle_time, settled_mean, window_mean
@@ -84,12 +86,13 @@ def system(columns, levels):
             "idd_on_ua": max(abs(current) for current in currents) * 1e6, "ripple_mvpp": max(ripples) * 1e3}
 
 
-def wakeup(columns, t_enable, end):
+def wakeup(columns, t_enable, end, loss=None):
     """t_settle_us from EN to the end of the last 1-period mean outside 0.1 % of the final output.
 
     The final output is the settled mean of the last WINDOW periods before `end`. The peak REF pin current
     (iref, its 100 ns mean) from EN to two periods after READY's rise, the clamp and its release, is printed
-    beside, in uA."""
+    beside, in uA. With `loss` (start, end of CLK held low, after `end`) the clock loss's figures follow, for
+    a record that reaches past the loss."""
     time, vd = column(columns, "time"), column(columns, "vd")
     iref, ready = column(columns, "iref"), column(columns, "ready")
     final, _ = settled_mean(time, vd, end, PERIOD, 0.001 * FULL_SCALE / 10, WINDOW)
@@ -102,8 +105,60 @@ def wakeup(columns, t_enable, end):
         raise MeasureError("READY never rose after EN")
     clamp_end = time[rose][0]
     # the window runs on past READY's rise by two periods: the release's own spike sits just after it
-    return {"t_settle_us": settle * 1e6, "final_v": final, "t_ready_us": (clamp_end - t_enable) * 1e6,
-            "iref_clamp_peak_ua": ref_peak(time, iref, t_enable, clamp_end + 2 * PERIOD) * 1e6}
+    result = {"t_settle_us": settle * 1e6, "final_v": final, "t_ready_us": (clamp_end - t_enable) * 1e6,
+              "iref_clamp_peak_ua": ref_peak(time, iref, t_enable, clamp_end + 2 * PERIOD) * 1e6}
+    if loss is not None and time[-1] > loss[1]:
+        result.update(clock_loss(columns, loss, final))
+    elif loss is not None:
+        print(f"measure wakeup: no clock loss figures, the record ends at {time[-1] * 1e6:.1f} us, before the loss",
+              file=sys.stderr)
+    return result
+
+
+def crossings(time, value, level):
+    """Times at which the piecewise-linear record crosses `level`, either way."""
+    above = value > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    fraction = (level - value[index]) / (value[index + 1] - value[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def clock_loss(columns, loss, final):
+    """READY and OUT around a stop of CLK inside the record.
+
+    `loss` is (start, end) of a gap in CLK's edges, and `final` the output settled before it. Prints
+    loss_ready_low_us from CLK's last edge before the gap to READY's fall, loss_ready_back_us from CLK's first
+    edge after it to READY's rise, loss_out_err_pct as the distance of OUT's 1-period mean from READY's rise
+    on from `final`, in % of `final`, and loss_dev_mv as the largest 1-period mean's distance from `final`
+    over the gap, in mV at OUT."""
+    time, vd = column(columns, "time"), column(columns, "vd")
+    clock, ready = column(columns, "clk"), column(columns, "ready")
+    start, stop = loss
+    if not start < stop <= time[-1]:
+        raise MeasureError(f"the clock loss ({start}, {stop}) does not lie inside the record")
+    edges = crossings(time, clock, clock.max() / 2)
+    before, after = edges[edges < start], edges[edges > stop]
+    if len(before) == 0 or len(after) == 0:
+        raise MeasureError("CLK has no edge before or after the loss")
+    if np.any((edges > start) & (edges < stop)):
+        raise MeasureError("CLK has an edge inside the loss")
+    last, back = before[-1], after[0]
+    falls = crossings(time, ready, READY_HIGH)
+    falls = falls[(falls > last) & (np.interp(falls + 1e-9, time, ready) < READY_HIGH)]
+    if len(falls) == 0 or falls[0] > back:
+        raise MeasureError("READY did not fall while CLK was stopped")
+    rises = crossings(time, ready, READY_HIGH)
+    rises = rises[(rises > back) & (np.interp(rises + 1e-9, time, ready) > READY_HIGH)]
+    if len(rises) == 0:
+        raise MeasureError("READY did not rise again after CLK came back")
+    if rises[0] + PERIOD > time[-1]:
+        raise MeasureError("the record ends within a period of READY's return")
+    count = int(math.floor((back - last) / PERIOD))
+    deviation = max(abs(window_mean(time, vd, last + k * PERIOD, last + (k + 1) * PERIOD) - final)
+                    for k in range(max(count, 1)))
+    returned = window_mean(time, vd, rises[0], rises[0] + PERIOD)
+    return {"loss_ready_low_us": (falls[0] - last) * 1e6, "loss_ready_back_us": (rises[0] - back) * 1e6,
+            "loss_out_err_pct": abs(returned - final) / abs(final) * 100, "loss_dev_mv": deviation * 1e3}
 
 
 REF_WINDOW = 100e-9  # REF pin currents are judged as their 100 ns means

@@ -174,6 +174,72 @@ def test_wakeup_settle_time_known(sign):
     assert result["t_ready_us"] == pytest.approx(90.0, abs=0.1)
 
 
+def loss_record(sign, ready_fall=318e-6, ready_back=432.6e-6):
+    """A wake-up record at +/-1 V with CLK (1.2 V, 5 us) held low from 300 to 342.5 us, READY falling at
+    `ready_fall` and back at `ready_back`. During the loss OUT moves 60 mV towards REF with tau = 10 us, and
+    from the clock's return it comes back with tau = 15 us."""
+    t = grid(445e-6)
+    clk = np.where(((t - 2.5e-6) % P) < 2.5e-6, 1.2, 0.0)
+    clk[(t > 300e-6) & (t < 342.5e-6)] = 0.0
+    clk[t < 2.5e-6] = 0.0
+    final = sign * 1.0
+    drift = np.where(t < 300e-6, 0.0, -sign * 0.06 * (1 - np.exp(-(np.minimum(t, 342.5e-6) - 300e-6) / 10e-6)))
+    dropped = drift[np.searchsorted(t, 342.5e-6)]
+    drift = np.where(t < 342.5e-6, drift, dropped * np.exp(-(t - 342.5e-6) / 15e-6))
+    ready = np.where((t > 95e-6) & ((t < ready_fall) | (t > ready_back)), 1.2, 0.0)
+    return {"time": t, "vd": final + drift + triangle(t, 2e-3), "clk": clk, "ready": ready,
+            "iref": np.zeros_like(t)}, final, dropped
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_clock_loss_known_times_and_return(sign):
+    # last edge: CLK's fall at 300 us; READY falls at 318 us (18 us), CLK's first edge back is its rise at
+    # 342.5 us, READY rises at 432.6 us (90.1 us later). There OUT is 60 mV x (1 - e^-4.25) x e^-6.0 ~ 0.147 mV
+    # off, 0.0147 % of 1 V, averaged over the period after: x (15/5)(1 - e^-1/3) = 0.85 -> ~0.0125 %
+    record, final, dropped = loss_record(sign)
+    result = figures.clock_loss(record, (301e-6, 341e-6), final)
+    assert result["loss_ready_low_us"] == pytest.approx(18.0, abs=0.01)
+    assert result["loss_ready_back_us"] == pytest.approx(90.1, abs=0.01)
+    expected = abs(dropped) * math.exp(-90.1 / 15) * 3 * (1 - math.exp(-1 / 3)) * 100
+    assert result["loss_out_err_pct"] == pytest.approx(expected, rel=0.02)
+    assert result["loss_dev_mv"] == pytest.approx(abs(dropped) * 1e3, rel=0.1)
+
+
+def test_wakeup_gives_the_loss_figures_only_for_a_record_past_the_loss(capsys):
+    record, _, _ = loss_record(1)
+    full = figures.wakeup(record, 5e-6, 300e-6, (301e-6, 341e-6))
+    assert full["loss_ready_low_us"] == pytest.approx(18.0, abs=0.01)
+    short = {name: values[record["time"] <= 300.1e-6] for name, values in record.items()}
+    cut = figures.wakeup(short, 5e-6, 300e-6, (301e-6, 341e-6))
+    assert "loss_ready_low_us" not in cut
+    assert cut["t_settle_us"] == full["t_settle_us"]
+    assert "before the loss" in capsys.readouterr().err
+
+
+def test_clock_loss_early_return_is_worse():
+    # READY back after 40 us instead of 90 us: the error is e^(50/15) ~ 28 times larger
+    record, final, _ = loss_record(1, ready_back=382.6e-6)
+    early = figures.clock_loss(record, (301e-6, 341e-6), final)["loss_out_err_pct"]
+    record, final, _ = loss_record(1)
+    late = figures.clock_loss(record, (301e-6, 341e-6), final)["loss_out_err_pct"]
+    assert early == pytest.approx(late * math.exp(50 / 15), rel=0.05)
+
+
+def test_clock_loss_fails_without_readys_fall_or_return():
+    record, final, _ = loss_record(1, ready_fall=500e-6)
+    with pytest.raises(MeasureError, match="did not fall"):
+        figures.clock_loss(record, (301e-6, 341e-6), final)
+    record, final, _ = loss_record(1, ready_back=500e-6)
+    with pytest.raises(MeasureError, match="did not rise"):
+        figures.clock_loss(record, (301e-6, 341e-6), final)
+    record, final, _ = loss_record(1)
+    with pytest.raises(MeasureError, match="edge inside"):
+        figures.clock_loss(record, (290e-6, 341e-6), final)
+    del record["clk"]
+    with pytest.raises(MeasureError, match="no column 'clk'"):
+        figures.clock_loss(record, (301e-6, 341e-6), final)
+
+
 def test_settle_time_is_zero_when_already_settled():
     t = grid(100e-6)
     assert settle_time(t, np.ones_like(t), 0.0, P, 1.0, 1e-3) == 0.0

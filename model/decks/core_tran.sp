@@ -10,7 +10,7 @@ XB AVDD 0 AVDD vbp vbpc vbn vbnc bias
 .param high_time = 2.505u
 .include benches/clock.inc
 Rck clks CLK 50
-XCR DVDD 0 CLK bias_en chop_ck ready control_run
+XCR DVDD 0 CLK bias_en chop_ck run control_run
 XLSc DVDD AVDD 0 chop_ck ck_a lvlshift
 XD AVDD 0 ck_a p1 p1b p2 p2b q1 q1b q2 q2b chopdrv
 

@@ -12,8 +12,8 @@ Vdv DVDD 0 dc {dvdd}
 * chop_ck low holds phase 1, high holds phase 2
 Vck clks 0 dc 0
 
-XCR DVDD 0 CLK bias_en chop_ck ready control_run
-XA AVDD DVDD 0 INP INN REF OUTS OUT bias_en chop_ck ready armodo_body
+XCR DVDD 0 CLK bias_en chop_ck run control_run
+XA AVDD DVDD 0 INP INN REF OUTS OUT bias_en chop_ck run clk_ok armodo_body
 
 * Tian's probe in the one wire from the output stage (OUTS) to the divider and pin (OUT)
 Vpr OUT OUTS dc 0 ac 0
@@ -29,7 +29,7 @@ set wr_vecnames
 * PHASE 1 AT ZERO INPUT
 op
 let idd_ua = 1e6*i(vidd)
-let run_v = v(xa.xm.run)
+let run_v = v(xa.xm.run_a)
 let p1_out_ref_v = v(OUT) - v(REF)
 let p1_na_nb_v = v(xa.xm.xs.na) - v(xa.xm.xs.nb)
 let p1_sa_v = v(xa.xm.sa)
@@ -85,7 +85,7 @@ alter vsn dc = 0
 dc vck 0 $dvdd_level 0.01
 let last = length(v(OUT)) - 1
 let idd_ua = 1e6*i(vidd)[last]
-let run_v = v(xa.xm.run)[last]
+let run_v = v(xa.xm.run_a)[last]
 let p2_out_ref_v = v(OUT)[last] - v(REF)[last]
 let p2_na_nb_v = v(xa.xm.xs.na)[last] - v(xa.xm.xs.nb)[last]
 let p2_p2_v = v(xa.p2)[last]

@@ -7,7 +7,8 @@ chopped at 200 kHz, so their offset and 1/f noise are moved to the chopper frequ
 demodulator in the sense amplifier; the gain is set by an rppd divider (R2/R1 = 99 from 20 identical units)
 and the match of two identical, degenerated transconductors. The macro is powered down by default (EN low)
 and wakes up through a sequencer that clamps the output to REF for 16 clocks, then starts chopping and
-raises READY.
+raises READY. A lost-clock flag drops READY when CLK stops while the amplifier runs, and READY returns 16
+clocks after the clock does.
 
 The core (both transconductors, their choppers, degeneration and tails, the R2/R1 array and the balancing
 resistor of CH2's REF side) is drawn, and every whole-circuit bench simulates its extraction (capacitance
@@ -25,8 +26,10 @@ flow. The datasheet is doc/datasheet.md.
    |                                  X -> PMOS common source + NMOS sink -> OUT
    |                                  Miller Cc (cmim, 36.5 pF) + Rz (rppd) from OUT to X
    +-- FB = REF + (OUT - REF)/100 from the R2/R1 unit array <--------------------------------+
- CLK,EN -> sequencer (DVDD) -> bias_en, chop_ck, ready -> 3 fail-safe level shifters -> bias, chopdrv, run
+ CLK,EN -> sequencer (DVDD) -> bias_en, chop_ck, run -> 3 fail-safe level shifters -> bias, chopdrv, sense
  chopdrv: p-phases (break-before-make) -> CH1, CH2;  q-phases (make-before-break) -> CH3, CH4
+ clkmon: timer reset by each rising edge of the shifted chop_ck -> clk_ok (open drain, DVDD) -> sequencer;
+         hold (AVDD); READY = run and clk_ok and the recount of 16 clocks done
 ```
 
 | file | block |
@@ -36,6 +39,7 @@ flow. The datasheet is doc/datasheet.md.
 | cells/sense.spice | folded-cascode sense amplifier with CH3/CH4, class-A output, Miller compensation, clamp |
 | cells/chopdrv.spice | non-overlapping p-phases and overlapping q-phases from the chopper clock |
 | cells/lvlshift.spice | fail-safe DVDD-to-AVDD level shifter (three in the macro) |
+| cells/clkmon.spice | lost-clock flag: a bias-derived timer of 15-22 us against an rppd threshold, clk_ok and hold |
 | cells/armodo.spice | the top that benches include, with estimated wire loads between blocks |
 | layout/core.tcl | the drawn core, from the kit's device generators in Magic (`make layout`) |
 | layout/extblock.py, layout/png.py | EXTBlock over the rppd resistors in the core's GDS; doc/core_layout.png |
@@ -57,7 +61,7 @@ flow. The datasheet is doc/datasheet.md.
 | OUT | out | REF + 100 (V(INP) - V(INN)); tied to REF through the clamp while not running |
 | CLK | in | 200 kHz chopper clock at DVDD; high time 2.5 us +/- 5 ns (the phase widths follow it: 5 ns of error leaves 2 x 5 ns / 5 us of the raw offset, ~8 uV at 4 mV raw) |
 | EN | in | high runs, low powers down at once; it is the macro's reset |
-| READY | out | high from the end of the clamp, when chopping starts |
+| READY | out | high from the end of the clamp, when chopping starts; low within 30 us of CLK's last edge while CLK is stopped, and high again 18 clocks after CLK returns (2 synchroniser and 16 recount clocks) |
 
 **Integration rule:** EN is the macro's reset and power-good. Keep EN low until AVDD and DVDD are both in
 range; the sequencer starts from unknown flops otherwise.
@@ -93,8 +97,11 @@ The 2.495 us offset set is `make offset-ends` (benches/ends.toml), run once outs
 the 2.505 us set is the sign-off run's. The planted faults are caught: a start-up kick on the wrong node fails
 startup (150 us), a clamp one clock short fails logic_bench, a dead-time resistor drawn a tenth as long fails
 chop_dead_time (4.98 ns at fast_hot), and one R2 unit drawn 6 um short fails core_gain_error (0.94 %). The
-dead-time fault's effect on the model (a phase-width difference of -26.3 ns against -10.2 ns at tt) was run once
-outside CI on the first form of the core and was not repeated on the redrawn one.
+dead-time fault's effect on the model was run outside CI at tt on the redrawn core (model bench, commit aa0e0b3,
+with and without the patch). The phase-width difference goes from -10.24 to -26.33 ns, the chopped
+transconductances rise by 0.32 %, the charge-injection offset falls from 1.07 to 0.68 uV and the transistors'
+offset from 1.66 to 0.90 uV, and model_agreement moves from 0.028 to 0.019 pp. The held loop, the held
+transconductances and the noise do not move.
 
 ### Runs outside CI
 

@@ -206,9 +206,17 @@ bench on its extraction); entries 30 to 33 from whole-circuit runs with the extr
 35. **Supply-picked nodesets misled the operating point at one crossing.** `make crossings` at ss, 3.6 V, -40
     C: the operating points of the loop, noise and offset benches failed (gmin and source stepping; ngspice's
     transient fallback reached a powered-down state or failed), so stability, noise and the offset floor have
-    no value there. Cause: the nodesets pick their values by the supply, and at 3.6 V they take fast_hot's,
-    from 105 C; ngspice's expressions cannot read the temperature. Before the nodesets all three converged at
-    this crossing. Not mended (signoff/pending, crossing-op); the four other crossings converge.
+    no value there. Cause, found later on commit aa0e0b3: at 3.6 V and -40 C the macro's operating point has no
+    path by gmin or source stepping at any process, even without nodesets, and Newton converges only from a
+    guess within about 0.1 V of the solution; the nodesets picked their values by the supply alone and there
+    took fast_hot's, from 105 C, 0.1 to 0.35 V off. The noise bench's fallback, a transient operating point
+    from the supplies' ramps at 0 V, returned the macro unpowered. ngspice's .nodeset expressions cannot read
+    the temperature (`temper` and `temp` are undefined there). Fix: measure/opguess.py writes each node as
+    its own supply slope times vdd plus a term piecewise linear in temperature between the tables, from the
+    offset bench's operating points at the three corners and at ff, 3.0 V, 105 C; nodes at a rail take the
+    rail itself. The include copies the run's temperature (`$temp`) into a parameter and re-reads the deck
+    (alterparam, reset). Direct Newton then converged at the three corners, the five crossings and five other
+    points of the ranges (op-only copies of the noise deck), and `make crossings` has every figure.
 36. **The bench clock's 5 ns edge stopped one offset sample, and the default trtol stops others.** Offset
     bench at fast_hot, mismatch sample 1: 'timestep too small' at 25.0065 us, 1.5 ns into a falling ramp of
     the bench's CLK, inside the kit buffer that drives chop_ck (benches/control_run.inc). At the default
@@ -305,3 +313,46 @@ bench on its extraction); entries 30 to 33 from whole-circuit runs with the extr
     OSDI code of ngspice's public source (read, not tested, and not necessarily this machine's version)
     hands the kit's devices the last iterate and state rather than a prediction, which would fit. Fix: the start source ramps to 0 in 5 ns. All 60 runs of 60 us then complete; slow_cold
     sample 4's stop lay after 60 us, and all 60 runs of make offset-ends complete too.
+50. **OUT fell below REF while the clamp held it.** wakeup bench on commit aa0e0b3, every wake-up: while the
+    bias started, OUT fell 252 mV (tt), 273 mV (slow_cold) and 203 mV (fast_hot) below REF, lowest 13 to 24 us
+    after EN. Cause, from 0 V meters on a copy of the sense amplifier (60 us runs at tt and slow_cold): X starts
+    at AVDD and slews about 1 V to its hold level, and during the slew the hold's replica sink discharges Cc
+    through the hold switch while the replica diode carries almost nothing. The output PMOS copies that diode
+    eight times, so at the lowest point at tt it carried 6.0 uA against the sink's 37.4 uA. The load and divider
+    took 27 uA of the difference, the 30 kOhm clamp 8 uA and Cc's OUT side 4 uA. A second clamp leg was tried on
+    a copy: a 60-80 Ohm transmission gate from OUT to REF whose gates ramp in about 6 us after run falls and
+    drop at once at the release (eight devices). OUT then stayed within 3.3 mV (tt), 4.1 mV (slow_cold) and 2.7
+    mV (fast_hot) of REF, REF carried the difference instead (100 ns mean up to 50.8 uA), and the wake-up times
+    and the supply rows at fast_hot did not move. Driving the sink's gate from a copy of the hold's diode
+    current was also tried; the sink then settled about 3 % above the output PMOS (not traced further) and OUT
+    stayed 50-52 mV low. Neither was adopted. The dip lies inside the clamp, READY is low throughout, and OUT
+    is back at REF before the release, while the leg adds eight devices to every whole-circuit run (about 3 %
+    of make test's CPU time, which the clock-loss flag had already taken near its budget). The datasheet
+    states the cause.
+
+## Lost-clock flag and run (block bench, sequencer and whole circuit)
+
+51. **Clearing the flag's comparator with a bare switch pulled a node below VSS.** clkmon block bench at tt,
+    first form of the cell: a switch that cleared the comparator's first stage on each clock edge pulled it
+    down 2 V in 0.2 ns, and the second stage's gate coupling drove its output, held only by a 170 nA load, to
+    -0.32 V. Fix in that form: the clear went through a 0.5 uA sink from vbn, a 60 ns fall. The slimmer cell of
+    failure 52 has no clear at all; its comparator recovers within 0.26 us of the first edge back.
+52. **The flag added over a third to the CPU time of every chopped run.** Offset bench at tt, samples 1 and 2,
+    beside the same runs of the macro without the flag at the same load: 110.7 against 80.6 s of user time.
+    Two causes: with the flag's nodes unguided the macro's operating point needed gmin and source stepping
+    (about 7,000 more iterations a run, and at slow_cold it failed), and its 37 devices raised the time of
+    each iteration by about 15 %. Fix: nodesets for the flag's nodes (make opguess, first seeded by hand with
+    tt's values for the new nodes), and a slimmer cell of 27 devices: a capacitive kick from ck_a resets the
+    timer in place of a delayed inverter and a series pair, RT is one rppd with three bends, and the
+    comparator has no clear. Afterwards 84.5 against 74.1 s (+14 %). Every flag row holds at the three corners
+    and the five crossings.
+53. **An inverter on the comparator's output drew 6 uA while the flag was tripped.** clkmon block bench at tt,
+    the slimmer cell with an inverter in place of the second stage: 5.7 uA from AVDD while tripped. Cause:
+    after a trip the timing capacitor goes on charging at 34 mV/us, so the pair stays near balance and its
+    output sits between the rails for tens of microseconds. Fix: the second stage against a load of four
+    units from vbp, as in the first form, which bounds the current: 1.09 uA while tripped.
+54. **A nodeset on a node that no longer exists stops the run.** Offset bench at every corner after the flag's
+    node names changed: ngspice stopped with '.nodeset syntax error' on the old names (and earlier on
+    xa.xa.xm.run, when run was renamed run_a). Fix: make opguess after every change of node names; the stale
+    lines are dropped before the first regeneration.
+
