@@ -2,8 +2,10 @@
 .include cells/armodo.spice
 .include benches/sequencer.inc
 .include benches/fixture.inc
-.param ramped = 0
 .option chgtol=1e-13
+
+* The run starts from the supplies' 5 us ramp, because the operating point of the powered-down macro failed for
+* a mismatch sample at tt (failure 55); EN rises at 10 us as before.
 
 Vcm bgnd 0 0
 Vsp INP bl {vin_mv/2000}

@@ -5,7 +5,9 @@ Design review
 This table keeps every fault that the design reviews of Armodo found, each with the case that shows it. The
 review of the plan gave DR1 to DR10 (Armodo design review of the plan), a second review of the plan gave
 cases 1 to 4, the review of the first cut gave R1 to R11 (same document, Review of the first cut), and the
-review of the drawn core R12 to R19 (same document, Review of the drawn core).
+review of the drawn core R12 to R19 (same document, Review of the drawn core), the review of the later-work plan
+DR11 to DR15 (same document, Review of the later-work plan) and the review of the landed design R20 to R24
+(same document, Review of the landed design).
 Severity is high where a binding row or the chip's function fails, medium where a figure or a check is wrong
 or unproven, and low for documentation or style. The first-cut CI run is ``signoff run signoff/armodo.toml``
 as ``make test`` called it on the first cut. A bench named with corners (loop, tt) is
@@ -455,4 +457,128 @@ sense amplifier alone with ideal level shifters, outside the benches.
        series resistor) has not been traced. READY is low throughout, and OUT is back at REF long before
        the clamp ends.
      - wakeup bench (its record), wakeup plot in the datasheet.
-     - Open, stated in the datasheet.
+     - Traced as R22 in the review of the landed design; the cause is stated in the datasheet.
+
+.. list-table:: Review of the later-work plan
+   :header-rows: 1
+   :widths: 14 24 7 22 16 17
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - state
+   * - DR11. The ripple-reduction loop has no DC state while the choppers are held
+     - The loop and noise benches at every corner once the loop is in the macro: in .op, .ac and .noise
+       its integrator's offset times its DC gain puts OUT 0.15 V or more off, and a held .ac sees it as a
+       flat ~2 uS path at OUT.
+     - high
+     - The loop's integrator is held at mid whenever the clock is absent (clkmon's hold, which reads "no
+       clock" in every DC analysis); held-start transients start it at its solved level with clkmon's
+       capacitor reset; a chopped step run shows the loop's own stability.
+     - clkmon's block bench (hold high while tripped and while run is low); the loop and noise rows once
+       the loop is built.
+     - Planned. clkmon and its hold output are built and in the macro (hold goes nowhere yet); in every
+       DC analysis the flag reads tripped and hold is high (the nodesets of benches/opguess.inc). The
+       ripple-reduction loop is not built.
+   * - DR12. A peak-to-peak ripple row has a floor of edge spikes above its limit
+     - Offset bench at Vin = 0, the samples with the least raw offset: 0.773 mVpp at tt sample 20 and
+       0.627 mVpp at slow_cold sample 2, against a 0.5 mVpp row, mostly a 400 kHz sawtooth of edge kicks.
+     - medium
+     - The loop is judged by the 200 kHz component of OUT as a triangle's peak-to-peak, with the
+       peak-to-peak printed beside it; the measurement gets its tests.
+     - The ripple-reduction loop's rows.
+     - Planned, with the ripple-reduction loop.
+   * - DR13. Dropping READY clamps OUT, and a flag on the gated clock trips again during its own recount
+     - tt, +10 mV, CLK stopped for 40 us: with run taken from READY, READY low clamps OUT, which starts 17
+       to 40 mV off REF + 1 V when READY returns; with the clock gate closed by the flag, ck_a gets at most
+       one edge back and READY never returns.
+     - high
+     - The sequencer has an output run that rises at the end of the clamp and falls only with EN, shifted
+       to AVDD in READY's place. READY = run and clk_ok and the recount done; clk_ok's fall clears the
+       recount at once, and the clock gate stays open, so chopping resumes at the first edge back and the
+       recount of 2 synchroniser and 16 clocks runs while the loop settles.
+     - logic_bench: the sequencer's bench with clock losses in the clamp, in run and during a recount
+       (drawn loss lengths and flag delays), and the reset test with the same three cases; the rows
+       clock_loss_ready and clock_loss_return (wakeup bench at +10 mV, every corner); `make clock-loss`
+       with two mismatch samples a corner; the flow rows on the new RTL.
+     - Fixed (see the README for the sign-off run's figures). 
+   * - DR14. Gain 10 by a tenfold cut of Gm_d misses its noise row, and series degeneration has no headroom
+     - Every corner at gain 10: the noise referred through Gm_d grows to ~110 nV/rtHz against a 100 nV/rtHz
+       row, and Rdeg/2 can grow only to ~4 kOhm on the input stack at slow_cold.
+     - high
+     - Cut Gm_d about fivefold by a means with no DC drop on the input stack, hold fc with a switched
+       second Cc bank, scale the ripple-reduction loop with it, and budget CH2's gate charge; the means is
+       reviewed before it is built.
+     - The gain-10 rows.
+     - Planned. The lower-gain range is not built (signoff/pending).
+   * - DR15. The later rows do not fit 150 CPU-minutes
+     - make test at 121.6 CPU-minutes plus, at the landed per-run costs, a gain-10 offset set (~45),
+       gain-10 levels and wake-up (20-40), six clock-loss runs (~18) and the ripple-reduction loop's
+       devices (~15): 220-240 CPU-minutes.
+     - high
+     - Each new row carries its CPU figure, measured at one corner before it is added; whole sets go to
+       recorded make targets and CI keeps one short case per row.
+     - The README's CI time.
+     - Open for the later parts, met for the flag (see the README's CI time). The flag's cost was measured
+       on two offset samples at tt before the rows were added: the first form of the cell added 37 % to
+       each chopped run, the slimmer cell 14 % (failure 52). The clock loss is appended to the +10 mV
+       wake-up runs alone (three runs in CI, 60-90 s of CPU each), and the mismatch samples are a make
+       target.
+
+.. list-table:: Review of the landed design
+   :header-rows: 1
+   :widths: 14 24 7 22 16 17
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - state
+   * - R20. At ss, 3.6 V, -40 C two benches lose their operating point
+     - The crossing ss_3v6_m40, extracted core: the noise bench's gmin and source stepping fail and its
+       transient operating point returns the macro unpowered; the offset bench stops in its operating
+       point. The nodesets were picked by the supply alone.
+     - medium
+     - Nodesets that follow each node's supply slope and the run's temperature, with rail nodes at the rail
+       (failure 35); passives at the crossings; make crossings re-run.
+     - `make crossings` at the five crossings; `make opguess` regenerates the nodesets identically from runs
+       that used them.
+     - Fixed. Every bench converges at every crossing and every figure holds its row (README, Crossings,
+       commit 1cf9138).
+   * - R21. The residual offset's largest term is an edge kick that the model leaves out
+     - tt sample 20 at Vin = 0: a 400 kHz sawtooth at OUT, ~7 fC an edge, ~8 uV of the sample's 12.3 uV.
+     - medium
+     - Trace the kick to its switches by one run each on copies, put its term in the model, compare on the
+       worst sample at each corner.
+     - A recorded run and the model's offset on those samples.
+     - Planned, with the ripple-reduction loop.
+   * - R22. OUT leaves REF while the clamp holds it
+     - Every wake-up: OUT falls 0.20 V (fast_hot) to 0.27 V (slow_cold) below REF while the bias starts.
+     - low
+     - Traced (failure 50): while X slews from AVDD to its hold level, the hold's replica current goes into
+       Cc, and the output PMOS, at eight times the replica's diode, lags the sink by up to 50 uA. A stiff
+       second clamp leg kept OUT within 4.1 mV of REF on a copy, but it adds eight devices to every
+       whole-circuit run for a dip that lies inside the clamp with READY low, so it was not adopted.
+     - wakeup bench (its record), 60 us traces with meters on a copy of the sense amplifier at tt and
+       slow_cold; the leg's trial at the three corners.
+     - Cause stated in the datasheet; not mended.
+   * - R23. PDK_ROOT defaults to one machine's path
+     - A clone on a machine whose kit lies elsewhere, with PDK_ROOT unset, fails late and unclearly.
+     - low
+     - The Makefile's kit check (make layout and make flow depend on it), flow/config.mk and
+       layout/png.py stop with a clear message when PDK_ROOT is unset or holds no ihp-sg13g2; .ci/run
+       checks it before make test.
+     - make layout and make flow with PDK_ROOT unset (run once here).
+     - Fixed.
+   * - R24. The model fault's effect on the model was run on the first form of the core only
+     - The dead-time fault's movement of the model's figures came from a run before the redraw.
+     - low
+     - Run the model bench under the patch on the present core at one corner.
+     - The model bench at tt with and without the patch, outside CI (commit aa0e0b3).
+     - Fixed. The phase-width difference goes from -10.24 to -26.33 ns, the charge-injection offset from
+       1.07 to 0.68 uV, the transistors' offset from 1.66 to 0.90 uV and model_agreement from 0.028 to
+       0.019 pp; the held loop and the noise do not move (README).
+

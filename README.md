@@ -107,15 +107,17 @@ transconductances and the noise do not move.
 
 Each ran once in this form with the extracted core and the other blocks' schematics. `make cmrr-mismatch`,
 `make clock-stop`, `make supply-step` and `make gain-mismatch` ran on the working tree of commit 5ac06c1, whose
-circuit is this one's and whose decks for these targets differ from this commit's only by the line that sets
-CLK's first rise, at the same 2.5 us; `make offset-ends` ran on 6a27d3b's deck.
+circuit differed from this one's by the lost-clock flag alone and whose decks for these targets differ from
+this commit's only by the line that sets CLK's first rise and by the renamed run line. `make offset-ends`,
+`make clock-loss` and `make crossings` ran on the tree of commit 1cf9138, with the flag.
 
 | target | what | result |
 |---|---|---|
-| `make offset-ends` | offset, 20 samples a corner, CLK high time 2.495 us | worst 15.48 uV (slow_cold, sample 20), 12.30 uV tt, 15.35 uV fast_hot; all 60 runs complete |
+| `make offset-ends` | offset, 20 samples a corner, CLK high time 2.495 us | worst 15.49 uV (slow_cold, sample 20), 12.30 uV tt (sample 20), 15.35 uV fast_hot (sample 16); all 60 runs complete (2,645 s of CPU time) |
 | `make cmrr-mismatch` | CMRR, 20 samples at tt, samples 1 to tt's worst (9) at the other corners | worst 119.70 dB (tt, sample 9), 120.52 dB slow_cold, 119.94 dB fast_hot; slow_cold sample 4 stops with 'timestep too small' (signoff/pending) |
 | `make supply-step` | 0.1 V on AVDD alone, no mismatch | -0.098 uV at tt (120.2 dB), -0.171 uV at slow_cold (115.3 dB), -0.029 uV at fast_hot (130.8 dB), input-referred |
 | `make clock-stop` | CLK held low 52.5 us at +10 mV, 2 samples a corner | OUT moves up to 66.3 mV (tt), 56.9 mV (slow_cold) and 77.8 mV (fast_hot), back within 0.1 % at most 47.5, 52.5 and 42.5 us after the clock returns |
+| `make clock-loss` | the wake-up bench at +10 mV with CLK held low 40 us once settled, 2 samples a corner | READY low 15.35-15.63 us (tt), 18.74-19.19 us (slow_cold) and 12.27-12.44 us (fast_hot) after CLK's last edge; OUT moved up to 164.4, 136.1 and 203.6 mV meanwhile, and was within 0.0056, 0.0139 and 0.0015 % of its settled output over the period from READY's return, 90.0 us after CLK's first edge back; all 6 runs complete (1,639 s of CPU time) |
 | `make gain-mismatch` | gain at +/-10 mV, 20 samples a corner | worst gain error 0.127 % (tt, sample 17), 0.114 % slow_cold, 0.122 % fast_hot; standard deviation of the gain 0.061-0.063 %; tt sample 12 and slow_cold sample 4 stop with 'timestep too small' (signoff/pending) |
 | `make floor`'s run at every corner | offset without mismatch, extracted and schematic (110 us runs, commit ef9ec69) | +0.88 against +0.11 uV (tt), +3.05 against +2.14 uV (slow_cold), -2.03 against -2.58 uV (fast_hot) |
 | `make tight` | floor and samples 1, 2 at chgtol 1e-16, tmax 20 ns | -8.910, -3.256, -14.951 uV, within 0.09 uV of the CI settings, on the first form of the core; not repeated on the redrawn one |
@@ -123,24 +125,25 @@ CLK's first rise, at the same 2.5 us; `make offset-ends` ran on 6a27d3b's deck.
 ### Crossings
 
 `make crossings` ran the short benches once, outside CI, at the crossings of the ranges (the core's
-extraction, other blocks' schematics), on commit af7cfab with its 5 ns bench clock and 10-period windows; it
-was not re-run after the bench clock, the windows and the core changed. Every figure that was made holds its row:
+extraction, other blocks' schematics), on the tree of commit 1cf9138. Each crossing has its passives: wcs with
+ss, bcs with ff, and the opposite extreme at slow_cold_bcs and fast_hot_wcs. Every bench found its operating
+point at every crossing, and every figure holds its row:
 
-| crossing | pm (deg) | loop gain at 1 Hz (dB) | cascode margin (V) | noise (nV/rtHz) | startup (us) | offset floor (uV) | dead time, overlap (ns) |
-|---|---|---|---|---|---|---|---|
-| ss, 3.0 V, 105 C | 89.4 | 67.4 | 0.15 | 21.9 | 14.6 | -11.8 | 24.9, 23.4 |
-| ff, 3.0 V, 105 C | 89.4 | 70.0 | 0.17 | 21.4 | 13.9 | -10.0 | 23.1, 22.4 |
-| ss, 3.6 V, -40 C | no value | no value | no value | no value | 10.3 | no value | 21.1, 17.2 |
-| slow_cold, passives at bcs | 89.3 | 74.9 | 0.18 | 15.3 | 11.7 | -8.9 | 19.0, 13.0 |
-| fast_hot, passives at wcs | 89.5 | 71.6 | 0.14 | 22.0 | 13.0 | -9.4 | 25.7, 24.9 |
+| crossing | pm (deg) | loop gain at 1 Hz (dB) | cascode margin (V) | noise (nV/rtHz) | startup (us) | offset floor (uV) | dead time, overlap (ns) | flag trip (us) |
+|---|---|---|---|---|---|---|---|---|
+| ss, 3.0 V, 105 C | 89.42 | 66.1 | 0.21 | 23.6 | 14.7 | -0.08 | 28.6, 26.0 | 21.98 |
+| ff, 3.0 V, 105 C | 89.38 | 66.0 | 0.16 | 21.3 | 13.7 | -1.28 | 19.7, 19.0 | 14.76 |
+| ss, 3.6 V, -40 C | 89.40 | 75.3 | 0.43 | 17.3 | 8.7 | +1.64 | 24.6, 20.6 | 21.32 |
+| slow_cold, passives at bcs | 89.34 | 73.7 | 0.18 | 16.0 | 11.7 | +2.26 | 19.0, 12.9 | 14.30 |
+| fast_hot, passives at wcs | 89.46 | 67.0 | 0.15 | 23.0 | 13.0 | -1.33 | 25.7, 24.9 | 22.01 |
 
-At ss, 3.6 V, -40 C the loop, noise and offset benches' operating points fail: their nodesets are picked by
-the supply, and at 3.6 V they are fast_hot's, from 105 C (failure 35 in the failures document; listed in
-signoff/pending). With the first drawing of the core and no nodesets these three converged there (pm
-89.4 deg, 78.0 dB, 15.8 nV/rtHz, -8.4 uV). The level shifter's rows hold at all five crossings (skew <= 0.41
-ns, static current <= 0.035 uA, power-up peaks <= 17.3 mV). The loop gain at ss, 3.0 V, 105 C is 67.4 dB,
-under the 70 dB that the loop's plan aims at (1/T is 0.043 % of gain error, inside the gain budget); it is
-listed, not a row.
+The nodesets follow each node's supply slope and the run's temperature (failure 35 in the failures document),
+so the operating points at ss, 3.6 V, -40 C that failed before now converge. The level shifter's rows hold at
+all five crossings (skew <= 0.41 ns, static current <= 0.035 uA, fail-safe output <= 0.35 uV, power-up
+peaks <= 17.3 mV), and the flag never trips at 180 or 220 kHz and clears within 0.25 us of the first edge
+back. The loop gain at 1 Hz is 66.0 to 67.0 dB at the two 105 C crossings and at fast_hot_wcs, under the 70 dB
+that the loop's plan aims at (1/T is 0.05 % of gain error, inside the gain budget); it is listed, not a row.
+make crossings took 591 s of CPU time.
 
 `make recovery` ran once outside CI at tt without mismatch (the redrawn core's extraction, commit af7cfab): after 50 us at
 +30 mV (three times full scale) the output is back within 0.1 % in 95 us, after an EN pulse low for 20 us in

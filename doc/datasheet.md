@@ -6,7 +6,9 @@ as a hard macro on IHP SG13G2 with sg13_hv devices. It has a fixed gain of 100 (
 Both transconductors are chopped at 200 kHz, so their offset and 1/f noise are moved to the chopper frequency
 and removed by the demodulator in the folded-cascode sense amplifier. Nothing is trimmed. The macro is powered
 down while EN is low and wakes up through a sequencer: the bias starts at once, the output is clamped to REF
-for 16 clocks after a two-flop synchroniser, then chopping starts and READY rises.
+for 16 clocks after a two-flop synchroniser, then chopping starts and READY rises. A lost-clock flag takes
+READY low when CLK stops during a run and lets it rise again 16 clocks after CLK returns, while the amplifier
+keeps running.
 
 ## Block diagram
 
@@ -18,7 +20,9 @@ for 16 clocks after a two-flop synchroniser, then chopping starts and READY rise
    |                                  X -> PMOS common source + NMOS sink -> OUT
    |                                  Miller Cc (cmim, 36.5 pF) + Rz (rppd) from OUT to X
    +-- FB = REF + (OUT - REF)/100 from the R2/R1 unit array <--------------------------------+
- CLK,EN -> sequencer (DVDD) -> bias_en, chop_ck, ready -> 3 fail-safe level shifters -> bias, chopdrv, run
+ CLK,EN -> sequencer (DVDD) -> bias_en, chop_ck, run -> 3 fail-safe level shifters -> bias, chopdrv, sense
+ clkmon: timer reset by each rising edge of the shifted chop_ck -> clk_ok (open drain, DVDD) -> sequencer;
+         hold (AVDD); READY = run and clk_ok and the recount of 16 clocks done
 ```
 
 ## Pins
@@ -32,7 +36,7 @@ for 16 clocks after a two-flop synchroniser, then chopping starts and READY rise
 | OUT | output | REF + 100 (V(INP) - V(INN)) into 10 kOhm and 20 pF; tied to REF through the clamp while not running |
 | CLK | input | 200 kHz chopper clock at DVDD, high time 2.5 us +/- 5 ns between the 50 % points |
 | EN | input | high runs; low powers down at once and resets the sequencer |
-| READY | output | high from the end of the clamp, when chopping starts |
+| READY | output | high from the end of the clamp, when chopping starts; low while CLK is lost |
 
 ## Modes
 
@@ -41,6 +45,8 @@ for 16 clocks after a two-flop synchroniser, then chopping starts and READY rise
 | off | EN low, at once | off | static in phase 1 | clamped to REF | low | under 1 uA at 105 C |
 | clamp | EN rising | starting | static in phase 1 | clamped to REF | low | bias and first stage |
 | run | 2 synchroniser and 16 clamp clocks after EN (about 90 us) | on | 200 kHz | REF + 100 Vin | high | about 610 uA at typical |
+| lost clock | no rising edge of CLK for 14 to 22 us while running | on | static where CLK stopped | moves towards REF + 100 (Vin + raw offset) | low | as in run |
+| recount | CLK's first rising edge after a loss | on | 200 kHz | back to REF + 100 Vin | high after 2 synchroniser and 16 recount clocks | as in run |
 
 EN is both the macro's reset and its power-good. It must stay low until AVDD and DVDD are both in range,
 because the sequencer starts from unknown flops otherwise. When DVDD is lost, the fail-safe level shifters turn
@@ -50,21 +56,27 @@ CLK's high time sets the widths of the two chopper phases. An error of 5 ns leav
 offset in the output, about 8 uV at 4 mV of raw offset, so the offset is given below at both ends of the
 tolerance.
 
-If CLK stops while EN is high, the choppers rest in one phase and READY stays high, but OUT moves towards REF
-plus 100 times the raw offset of the transconductors: +128.5 mV at tt for mismatch sample 15 and -71.4 mV at
-fast_hot for sample 1 with the clock held for good on the first drawing of the core, 7 to 13 % of full scale.
-With CLK held low for 52.5 us during a run at +10 mV (`make clock-stop`, two mismatch samples a corner), OUT
-moved by up to 66.3 mV at tt, 56.9 mV at slow_cold and 77.8 mV at fast_hot, and was back within 0.1 % at most
-47.5, 52.5 and 42.5 us after the clock returned. No flag reports a lost clock, so the system must keep CLK
-running while it reads OUT, or drop EN.
+If CLK stops while EN is high, the choppers rest in one phase and OUT moves towards REF plus 100 times the
+raw offset of the transconductors, by up to 204 mV in 40 us over the mismatch samples run (`make clock-loss`).
+The lost-clock flag then takes READY low. It times the gap since the last rising edge of the shifted chopper
+clock: a capacitor charged by one bias-derived unit current reaches the voltage that sixteen such units set
+across an rppd, so the timeout follows the product of a resistor and a capacitor, not the bias. It trips 14 to
+22 us after the last rising edge over the corners and the crossings (READY fell 12 to 19 us after CLK's last
+edge, a fall, in the wake-up runs), never at 180 or 220 kHz, and draws about 1 uA.
+Chopping is not stopped and OUT is not clamped while READY is low. When CLK returns, the choppers resume at its
+first edge, the flag clears within 0.26 us, and READY rises again after 2 synchroniser and 16 recount clocks
+(90 us), by which time OUT is back within 0.014 % of its output before the loss. A second loss during the
+recount restarts it. The system should read OUT only while READY is high.
 
 A step of 0.1 V on AVDD alone moves the input-referred output by -0.098 uV at tt (120.2 dB), -0.171 uV at
 slow_cold (115.3 dB) and -0.029 uV at fast_hot (130.8 dB), without mismatch (`make supply-step`). The step
 itself kicks OUT for some tens of microseconds.
 
-During the clamp, while the bias starts, OUT dips below REF by 0.20 V (fast_hot) to 0.27 V (slow_cold). It is
-more than 10 mV below REF from about 7 to 39 us after EN, with its lowest point 13 to 24 us after EN (wakeup
-bench, sign-off run), and back at REF well before the clamp ends at 87.5 us.
+During the clamp, while the bias starts, OUT dips below REF by 0.20 V (fast_hot) to 0.27 V (slow_cold), lowest
+13 to 24 us after EN, and is back at REF well before the clamp ends at 87.5 us. While X slews from AVDD to its
+hold level, the hold's replica current charges Cc instead of the replica's diode, so the output PMOS, which
+copies that diode, carries up to about 50 uA less than the output sink, and the 30 kOhm clamp lets OUT fall.
+READY is low throughout.
 
 ## Electrical characteristics
 

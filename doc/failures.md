@@ -355,4 +355,14 @@ bench on its extraction); entries 30 to 33 from whole-circuit runs with the extr
     node names changed: ngspice stopped with '.nodeset syntax error' on the old names (and earlier on
     xa.xa.xm.run, when run was renamed run_a). Fix: make opguess after every change of node names; the stale
     lines are dropped before the first regeneration.
+55. **The powered-down macro's operating point failed for a mismatch sample with the flag in.** `make
+    clock-loss` (wakeup bench at +10 mV, two mismatch samples a corner), tt sample 2: gmin and source
+    stepping and the transient operating point failed with EN low at full supply; the other five runs
+    converged. The same deck without the flag's instance converged, but only by source stepping, and pull-downs
+    on the flag's two nodes that float with the bias off (the reset kick and the comparator's tail) did not
+    help, so the flag tipped an operating point that was already fragile (failure 31). Fix: the wakeup bench
+    starts from the supplies' 5 us ramp, as the supply bench does, with EN rising at 10 us as before. All six
+    runs of make clock-loss then complete. The peak REF current from EN on (row ref_wakeup) fell from 62.0 to
+    37.0 uA at tt, 56.8 to 31.1 uA at slow_cold and 45.4 to 42.5 uA at fast_hot: the spike about 0.3 us after
+    EN that sets it is smaller after the ramp than after the DC start. Why was not traced.
 
