@@ -2,6 +2,7 @@
 .include cells/armodo.spice
 .include benches/control_run.inc
 .include benches/fixture.inc
+.param ramped = 0
 .include benches/opguess_body.inc
 
 Vcm bgnd 0 0
@@ -9,8 +10,9 @@ Vsp INP bl dc 0 ac 0
 Vsn br INN dc 0
 Vdv DVDD 0 dc {dvdd}
 
-* chop_ck low holds phase 1, high holds phase 2
-Vck clks 0 dc 0
+* chop_ck low holds phase 1, high holds phase 2: the operating point and the small-signal analyses take the dc
+* value, and the transient at the end steps CLK high 1 us in
+Vck clks 0 dc 0 pwl(0 0 1u 0 1.004u {dvdd})
 
 XCR DVDD 0 CLK bias_en chop_ck run control_run
 XA AVDD DVDD 0 INP INN REF OUTS OUT bias_en chop_ck run clk_ok armodo_body
@@ -34,9 +36,6 @@ let p1_out_ref_v = v(OUT) - v(REF)
 let p1_na_nb_v = v(xa.xm.xs.na) - v(xa.xm.xs.nb)
 let p1_sa_v = v(xa.xm.sa)
 let p1_sb_v = v(xa.xm.sb)
-* DVDD's level is kept for the phase-2 hold, because every later plot is an AC or noise one
-let dvdd_v = v(DVDD)
-set dvdd_level = $&dvdd_v
 print idd_ua run_v p1_out_ref_v p1_na_nb_v p1_sa_v p1_sb_v
 
 * NOISE
@@ -80,9 +79,10 @@ end
 * PHASE 2 AT ZERO INPUT
 alter vsp dc = 0
 alter vsn dc = 0
-* The clock input is swept up from the phase-1 hold, each point starting from the last: a fresh operating
-* point with phase 1's nodesets failed at slow_cold, and the transient fallback found the macro off.
-dc vck 0 $dvdd_level 0.01
+* A transient from the phase-1 hold, CLK stepping high at 1 us, and 200 us (15 of the loop's time constants at
+* slow_cold) for OUT to settle. A fresh operating point with phase 1's nodesets failed at slow_cold, and so did
+* a DC sweep of the clock from phase 1, at the clock level shifter's flip (failures 47 and 56).
+tran 100n 200u 0 2u
 let last = length(v(OUT)) - 1
 let idd_ua = 1e6*i(vidd)[last]
 let run_v = v(xa.xm.run_a)[last]

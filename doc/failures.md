@@ -365,4 +365,12 @@ bench on its extraction); entries 30 to 33 from whole-circuit runs with the extr
     runs of make clock-loss then complete. The peak REF current from EN on (row ref_wakeup) fell from 62.0 to
     37.0 uA at tt, 56.8 to 31.1 uA at slow_cold and 45.4 to 42.5 uA at fast_hot: the spike about 0.3 us after
     EN that sets it is smaller after the ramp than after the DC start. Why was not traced.
+56. **The model's phase-2 hold stopped at the clock level shifter's flip.** Clean-clone CI run of commit
+    269f64c, model bench at slow_cold: the DC sweep of the clock input from the phase-1 hold (failure 47)
+    stopped with 'timestep too small' at vck = 0.55 V, where the clock level shifter flips; steps of 0.002
+    and 0.03 V stopped there too. Copies of the deck showed the sweep to be fragile, not broken by one change:
+    it passed with the earlier nodesets and no flag, and stopped with either the new nodesets or the flag.
+    Fix: phase 2 is a 200 us transient from the phase-1 hold with CLK stepping high at 1 us, 15 of the loop's
+    time constants at slow_cold. At tt OUT - REF in phase 2 is -7.387 uV against -7.380 uV from the sweep, and
+    every model figure is unchanged at the three corners (model_agreement 0.0283, 0.0449, 0.0209 pp).
 
