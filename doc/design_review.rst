@@ -12,8 +12,8 @@ Severity is high where a binding row or the chip's function fails, medium where 
 or unproven, and low for documentation or style. The first-cut CI run is ``signoff run signoff/armodo.toml``
 as ``make test`` called it on the first cut. A bench named with corners (loop, tt) is
 ``signoff sim signoff/armodo.toml loop --corner tt`` on the present design. The sign-off run is ``make test``
-as ``.ci/run`` called it on a clean clone (8 cores), of commit af7cfab in the first three tables and of commit
-cc28781 in the review of the drawn core: every whole-circuit bench simulates the redrawn core's extraction
+as ``.ci/run`` called it on a clean clone (8 cores), of commit af7cfab in the first three tables, of commit
+cc28781 in the review of the drawn core and of commit 5c58495 in the last two tables: every whole-circuit bench simulates the redrawn core's extraction
 (capacitance only) with the other blocks' schematics. Block decks are runs of the
 sense amplifier alone with ideal level shifters, outside the benches.
 
@@ -503,7 +503,14 @@ sense amplifier alone with ideal level shifters, outside the benches.
        (drawn loss lengths and flag delays), and the reset test with the same three cases; the rows
        clock_loss_ready and clock_loss_return (wakeup bench at +10 mV, every corner); `make clock-loss`
        with two mismatch samples a corner; the flow rows on the new RTL.
-     - Fixed (see the README for the sign-off run's figures). 
+     - Fixed. Sign-off run (clean-clone CI run of commit 5c58495): logic_bench 0 failures over 600 segments
+       with 187 clock losses in run, 86 returns of READY and 73 losses during a recount, and the reset
+       test's three loss cases with no unknown output; flow 0 violations, slack +0.292 and +0.123 ns;
+       READY low 12.27 to 18.80 us after CLK's last edge and OUT within 0.00003 % when READY returns, at
+       the three corners. `make clock-loss` (commit 1cf9138): 12.27 to 19.19 us and at most 0.014 %, with
+       OUT moving up to 204 mV during the 40 us loss. Five mutations of the RTL (no recount, recount not
+       cleared by clk_ok, gate closed by clk_ok, recount one clock short, clamp one clock short) each give
+       thousands of bench failures (run by hand on copies).
    * - DR14. Gain 10 by a tenfold cut of Gm_d misses its noise row, and series degeneration has no headroom
      - Every corner at gain 10: the noise referred through Gm_d grows to ~110 nV/rtHz against a 100 nV/rtHz
        row, and Rdeg/2 can grow only to ~4 kOhm on the input stack at slow_cold.
@@ -521,7 +528,8 @@ sense amplifier alone with ideal level shifters, outside the benches.
      - Each new row carries its CPU figure, measured at one corner before it is added; whole sets go to
        recorded make targets and CI keeps one short case per row.
      - The README's CI time.
-     - Open for the later parts, met for the flag (see the README's CI time). The flag's cost was measured
+     - Open for the later parts, met for the flag: the sign-off run took 142.3 CPU-minutes (README, CI
+       time), about 5 % under the budget. The flag's cost was measured
        on two offset samples at tt before the rows were added: the first form of the cell added 37 % to
        each chopped run, the slimmer cell 14 % (failure 52). The clock loss is appended to the +10 mV
        wake-up runs alone (three runs in CI, 60-90 s of CPU each), and the mismatch samples are a make

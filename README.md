@@ -69,34 +69,46 @@ range; the sequencer starts from unknown flops otherwise.
 ## Results
 
 The electrical table with every figure, its limit, corner and source is in the datasheet (doc/datasheet.md,
-Electrical characteristics). The sign-off run is `make test` on the tree of commit 6a27d3b (8 cores, a copy of
-the shared lock beside it). `signoff run signoff/armodo.toml` ended **SIGNOFF PASS** (29 of 29 spec items, 3 of
-3 faults, lock passed), and `signoff run signoff/core.toml` **SIGNOFF PASS**. Every whole-circuit bench
-simulates the drawn core's extraction (capacitance only) with the other blocks' schematics. Later commits
-change only comments, the README, doc/ and signoff/pending.
+Electrical characteristics). The sign-off run is `.ci/run` (`make test`) on a clean clone of commit 5c58495 (8
+cores, a read-only copy of the shared lock beside it, empty HOME). `signoff run signoff/armodo.toml` ended
+**SIGNOFF PASS** (36 of 36 spec items, 3 of 3 faults, lock passed), and `signoff run signoff/core.toml`
+**SIGNOFF PASS**. Every whole-circuit bench simulates the drawn core's extraction (capacitance only) with the
+other blocks' schematics. Later commits change only the README, doc/ and signoff/pending.
 
 | row | limit | figure (worst corner) | state |
 |---|---|---|---|
 | gain_error | <= 0.5 % | 0.032 % (slow_cold) | met |
 | offset | <= 50 uV, 20 samples | 24.4 uV (fast_hot, sample 9) at a CLK high time of 2.505 us; 15.5 uV (slow_cold, sample 20) at 2.495 us | met |
-| cmrr | >= 100 dB | 140.1 dB (tt), no mismatch; 119.7 dB (tt, sample 9) with mismatch | met |
+| cmrr | >= 100 dB | 141.8 dB (tt), no mismatch; 119.7 dB (tt, sample 9) with mismatch, before the flag | met |
 | noise | <= 30 nV/rtHz | 21.0 (fast_hot), estimate | met |
 | wakeup | <= 300 us | 190 us (slow_cold, -10 mV) | met |
-| idd_active | <= 650 uA at tt | 608.7 uA | met |
+| idd_active | <= 650 uA at tt | 609.7 uA | met |
 | idd_off | <= 1 uA at 105 C | 0.013 uA (fast_hot) | met |
 | function_tt, function | <= 1 % FS | 0.035 % (tt), 0.075 % (slow_cold) | met |
 | stability | >= 45 deg | 89.3 deg (slow_cold) | met |
 | startup | <= 40 us | 12.75 us (fast_hot) | met |
 | model_agreement | <= 0.1 pp | 0.045 pp (slow_cold) | met |
 | logic_bench | 0 | 0 | met |
-| flow_drc, slack_slow, slack_fast | 0, >= 0 ns | 0 violations, +0.291 ns, +0.123 ns | met |
+| flow_drc, slack_slow, slack_fast | 0, >= 0 ns | 0 violations, +0.292 ns, +0.123 ns | met |
 | core_gain_error | <= 0.5 %, 20 samples | 0.170 % (slow_cold, sample 9) | met |
 | offset_stretch, noise_stretch | 10 uV, 20 nV/rtHz | 24.4 uV, 21.0 nV/rtHz | stretch, missed |
 
+The project's own rows on the lost-clock flag (block bench, every corner) and on the clock loss appended to
+the +10 mV wake-up runs:
+
+| row | limit | figure (worst corner) | state |
+|---|---|---|---|
+| clkmon_trip_min, clkmon_trip_max | 10 to 30 us from the last rising edge | 14.77 us (fast_hot) to 21.31 us (slow_cold) | met |
+| clkmon_no_trip | 0 trips at 180, 200 and 220 kHz and with run low | 0 | met |
+| clkmon_recover | <= 1 us from the first edge back | 0.256 us (slow_cold) | met |
+| clkmon_idd | <= 2 uA at tt | 0.916 uA | met |
+| clock_loss_ready | READY low <= 30 us after CLK's last edge | 18.80 us (slow_cold); 15.38 us tt, 12.27 us fast_hot | met |
+| clock_loss_return | OUT within 0.1 % when READY returns | 0.00003 % (slow_cold) | met |
+
 The 2.495 us offset set is `make offset-ends` (benches/ends.toml), run once outside CI on the committed deck;
 the 2.505 us set is the sign-off run's. The planted faults are caught: a start-up kick on the wrong node fails
-startup (150 us), a clamp one clock short fails logic_bench, a dead-time resistor drawn a tenth as long fails
-chop_dead_time (4.98 ns at fast_hot), and one R2 unit drawn 6 um short fails core_gain_error (0.94 %). The
+startup (150 us), a clamp and recount one clock short fails logic_bench (36,609 failures), a dead-time resistor
+drawn a tenth as long fails chop_dead_time (4.98 ns at fast_hot), and one R2 unit drawn 6 um short fails core_gain_error (0.94 %). The
 dead-time fault's effect on the model was run outside CI at tt on the redrawn core (model bench, commit aa0e0b3,
 with and without the patch). The phase-width difference goes from -10.24 to -26.33 ns, the chopped
 transconductances rise by 0.32 %, the charge-injection offset falls from 1.07 to 0.68 uV and the transistors'
@@ -206,10 +218,11 @@ Outside CI:
 | `make tight` | the floor and samples 1 and 2 at chgtol 1e-16 and tmax 20 ns, against which the benches' settings were checked |
 | `make offset-ends` | the 20-sample offset set at every corner at the low end of CLK's high-time tolerance (2.495 us) |
 | `make cmrr-mismatch`, `make supply-step`, `make clock-stop` | CMRR over the mismatch set, a 0.1 V step on AVDD alone, CLK held low during a run |
+| `make clock-loss` | the wake-up bench's clock loss at +10 mV with two mismatch samples at every corner |
 | `make model-records` | the model bench, then one-second records of OUT at 0 and +/-10 mV and the 0.1 Hz to 1 kHz noise |
 | `make datasheet-plots RUN=... LABEL=...` | doc/plots/*.png from a sign-off run's folder (default build/signoff/armodo) and the 2.495 us offset set, the label naming the run |
 | `make flow` | the sequencer through the stock OpenROAD flow, into build/flow |
-| `make opguess` | the nodesets from the offset bench's operating points at the three corners |
+| `make opguess` | the nodesets from the offset bench's operating points at the three corners and at ff, 3.0 V, 105 C |
 | `make crossings`, `make recovery`, `make gain-mismatch` | the short benches at the crossings of the ranges, the recovery bench, the gain over the 20-sample mismatch set at the three corners |
 | `make logic` | the sequencer's Icarus benches |
 | `make layout`, `make layout-png` | build/gds/core.gds from layout/core.tcl (Magic, then EXTBlock), and doc/core_layout.png |
@@ -218,17 +231,21 @@ The plots in doc/ are generated by measure/plots.py and layout/png.py and commit
 
 The project needs `signoff`, the project's sign-off tool (on this machine's PATH), with ngspice 45, Icarus
 Verilog, Magic, KLayout's Python module, OpenROAD with the stock flow (FLOW_HOME) and the IHP SG13G2 kit under
-PDK_ROOT. The last line of `signoff run` is the verdict: only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means
+PDK_ROOT, which must be set in the environment (make layout and make flow stop with a message otherwise). The last line of `signoff run` is the verdict: only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means
 that everything that failed stands in signoff/pending.
 
 ## CI time
 
-`make test` on the tree of commit 6a27d3b, with nothing else running on this machine's 8 cores, took 121.6
-CPU-minutes (7,245 s user and 53 s system) and 16.3 minutes, against the budget of 150 CPU-minutes: the offset
-set 45.1, system 22.7, wake-up 17.5, supply 11.1, cmrr 9.3 and the model 8.9 CPU-minutes, counted by the runs'
-folders. It ended SIGNOFF PASS for both configurations. The offset runs now start with the loop's integrator at
-its chopped mean and last 60 us (120 us before), and the wake-up runs last 300 us (350 us before); the
-attempts document (CI time, attempt 6) keeps the history and the accuracy of the shorter runs. This
-machine's speed moves within a day: the same benches that did not change ran 15 to 30 % slower an hour before,
-so on a slow day make test could come near 150 CPU-minutes. The 2-core time of this commit was not measured
-when this was written; commit cc28781's 147.1 CPU-minutes took 76.4 minutes on 2 cores (`taskset -c 0,1`).
+`.ci/run` on a clean clone of commit 5c58495, with nothing else running on this machine's 8 cores, took 142.3
+CPU-minutes (8,483 s user and 56 s system) and 19.2 minutes, against the budget of 150 CPU-minutes, and ended
+SIGNOFF PASS for both configurations. On 2 cores (`taskset -c 0,1`, another clean clone of the same commit)
+it took TWO_CORE_LINE.
+
+The lost-clock flag's cost was measured at tt before its rows were added. In the offset bench (samples 1
+and 2, beside the same runs of the macro without the flag at the same load) the first form of the cell added
+37 % to each run and the committed one 14 % (84.5 against 74.1 s of user time, failure 52). The flag's block
+bench takes about 23 s a corner. The clock loss is appended to the +10 mV wake-up runs alone: the pair of
+wake-up runs at tt took 510 s with the flag and the loss against 390 s before. The wake-up runs now start from
+the supply ramp (failure 55). Commit 6a27d3b's `make test`, before the flag, took 121.6 CPU-minutes on the same
+machine (16.3 minutes). This machine's speed moves within a day, by 15 to 30 % for the same benches, so the
+margin of about 5 % to the budget can be used up on a slow day.

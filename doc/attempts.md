@@ -162,3 +162,11 @@ wake-up 17.5, supply 11.1, cmrr 9.3 and model 8.9 CPU-minutes by the runs' folde
 moved within the day: the armodo configuration alone took 177.8 CPU-minutes an hour earlier with 80 us
 offset runs and 350 us wake-up runs; the cuts account for about 23 of the 59 CPU-minutes between the two, and
 the benches that did not change ran 15 to 30 % faster in the second run.
+
+**With the lost-clock flag** (met, commit 5c58495). The flag's first form (37 devices) added 37 % to each
+chopped run: its nodes, unguided, sent the macro's operating point through gmin and source stepping, and
+each iteration cost about 15 % more. Nodesets for its nodes and a slimmer cell of 27 devices brought that to
+14 % (failure 52). The clock loss runs in the +10 mV wake-up runs alone. The clean-clone CI run took 142.3
+CPU-minutes (8,483 s user and 56 s system) and 19.2 minutes on 8 cores; the 2-core run is in the README.
+A second clamp leg that kept OUT at REF during the clamp (failure 50) was not taken, partly because it would
+have added an estimated 3 % more (eight devices, against the flag's 27 at 14 %; not measured).

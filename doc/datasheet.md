@@ -80,7 +80,7 @@ READY is low throughout.
 
 ## Electrical characteristics
 
-Figures are from the sign-off run: `make test` on the tree of commit 6a27d3b (8 cores). Every whole-circuit bench simulates the drawn core's extraction (capacitance only) with the other blocks'
+Figures are from the sign-off run: `.ci/run` (`make test`) on a clean clone of commit 5c58495 (8 cores). Every whole-circuit bench simulates the drawn core's extraction (capacitance only) with the other blocks'
 schematics, at tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, passives wcs) and fast_hot (ff, 3.6 V, 105 C,
 passives bcs). A figure is the worst over the three corners unless a corner is named. Noise figures are
 estimates from .noise with the choppers held, or from the model, as marked.
@@ -91,29 +91,35 @@ estimates from .noise with the choppers held, or from the model, as marked.
 | Gain error set by the core, 20 mismatch samples | <= 0.5 % | 0.170 % (sample 9); sigma 0.087 % tt, 0.090 % slow_cold, 0.084 % fast_hot | slow_cold | extracted core alone, coregain bench (core configuration) |
 | Output error, +10, 0 and -10 mV | <= 1 % FS | 0.075 % FS; 0.035 % FS at tt | slow_cold | extracted core, system bench |
 | Input offset, 20 mismatch samples, CLK high time 2.505 us | <= 50 uV | 24.4 uV (sample 9); 19.8 uV tt, 16.6 uV slow_cold | fast_hot | extracted core, offset bench |
-| Input offset, 20 mismatch samples, CLK high time 2.495 us | <= 50 uV | 15.5 uV (sample 20); 12.3 uV tt, 15.4 uV fast_hot | slow_cold | extracted core, `make offset-ends` |
-| Input offset without mismatch | | +0.9 uV tt, +3.1 uV slow_cold, -2.0 uV fast_hot; on the schematic +0.1, +2.1 and -2.6 uV | | extracted core, offset bench without mismatch at 110 us (commit ef9ec69) |
+| Input offset, 20 mismatch samples, CLK high time 2.495 us | <= 50 uV | 15.5 uV (sample 20); 12.3 uV tt, 15.4 uV fast_hot | slow_cold | extracted core, `make offset-ends` on commit 1cf9138 |
+| Input offset without mismatch | | +0.87 uV tt, +2.96 uV slow_cold, -2.02 uV fast_hot (60 us runs, commit 1cf9138); on the schematic +0.1, +2.1 and -2.6 uV (110 us runs, commit ef9ec69, before the flag) | | extracted core, offset bench without mismatch (`make opguess`'s runs) |
 | Input offset, stretch | <= 10 uV | 24.4 uV, missed | fast_hot | as above |
-| CMRR at DC, 0.5 V common-mode step | >= 100 dB | 140.1 dB; 148.0 dB slow_cold, 145.4 dB fast_hot | tt | extracted core, cmrr bench, no mismatch |
-| CMRR with mismatch, 20 samples at tt, samples 1-9 elsewhere | | 119.70 dB (sample 9); 120.52 dB slow_cold (8 of 9 runs), 119.94 dB fast_hot | tt | extracted core, `make cmrr-mismatch` |
-| Input change for 0.1 V on AVDD alone | | -0.171 uV (115.3 dB); -0.098 uV tt (120.2 dB), -0.029 uV fast_hot (130.8 dB) | slow_cold | extracted core, `make supply-step`, no mismatch |
+| CMRR at DC, 0.5 V common-mode step | >= 100 dB | 141.8 dB; 146.7 dB slow_cold, 146.4 dB fast_hot | tt | extracted core, cmrr bench, no mismatch |
+| CMRR with mismatch, 20 samples at tt, samples 1-9 elsewhere | | 119.70 dB (sample 9); 120.52 dB slow_cold (8 of 9 runs), 119.94 dB fast_hot | tt | extracted core, `make cmrr-mismatch` on commit 5ac06c1, before the lost-clock flag |
+| Input change for 0.1 V on AVDD alone | | -0.171 uV (115.3 dB); -0.098 uV tt (120.2 dB), -0.029 uV fast_hot (130.8 dB) | slow_cold | extracted core, `make supply-step` on commit 5ac06c1, before the lost-clock flag, no mismatch |
 | Input noise at 200 kHz, bridge included | <= 30 nV/rtHz | 21.0; 19.3 tt, 17.5 slow_cold | fast_hot | extracted core, noise bench, estimate |
 | Input noise at 200 kHz, stretch | <= 20 nV/rtHz | 21.0, missed by 1.0 | fast_hot | as above |
 | Input noise, 0.1 to 10 Hz | | 58-77 nVrms | fast_hot | noise bench, estimate; model 57-74 nVrms |
 | Input noise, 0.1 Hz to 1 kHz | | 553-666 nVrms, 1/f corner 0.16-0.52 Hz | fast_hot | model, from the model bench's parameters |
 | Wake-up, EN to within 0.1 % of the final output, +/-10 mV | <= 300 us | 190 us (-10 mV); 155-180 us elsewhere; READY 87.5 us after EN | slow_cold | extracted core, wakeup bench |
-| AVDD current, running | <= 650 uA at tt | 608.7 uA; 510.7 uA slow_cold, 751.5 uA fast_hot (not bounded) | tt | extracted core, system bench |
+| AVDD current, running | <= 650 uA at tt | 609.7 uA; 511.5 uA slow_cold, 752.7 uA fast_hot (not bounded) | tt | extracted core, system bench |
 | AVDD current, powered down at 105 C | <= 1 uA | 0.013 uA, worst of four off phases | fast_hot | extracted core, supply bench |
 | Phase margin, OUT = REF +/- 1 V | >= 45 deg | 89.3 deg; crossover 10.2-15.8 kHz over both output extremes, loop gain at 1 Hz >= 68.9 dB (fast_hot) | slow_cold | extracted core, loop bench |
 | Cascode VDS - VDSAT, X's room to its window | | >= 0.150 V; >= 0.467 V | fast_hot | extracted core, loop bench |
 | Bias start-up to 99 % | <= 40 us | 12.75 us | fast_hot | bias schematic, startup bench |
 | Model's gain error against the transistors | <= 0.1 pp | 0.045 pp; 0.028 tt, 0.021 fast_hot | slow_cold | model bench |
 | Output ripple at OUT | | 2.20-2.36 mVpp at +/-10 mV; up to 72.0 mVpp at 0 mV with mismatch (sample 9) | fast_hot | system and offset benches |
-| REF pin current, 100 ns mean | <= 110 uA | 62.0 uA through the clamp's release; 46.4 uA when EN falls at +10 mV; 46.4 uA when DVDD is lost | tt; fast_hot at 105 C | wakeup and supply benches |
+| REF pin current, 100 ns mean | <= 110 uA | 42.5 uA from EN through the clamp's release; 46.4 uA when EN falls at +10 mV; 46.4 uA when DVDD is lost | fast_hot; fast_hot at 105 C | wakeup and supply benches |
 | Chopper dead time and overlap | 10-30 ns | dead time 18.7-25.7 ns, overlap 17.9-23.7 ns, widths within 0.54 ns | | chopdrv bench, schematic |
 | Level shifter | skew <= 2 ns, static <= 0.1 uA, fail-safe and power-up <= 0.1 V | 0.40 ns, 0.035 uA, 0.35 uV, 17.1 mV | | lvlshift bench, schematic |
 | Sequencer bench and reset test | 0 failures | 0 | | Icarus |
-| Sequencer, routed with the stock flow | 0 violations, slack >= 0 | 0 violations; slack +0.291 ns slow, +0.123 ns fast (both hold), 5 % derate | | flow bench |
+| Sequencer, routed with the stock flow | 0 violations, slack >= 0 | 0 violations; slack +0.292 ns slow, +0.123 ns fast (both hold), 5 % derate | | flow bench |
+| Lost-clock flag, last rising edge to clk_ok low and hold high | 10-30 us | 14.77-21.31 us (fast_hot, slow_cold); 14.30-22.02 us at the crossings | | clkmon bench, schematic; `make crossings` |
+| Lost-clock flag, first edge back to clk_ok high | <= 1 us | 0.256 us | slow_cold | clkmon bench, schematic |
+| Lost-clock flag, trips at 180 and 220 kHz | 0 | 0; the timer peaks at 26-38 % of its threshold | | clkmon bench, schematic |
+| Lost-clock flag, AVDD current | <= 2 uA at tt | 0.92 uA; 0.80 uA slow_cold, 1.11 uA fast_hot | tt | clkmon bench, schematic |
+| READY low after CLK's last edge, +10 mV | <= 30 us | 18.80 us; 15.38 us tt, 12.27 us fast_hot; 12.27-19.19 us over two mismatch samples a corner | slow_cold | extracted core, wakeup bench; `make clock-loss` |
+| OUT at READY's return, from its settled output | <= 0.1 % | 0.00003 %; at most 0.014 % over two mismatch samples a corner | slow_cold | extracted core, wakeup bench; `make clock-loss` |
 | Core area | | 35,960 um2 (250.6 x 143.5 um), DRC clean, LVS match | | core configuration |
 
 The worst offset over both ends of CLK's tolerance is 24.4 uV, so the offset holds for a high time of 2.5 us +/-
@@ -131,7 +137,9 @@ scale.
 
 ![wake-up](plots/wakeup.png)
 
-OUT from EN at +/-10 mV at the three corners, and READY at tt (wakeup bench).
+OUT from EN at +/-10 mV at the three corners, and READY at tt (wakeup bench). The +10 mV runs go on through a
+clock loss (CLK held low 291 to 331 us after EN): READY falls and returns 90 us after CLK does, and OUT, without
+mismatch, hardly moves.
 
 ![offset](plots/offset.png)
 

@@ -326,9 +326,9 @@ bench on its extraction); entries 30 to 33 from whole-circuit runs with the extr
     and the supply rows at fast_hot did not move. Driving the sink's gate from a copy of the hold's diode
     current was also tried; the sink then settled about 3 % above the output PMOS (not traced further) and OUT
     stayed 50-52 mV low. Neither was adopted. The dip lies inside the clamp, READY is low throughout, and OUT
-    is back at REF before the release, while the leg adds eight devices to every whole-circuit run (about 3 %
-    of make test's CPU time, which the clock-loss flag had already taken near its budget). The datasheet
-    states the cause.
+    is back at REF before the release, while the leg adds eight devices to every whole-circuit run (an
+    estimated 3 % of make test's CPU time, from the flag's 27 devices at 14 %; not measured), and the flag had
+    already taken make test near its budget. The datasheet states the cause.
 
 ## Lost-clock flag and run (block bench, sequencer and whole circuit)
 
