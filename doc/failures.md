@@ -374,3 +374,9 @@ bench on its extraction); entries 30 to 33 from whole-circuit runs with the extr
     time constants at slow_cold. At tt OUT - REF in phase 2 is -7.387 uV against -7.380 uV from the sweep, and
     every model figure is unchanged at the three corners (model_agreement 0.0283, 0.0449, 0.0209 pp).
 
+57. **The offset floor at fast_hot stopped at a clock edge.** Offset bench without mismatch at fast_hot on commit
+    aa0e0b3 (a copy, while the nodesets of failure 35 were worked out): 'timestep too small' at node bl, 1.2 ns
+    into a rise of CLK, at 16.25 us with the old nodesets and with the first new set, and at 31.25 us after a
+    0.1 mV rounding change in them. The operating point converged directly, so this is failure 36's class, not
+    failure 35's. Not root-caused. With the flag in the macro (commit 1cf9138) the same run completed in every
+    `make opguess` run (-2.02 uV); CI runs mismatch samples only, which all complete.
