@@ -507,7 +507,7 @@ sense amplifier alone with ideal level shifters, outside the benches.
        with 187 clock losses in run, 86 returns of READY and 73 losses during a recount, and the reset
        test's three loss cases with no unknown output; flow 0 violations, slack +0.292 and +0.123 ns;
        READY low 12.27 to 18.80 us after CLK's last edge and OUT within 0.00003 % when READY returns, at
-       the three corners. `make clock-loss` (commit 1cf9138): 12.27 to 19.19 us and at most 0.014 %, with
+       the three corners. `make clock-loss` (wake-up deck of commit 269f64c): 12.27 to 19.19 us and at most 0.014 %, with
        OUT moving up to 204 mV during the 40 us loss. Five mutations of the RTL (no recount, recount not
        cleared by clk_ok, gate closed by clk_ok, recount one clock short, clamp one clock short) each give
        thousands of bench failures (run by hand on copies).

@@ -120,8 +120,10 @@ transconductances and the noise do not move.
 Each ran once in this form with the extracted core and the other blocks' schematics. `make cmrr-mismatch`,
 `make clock-stop`, `make supply-step` and `make gain-mismatch` ran on the working tree of commit 5ac06c1, whose
 circuit differed from this one's by the lost-clock flag alone and whose decks for these targets differ from
-this commit's only by the line that sets CLK's first rise and by the renamed run line. `make offset-ends`,
-`make clock-loss` and `make crossings` ran on the tree of commit 1cf9138, with the flag.
+this commit's only by the line that sets CLK's first rise and by the renamed run line. `make offset-ends` and
+`make crossings` ran on the tree of commit 1cf9138, with the flag. `make clock-loss` ran on the wake-up deck
+of commit 269f64c (started from the supply ramp), with the sequencer's two counters still written out apart,
+which gives the same outputs in the logic benches.
 
 | target | what | result |
 |---|---|---|
