@@ -184,7 +184,8 @@ sense amplifier alone with ideal level shifters, outside the benches.
      - The system bench prints the signed gain gain_vv, and model_agreement is to compare
        abs(G_model - G_transistor) in V/V.
      - tests/test_measure.py (test_system_gain_error_and_signed_gain). model_agreement row.
-     - Open. The model is not built yet (signoff/pending).
+     - Fixed. The model bench prints gain_agree_pp as abs(G_model - G_transistor) in V/V, and the system
+       bench prints gain_vv (sign-off run).
 
 .. list-table:: Review of the first cut
    :header-rows: 1
@@ -395,10 +396,10 @@ sense amplifier alone with ideal level shifters, outside the benches.
        mismatch samples.
      - `make clock-stop` (benches/clockstop.toml): CLK held low for 52.5 us during a run at +10 mV, two
        mismatch samples at every corner.
-     - Fixed but for the flag. The datasheet states it. On the redrawn core (commit 5ac06c1) all six runs
+     - Fixed. The datasheet states it. On the redrawn core (commit 5ac06c1) all six runs
        complete: OUT moves by up to 66.3 mV (tt), 56.9 mV (slow_cold) and 77.8 mV (fast_hot) and is back
-       within 0.1 % at most 47.5, 52.5 and 42.5 us after the clock returns. No clock-loss flag is built
-       (signoff/pending).
+       within 0.1 % at most 47.5, 52.5 and 42.5 us after the clock returns. The lost-clock flag (DR13 in
+       the review of the later-work plan) now takes READY low during a loss.
    * - R16. The phase lines run beside the chopper's source nets, and CH2 sees unequal source impedances
      - FB couples 7.04, 3.78, 6.70 and 3.46 fF to p1, p1b, p2 and p2b. Moving FB's phase couplings to VSS
        moves the extracted floor from -8.92 to -6.42 uV against -3.46 uV on the schematic.
