@@ -241,7 +241,8 @@ that everything that failed stands in signoff/pending.
 `.ci/run` on a clean clone of commit 5c58495, with nothing else running on this machine's 8 cores, took 142.3
 CPU-minutes (8,483 s user and 56 s system) and 19.2 minutes, against the budget of 150 CPU-minutes, and ended
 SIGNOFF PASS for both configurations. On 2 cores (`taskset -c 0,1`, another clean clone of the same commit)
-it took TWO_CORE_LINE.
+it took 140.5 CPU-minutes (8,375 s user and 54 s system) and 70.9 minutes, inside CI's 120 minutes, and
+ended SIGNOFF PASS for both configurations with every figure equal to the 8-core run's.
 
 The lost-clock flag's cost was measured at tt before its rows were added. In the offset bench (samples 1
 and 2, beside the same runs of the macro without the flag at the same load) the first form of the cell added

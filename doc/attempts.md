@@ -167,6 +167,6 @@ the benches that did not change ran 15 to 30 % faster in the second run.
 chopped run: its nodes, unguided, sent the macro's operating point through gmin and source stepping, and
 each iteration cost about 15 % more. Nodesets for its nodes and a slimmer cell of 27 devices brought that to
 14 % (failure 52). The clock loss runs in the +10 mV wake-up runs alone. The clean-clone CI run took 142.3
-CPU-minutes (8,483 s user and 56 s system) and 19.2 minutes on 8 cores; the 2-core run is in the README.
+CPU-minutes (8,483 s user and 56 s system) and 19.2 minutes on 8 cores, and 140.5 CPU-minutes and 70.9 minutes on 2 cores (`taskset -c 0,1`).
 A second clamp leg that kept OUT at REF during the clamp (failure 50) was not taken, partly because it would
 have added an estimated 3 % more (eight devices, against the flag's 27 at 14 %; not measured).
