@@ -243,6 +243,10 @@ CPU-minutes (8,483 s user and 56 s system) and 19.2 minutes, against the budget 
 SIGNOFF PASS for both configurations. On 2 cores (`taskset -c 0,1`, another clean clone of the same commit)
 it took 140.5 CPU-minutes (8,375 s user and 54 s system) and 70.9 minutes, inside CI's 120 minutes, and
 ended SIGNOFF PASS for both configurations with every figure equal to the 8-core run's.
+A last `.ci/run` on a fresh clone of commit a76842e (the same circuit and benches; the README, doc/ and plots
+differ), on 8 cores with nothing else running and about 90 minutes after the first, took 149.4 CPU-minutes
+(8,902 s user and 59 s system) and 19.9 minutes and ended SIGNOFF PASS with every figure equal. The same runs
+cost 5 % more CPU time than 90 minutes earlier, so the budget is all but used up on a slow hour.
 
 The lost-clock flag's cost was measured at tt before its rows were added. In the offset bench (samples 1
 and 2, beside the same runs of the macro without the flag at the same load) the first form of the cell added
@@ -251,4 +255,5 @@ bench takes about 23 s a corner. The clock loss is appended to the +10 mV wake-u
 wake-up runs at tt took 510 s with the flag and the loss against 390 s before. The wake-up runs now start from
 the supply ramp (failure 55). Commit 6a27d3b's `make test`, before the flag, took 121.6 CPU-minutes on the same
 machine (16.3 minutes). This machine's speed moves within a day, by 15 to 30 % for the same benches, so the
-margin of about 5 % to the budget can be used up on a slow day.
+margin to the budget (5 % in the first run, 0.4 % in the last) is gone on a slow hour; the ripple-reduction
+loop must take its CPU time from elsewhere.
