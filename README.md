@@ -81,7 +81,7 @@ other blocks' schematics. Later commits change only the README, doc/ and signoff
 | offset | <= 50 uV, 20 samples | 24.4 uV (fast_hot, sample 9) at a CLK high time of 2.505 us; 15.5 uV (slow_cold, sample 20) at 2.495 us | met |
 | cmrr | >= 100 dB | 141.8 dB (tt), no mismatch; 119.7 dB (tt, sample 9) with mismatch, before the flag | met |
 | noise | <= 30 nV/rtHz | 21.0 (fast_hot), estimate | met |
-| wakeup | <= 300 us | 190 us (slow_cold, -10 mV) | met |
+| wakeup | <= 300 us, EN until the 1-period mean of OUT stays within 0.1 % of its final value, +/-10 mV | 190 us (slow_cold, -10 mV) | met |
 | idd_active | <= 650 uA at tt | 609.7 uA | met |
 | idd_off | <= 1 uA at 105 C | 0.013 uA (fast_hot) | met |
 | function_tt, function | <= 1 % FS | 0.035 % (tt), 0.075 % (slow_cold) | met |

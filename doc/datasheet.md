@@ -101,7 +101,7 @@ estimates from .noise with the choppers held, or from the model, as marked.
 | Input noise at 200 kHz, stretch | <= 20 nV/rtHz | 21.0, missed by 1.0 | fast_hot | as above |
 | Input noise, 0.1 to 10 Hz | | 58-77 nVrms | fast_hot | noise bench, estimate; model 57-74 nVrms |
 | Input noise, 0.1 Hz to 1 kHz | | 553-666 nVrms, 1/f corner 0.16-0.52 Hz | fast_hot | model, from the model bench's parameters |
-| Wake-up, EN to within 0.1 % of the final output, +/-10 mV | <= 300 us | 190 us (-10 mV); 155-180 us elsewhere; READY 87.5 us after EN | slow_cold | extracted core, wakeup bench |
+| Wake-up, EN until the 1-period mean of OUT stays within 0.1 % of its final value, +/-10 mV | <= 300 us | 190 us (-10 mV); 155-180 us elsewhere; READY 87.5 us after EN | slow_cold | extracted core, wakeup bench |
 | AVDD current, running | <= 650 uA at tt | 609.7 uA; 511.5 uA slow_cold, 752.7 uA fast_hot (not bounded) | tt | extracted core, system bench |
 | AVDD current, powered down at 105 C | <= 1 uA | 0.013 uA, worst of four off phases | fast_hot | extracted core, supply bench |
 | Phase margin, OUT = REF +/- 1 V | >= 45 deg | 89.3 deg; crossover 10.2-15.8 kHz over both output extremes, loop gain at 1 Hz >= 68.9 dB (fast_hot) | slow_cold | extracted core, loop bench |
