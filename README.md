@@ -243,10 +243,14 @@ CPU-minutes (8,483 s user and 56 s system) and 19.2 minutes, against the budget 
 SIGNOFF PASS for both configurations. On 2 cores (`taskset -c 0,1`, another clean clone of the same commit)
 it took 140.5 CPU-minutes (8,375 s user and 54 s system) and 70.9 minutes, inside CI's 120 minutes, and
 ended SIGNOFF PASS for both configurations with every figure equal to the 8-core run's.
-A last `.ci/run` on a fresh clone of commit a76842e (the same circuit and benches; the README, doc/ and plots
+A third `.ci/run`, on a fresh clone of commit a76842e (the same circuit and benches; the README, doc/ and plots
 differ), on 8 cores with nothing else running and about 90 minutes after the first, took 149.4 CPU-minutes
 (8,902 s user and 59 s system) and 19.9 minutes and ended SIGNOFF PASS with every figure equal. The same runs
 cost 5 % more CPU time than 90 minutes earlier, so the budget is all but used up on a slow hour.
+`.ci/run` on a clean clone of commit 281dc6c (the same circuit and benches again; the README and datasheet
+differ), on 8 cores with nothing else running, took 159.2 CPU-minutes (9,489 s user and 66 s system) and 21.3
+minutes, over the budget of 150, and ended SIGNOFF PASS for both configurations with the results tables'
+figures. The overrun stands in signoff/pending (ci-cpu-time) until benches are cut.
 
 The lost-clock flag's cost was measured at tt before its rows were added. In the offset bench (samples 1
 and 2, beside the same runs of the macro without the flag at the same load) the first form of the cell added
